@@ -1,0 +1,45 @@
+SHELL := /bin/bash
+# Erhyst build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/erhyst.toml
+
+define stage
+	@start=$$(date +%s); $(2); status=$$?; \
+	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
+.PHONY: all gds lef views extract static pytest signoff pending test clean
+
+all: gds lef extract
+
+gds:
+	$(call stage,gds,$(PYTHON) -m erhyst.pcells.build --out build/gds)
+
+lef: gds
+	$(call stage,lef,$(PYTHON) -m erhyst.views.lef --gds build/gds/erhyst.gds --out build/lef/erhyst.lef)
+
+# copy the views just built over the committed ones
+views: lef
+	cp build/lef/erhyst.lef views/lef/erhyst.lef
+
+extract: gds
+	$(call stage,extract,$(SIGNOFF) extract $(CONFIG))
+
+static: extract
+	$(call stage,static,$(PYTHON) -m erhyst.check.static cells/th22_separate.cdl cells/th22_composite.cdl build/extracted/erhyst_th22_separate_1.spice build/extracted/erhyst_th22_composite_1.spice)
+
+pytest:
+	$(call stage,pytest,$(PYTHON) -m pytest -q tests)
+
+signoff: all
+	$(call stage,signoff,$(SIGNOFF) run $(CONFIG) | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0)
+
+pending:
+	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
+
+test: pytest static signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,93 @@
+# TH22, separate set, reset, hold1 and hold0 networks
+
+import klayout.db as db
+
+from erhyst.layout.placer import Gap, Gate, Placement
+from erhyst.layout.primitives import CellCanvas
+from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
+
+# hold1 A, hold1 B, set B, set A, hold1 Z, output inverter
+COLUMNS = [
+    Gap(extra=135), Gate("A"), Gap(), Gate("B"), Gap(), Gate("B"), Gap(), Gate("A"),
+    Gap(), Gate("Z"), Gap(nbreak=True, pbreak=True), Gate("ZB", output=True), Gap(extra=185),
+]
+
+
+def draw(layout, cell, drive=1):
+    if drive != 1:
+        raise ValueError(f"erhyst_th22_separate: drive {drive} is not drawn yet")
+    place = Placement(COLUMNS)
+    canvas = CellCanvas(layout, cell, place.width)
+    canvas.frame()
+    place.draw_devices(canvas)
+    g, d, dl, dr = place.g, place.d, place.dl, place.dr
+
+    # ZB: NMOS and PMOS drains of hold1 A/B and set B, joined at the left end
+    canvas.cont(d[0], N_IN)
+    canvas.cont(d[2], N_IN)
+    canvas.hwire(N_IN, d[0], d[2])
+    canvas.cont(d[0], P_IN)
+    canvas.cont(d[2], P_IN)
+    canvas.hwire(P_IN, d[0], d[2])
+    canvas.vwire(d[0], N_IN, P_IN)
+
+    # n2: hold1 A/B sources to the hold1 Z drain, over ZB and under VSS
+    canvas.cont(d[1], N_OUT)
+    canvas.hwire(N_OUT, d[1], d[3], ext2=-80)
+    canvas.vwire(d[3], N_OUT, N_IN, ext1=0, ext2=0)
+    canvas.cont(dl[5], N_IN)
+    canvas.hwire(N_IN, d[3], dl[5], ext1=-80)
+
+    # p2: hold0 A/B sources to the hold0 Z drain
+    canvas.cont(d[1], P_OUT)
+    canvas.hwire(P_OUT, d[1], d[3], ext2=-80)
+    canvas.vwire(d[3], P_IN, P_OUT, ext1=0, ext2=0)
+    canvas.cont(dl[5], P_IN)
+    canvas.hwire(P_IN, d[3], dl[5], ext1=-80)
+
+    # rails: set A and hold Z sources, inverter sources
+    canvas.cont(d[4], N_OUT)
+    canvas.rail_strap(d[4], "n", N_OUT)
+    canvas.cont(d[4], P_OUT)
+    canvas.rail_strap(d[4], "p", P_OUT)
+    canvas.cont(dr[5], N_OUT)
+    canvas.cont(dr[5], N_IN)
+    canvas.rail_strap(dr[5], "n", N_IN)
+    canvas.cont(dr[5], P_IN)
+    canvas.cont(dr[5], P_MID)
+    canvas.cont(dr[5], P_OUT)
+    canvas.rail_strap(dr[5], "p", P_IN)
+
+    # Z: inverter drains
+    for level in (N_OUT, N_IN, P_IN, P_MID, P_OUT):
+        canvas.cont(d[6], level)
+    canvas.strap(d[6], N_OUT, P_OUT)
+
+    # gate contacts
+    for index, level in ((0, BAND1), (1, BAND3), (2, BAND3), (3, BAND1), (4, BAND1), (5, BAND2)):
+        canvas.gate_pad(g[index], level)
+        canvas.cont(g[index], level)
+
+    # A, B, Z feedback and ZB to the inverter gate
+    canvas.hwire(BAND1, g[0], g[3])
+    canvas.hwire(BAND3, g[1], g[2])
+    canvas.hwire(BAND1, g[4], d[6], ext2=0)
+    canvas.hwire(BAND2, d[0], g[5], ext1=0)
+
+    # pins
+    canvas.pin_on_wire("A", BAND1, g[0], g[3])
+    canvas.pin_on_wire("B", BAND3, g[1], g[2])
+    canvas.pin_strap("Z", d[6], N_OUT, P_OUT)
+    return canvas
+
+
+class TH22Separate(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("drive", self.TypeInt, "Drive strength", default=1, choices=[["X1", 1]])
+
+    def display_text_impl(self):
+        return f"erhyst_th22_separate_{self.drive}"
+
+    def produce_impl(self):
+        draw(self.layout, self.cell, self.drive)
