@@ -1,0 +1,86 @@
+Design review
+=============
+
+The table keeps each failing case of the design review of the architecture and of its second review, in the project's own words. A row whose part is not built yet names the row of signoff/pending that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With every Monte Carlo sample identical, signoff stops with an error, which its fault check does not count as a catch.
+     - Serious
+     - The mismatch fault is a command fault that runs the project's own spread check on 20 samples of one cell.
+     - Not built yet: scope:fault:mismatch_removed
+   * - R2
+     - A reset by a sized fight wins at one corner and loses at another, and draws a DC current while RST is high.
+     - Serious
+     - RST cuts the opposing network with a series device and forces ZB, or gates the output stage.
+     - Not built yet: scope:cell:erhyst_th22n_separate_1 and the other TH22n and TH22d rows
+   * - R3
+     - A transient Monte Carlo of every arrival order runs for hours, and several large cells in one deck void the run.
+     - Serious
+     - DC hold bench, one deck per cell, budget from one timed extracted sample.
+     - Not built yet: scope:study:hold_bench, scope:study:montecarlo
+   * - R4
+     - The first routed block needs TH34w2, which is not drawn at that stage.
+     - Serious
+     - The first block uses the central cells only, with TH23w2 in a named role.
+     - Not built yet: scope:block:adder_stage
+   * - R5
+     - AB + CD has no weights and threshold, so a weighted catalog says Z=1 where the transistors hold 0.
+     - Serious
+     - The catalog stores sums of products and keeps weights only where they exist.
+     - Not built yet: scope:cell:erhyst_thand0_separate_1, scope:cell:erhyst_thxor0_separate_1
+   * - R6
+     - Characterisation at one transient per point does not fit its budget.
+     - Serious
+     - Several edges per transient, side states searched at one point, fixed grid.
+     - Not built yet: erhyst:liberty, scope:study:budget
+   * - R7
+     - TH22 with a hold1 branch left out of schematic and layout holds Z on charge and passes every transient and LVS.
+     - Serious
+     - Switch-level static check on each schematic and extracted netlist.
+     - ``make static`` on both TH22 schematics and extracted netlists (pass); tests/test_static.py on tests/cases/static/th22_no_hold1.cdl (fails as it must)
+   * - R8
+     - ngspice with an empty HOME finds no models, the kit's spinit names another kit, and two threads on a busy machine crawl.
+     - Serious
+     - Own spinit per run folder with OSDI paths under PDK_ROOT and num_threads=1, pool size from the affinity mask.
+     - Not built yet: erhyst:arcs (the characteriser)
+   * - R9
+     - A bench that starts in a bistable side state starts at random between corners and samples.
+     - Serious
+     - Every run starts at NULL or with RST asserted and reaches side states by input edges.
+     - Not built yet: scope:study:phase_walk, erhyst:arcs
+   * - R10
+     - The flow never reads ADDITIONAL_LIBS, and the resizer can swap one style or drive for another.
+     - Minor
+     - ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and dont_touch on every Erhyst instance.
+     - Not built yet: scope:block:adder_stage
+   * - R11
+     - Layout faults built with a full make stop in extraction or characterisation, which counts as no catch.
+     - Minor
+     - Both layout faults build with make gds lef only.
+     - Not built yet: scope:fault:hold1_contact_removed, scope:fault:th23w2_weights_swapped
+   * - R12
+     - A grid chosen at run time writes other indices on a slower machine and breaks the rebuilt check.
+     - Minor
+     - The grid of each cell is fixed in the catalog.
+     - Not built yet: erhyst:liberty
+   * - R13
+     - A phase-walk limit in volts lets Z droop at one corner and leaves no margin at another.
+     - Minor
+     - The decks print Z over VDD.
+     - Not built yet: scope:study:phase_walk
+   * - S1
+     - The CI budget counts two corners and 15 minutes of characterisation, while the plan's own rates give 1,320 runs of 1.05 s a corner (6,600 points at five slews a run), 11.6 minutes a corner on 2 cores, 35 minutes for three corners and about 77 minutes of CI against the limit of 60. Monte Carlo is budgeted for 20 cells of 40.
+     - Serious
+     - Budget for 40 cells and three corners before the characteriser is built on: rise and fall in one pulse, all loads of a cell in one ngspice process so the models load once, and the rate timed on one extracted cell first.
+     - Not built yet: scope:study:budget
+
+The arithmetic of S1 was redone from the plan's figures (66 tables, 25 points, 4 variants, 0.3 s a run, 0.15 s a point) and holds. Nothing was simulated for it, because the characteriser does not exist yet.
