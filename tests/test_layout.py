@@ -42,3 +42,8 @@ def test_placer_refuses_two_gates_in_a_row():
 def test_placer_refuses_break_at_row_end():
     with pytest.raises(ValueError):
         Placement([Gap(nbreak=True), Gate("A"), Gap()])
+
+
+def test_placer_refuses_output_and_network_gates_in_one_run():
+    with pytest.raises(ValueError):
+        Placement([Gap(), Gate("A"), Gap(), Gate("ZB", output=True), Gap()]).activ_runs("n")

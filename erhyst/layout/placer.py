@@ -109,11 +109,10 @@ class Placement:
                 output = False
         output = output or self.gates[-1].output
         runs.append((start, self.right_activ, output))
-        for x1, x2, output in runs:
-            gates = [x for x, gate in zip(self.g, self.gates) if x1 < x < x2]
-            mixed = {gate.output for x, gate in zip(self.g, self.gates) if x1 < x < x2}
-            if len(mixed) > 1:
-                raise ValueError(f"Activ run {x1}..{x2} mixes output and network gates {gates}")
+        for x1, x2, _ in runs:
+            kinds = {gate.output for x, gate in zip(self.g, self.gates) if x1 < x < x2}
+            if len(kinds) > 1:
+                raise ValueError(f"Activ run {x1}..{x2} mixes output and network gates")
         return runs
 
     def draw_devices(self, canvas):

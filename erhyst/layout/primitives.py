@@ -128,10 +128,6 @@ class CellCanvas:
         lo, hi = min(x1, x2), max(x1, x2)
         self.pin(net, lo - CONT // 2 - ext, y - WIRE // 2, hi + CONT // 2 + ext, y + WIRE // 2)
 
-    def pin_box(self, net, x1, y1, x2, y2):
-        """Pin over Metal1 drawn elsewhere (a pad or a strap)."""
-        self.pin(net, x1, y1, x2, y2)
-
     def pin_strap(self, net, x, y1, y2, width=2 * (CONT // 2 + CONT_ENDCAP)):
         lo, hi = min(y1, y2), max(y1, y2)
         self.pin(net, x - width // 2, lo - CONT // 2, x + width // 2, hi + CONT // 2)

@@ -77,7 +77,7 @@ def draw(layout, cell, drive=1):
     canvas.metal(*pad)
 
     # pins
-    canvas.pin_box("A", *pad)
+    canvas.pin("A", *pad)
     canvas.pin_on_wire("B", BAND3, g[2], g[4])
     canvas.pin_strap("Z", d[0], N_OUT, P_OUT)
     return canvas
