@@ -36,7 +36,7 @@ The table keeps each failing case of the design review of the architecture and o
      - AB + CD has no weights and threshold, so a weighted catalog says Z=1 where the transistors hold 0.
      - Serious
      - The catalog stores sums of products and keeps weights only where they exist.
-     - Not built yet: scope:cell:erhyst_thand0_separate_1, scope:cell:erhyst_thxor0_separate_1
+     - erhyst/catalog.py keeps no weights for THand0 and THxor0; tests/test_model.py compares the model with sums of products and holds THxor0 at A=C=1, B=D=0 (pass). The cells are not drawn yet: scope:cell:erhyst_thand0_separate_1, scope:cell:erhyst_thxor0_separate_1
    * - R6
      - Characterisation at one transient per point does not fit its budget.
      - Serious
@@ -56,7 +56,7 @@ The table keeps each failing case of the design review of the architecture and o
      - A bench that starts in a bistable side state starts at random between corners and samples.
      - Serious
      - Every run starts at NULL or with RST asserted and reaches side states by input edges.
-     - Not built yet: scope:study:phase_walk, erhyst:arcs
+     - Every phase file in tests/cases/phases/ starts at NULL or with RST asserted, and the phase reader refuses one that does not (tests/test_phases.py). The benches and the characteriser are not built yet: scope:study:phase_walk, erhyst:arcs
    * - R10
      - The flow never reads ADDITIONAL_LIBS, and the resizer can swap one style or drive for another.
      - Minor
@@ -71,7 +71,7 @@ The table keeps each failing case of the design review of the architecture and o
      - A grid chosen at run time writes other indices on a slower machine and breaks the rebuilt check.
      - Minor
      - The grid of each cell is fixed in the catalog.
-     - Not built yet: erhyst:liberty
+     - erhyst/catalog.py fixes a 5 by 5 grid per drive, and tests/test_catalog.py finds every point among the kit's index values of sg13g2_inv_1 and sg13g2_inv_2 (pass). The Liberty is not built yet: erhyst:liberty
    * - R13
      - A phase-walk limit in volts lets Z droop at one corner and leaves no margin at another.
      - Minor

@@ -14,15 +14,61 @@ Widths and areas are those of `signoff run signoff/erhyst.toml` (figures `erhyst
 
 ## Commands
 
-You need the tools that the project calls: `signoff` (the sign-off command of this machine, which runs the kit's KLayout DRC, Magic and netgen LVS, extraction and ngspice), KLayout's Python module, Magic, netgen and ngspice, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` checks for them and installs the Python environment from requirements.txt.
+You need the tools that the project calls: `signoff` (the sign-off command of this machine, which runs the kit's KLayout DRC, Magic and netgen LVS, extraction and ngspice), KLayout's Python module, Magic, netgen, ngspice, Icarus Verilog and patch, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` checks for them, installs patch and Icarus from Debian where they are missing, and installs the Python environment (with cocotb) from requirements.txt.
 
 | Command | What it does |
 |---|---|
-| `make` | writes build/gds/CELL.gds and build/gds/erhyst.gds from the PCells, build/lef/erhyst.lef from the GDS, and build/extracted/CELL.spice through `signoff extract` |
-| `make test` | runs pytest, the static check on the schematics and the extracted netlists, `signoff run signoff/erhyst.toml` whole, and prints signoff/pending |
-| `make views` | copies the LEF just built over views/lef/erhyst.lef |
+| `make` | writes build/gds/CELL.gds and build/gds/erhyst.gds from the PCells, build/lef/erhyst.lef from the GDS, build/verilog/erhyst.v from the catalog, and build/extracted/CELL.spice through `signoff extract` |
+| `make test` | runs pytest, the reference model and UDP tests, the static check on the schematics and the extracted netlists, `signoff run signoff/erhyst.toml` whole, and prints signoff/pending |
+| `make views` | copies the LEF and Verilog just built over views/lef/erhyst.lef and views/verilog/erhyst.v |
+| `make phases` | rewrites tests/cases/phases/GATE.txt from the catalog |
+| `make pwl` | writes the PWL sources of every phase file to build/pwl/GATE.sp |
 
 Each stage prints its time. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and CI accepts it while the library grows. CI fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
+
+## Functions
+
+erhyst/catalog.py describes the ten core gates apart from their transistors. Each gate has its data inputs, its set function as a sum of products, hold1 as the OR of its data inputs, and its reset kind. Threshold gates also carry their weights and threshold. THand0 and THxor0 have none, because no weights give AB + CD without also firing on AC. Every cell name (erhyst_GATE_STYLE_DRIVE, both styles and drives X1 and X2) and its characterisation grid come from the catalog too.
+
+| Gate | Set function | Weights, threshold | Reset |
+|---|---|---|---|
+| TH22 | AB | 1 1, 2 | |
+| TH23 | AB + AC + BC | 1 1 1, 2 | |
+| TH23w2 | A + BC | 2 1 1, 2 | |
+| TH22n | AB | 1 1, 2 | RST high forces Z low |
+| TH33 | ABC | 1 1 1, 3 | |
+| TH34w2 | AB + AC + AD + BCD | 2 1 1 1, 3 | |
+| TH44 | ABCD | 1 1 1 1, 4 | |
+| TH22d | AB | 1 1, 2 | RST high forces Z high |
+| THand0 | AB + BC + AD | none | |
+| THxor0 | AB + CD | none | |
+
+The characterisation grid is fixed to five of the kit's own index values on each axis, so every machine writes the same tables.
+
+| Drive | Input slews (ns) | Loads (pF) |
+|---|---|---|
+| X1 | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 | 0.001, 0.0234, 0.0648, 0.18, 0.3 |
+| X2 | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 | 0.001, 0.0468, 0.1296, 0.36, 0.6 |
+
+The reference model (erhyst/model.py) gives the next Z from the inputs, RST and the present Z, as Z = set + Z * hold1 with RST dominating. tests/test_model.py compares it with the catalog's weights for every vector and both states of every threshold gate, and with sums of products of its own for THand0 and THxor0.
+
+### Verilog
+
+views/verilog/erhyst.v holds one sequential UDP per gate and one module per cell, written by `python3 -m erhyst.views.verilog` from the catalog. Each table row gives the next state IQ, and Z is a buffer of IQ. Rows with an unknown input are written wherever the catalog decides the output anyway (for example A=0, B=x and IQ=0 stays 0 in TH22). The specify blocks come with the Liberty. signoff's logic check simulates the two drawn TH22 cells against these modules.
+
+### Phase sequences
+
+tests/cases/phases/GATE.txt walks a gate from NULL through every input subset below the threshold to DATA, and back through every non-empty subset to NULL. The walk follows as few chains of single-input steps as cover every subset, so a 4-input gate takes six NULL-DATA-NULL cycles (49 steps). TH22n and TH22d start with RST asserted and assert and release it once in each phase of every cycle. Each line gives the phase, the inputs and the expected Z:
+
+    gate TH22
+    columns A B Z
+    null          0 0  0
+    partial_data  1 0  0
+    data          1 1  1
+
+The files are written by `make phases` and committed. `python3 -m erhyst.phases pwl FILE... --out DIR` turns them into PWL sources for the SPICE benches, one phase step every 2 ns with 50 ps edges by default, with the high level given as the parameter `vdd`. A garbled line, an unknown gate or a missing file stops the reader with the file and line named.
+
+The UDP test (tests/udp/, run by tests/test_udp.py) drives all 40 cell modules in Icarus through cocotb. Each cell runs through its phase file and then 2,000 random legal steps with a fixed seed per cell. A data input only rises while the walk heads for DATA and only falls while it heads for NULL, and RST changes alone. Z is compared with the reference model after every step. Its planted case, tests/cases/udp/th23w2_row_flipped.patch, flips the TH23w2 row A=1, C=0 to Z=0 in a copy of the Verilog, and the test fails there.
 
 ## Circuits
 
@@ -65,8 +111,9 @@ Each diffusion row has an outer contact level next to its rail and an inner one 
 | GDS | build/gds/ (not committed) | `make gds` |
 | Schematic (CDL) | cells/ | written as source |
 | LEF | views/lef/erhyst.lef | `python3 -m erhyst.views.lef`, from the Metal1 pin shapes; all other Metal1 is OBS |
+| Verilog | views/verilog/erhyst.v | `python3 -m erhyst.views.verilog`, from the catalog |
 
-signoff's rebuilt check compares the committed LEF with the one just built.
+signoff's rebuilt check compares the committed LEF and Verilog with the ones just built.
 
 ## Open items
 
