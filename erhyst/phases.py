@@ -57,7 +57,7 @@ def _chain_cover(inputs):
 
 
 def walk(gate):
-    """Steps of the phase sequence of gate as (phase, values, z), before numbering."""
+    """Steps of the phase sequence of gate, as (phase, values, z)."""
     steps = []
     z = None
 
