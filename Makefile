@@ -4,15 +4,16 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/erhyst.toml
+TYPICAL = views/lib/erhyst_typ_1p20V_25C.lib
 
 define stage
 	@start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all gds lef verilog views phases pwl extract static pytest models signoff pending test clean
+.PHONY: all gds lef verilog characterise liberty views phases pwl extract static pytest models benchmark signoff pending test clean
 
-all: gds lef verilog extract
+all: gds lef verilog extract liberty
 
 gds:
 	$(call stage,gds,$(PYTHON) -m erhyst.pcells.build --out build/gds)
@@ -20,13 +21,26 @@ gds:
 lef: gds
 	$(call stage,lef,$(PYTHON) -m erhyst.views.lef --gds build/gds/erhyst.gds --out build/lef/erhyst.lef)
 
+# Verilog delays come from the committed typical Liberty, so make views writes the Verilog last
 verilog:
-	$(call stage,verilog,$(PYTHON) -m erhyst.views.verilog --out build/verilog/erhyst.v)
+	$(call stage,verilog,$(PYTHON) -m erhyst.views.verilog --liberty $(TYPICAL) --out build/verilog/erhyst.v)
+
+characterise: extract
+	$(call stage,characterise,$(PYTHON) -m erhyst.characterise)
+
+liberty: characterise lef
+	$(call stage,liberty,$(PYTHON) -m erhyst.views.liberty --lef build/lef/erhyst.lef)
 
 # copy the views just built over the committed ones
-views: lef verilog
+views: lef liberty
 	cp build/lef/erhyst.lef views/lef/erhyst.lef
+	cp build/lib/*.lib views/lib/
+	$(PYTHON) -m erhyst.views.verilog --liberty $(TYPICAL) --out build/verilog/erhyst.v
 	cp build/verilog/erhyst.v views/verilog/erhyst.v
+
+# characterisation time on this machine, with its extrapolation to the whole library
+benchmark: extract
+	$(PYTHON) -m erhyst.characterise.benchmark
 
 # rewrite the committed phase files from the catalog
 phases:

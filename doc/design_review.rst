@@ -41,7 +41,7 @@ The table keeps each failing case of the design review of the architecture and o
      - Characterisation at one transient per point does not fit its budget.
      - Serious
      - Several edges per transient, side states searched at one point, fixed grid.
-     - Not built yet: erhyst:liberty, scope:study:budget
+     - The characteriser runs the five slews of an arc in one transient and its five loads in one ngspice process, and searches side states at the nominal point only. ``make benchmark`` on 2026-12-22 extrapolates the two TH22 cells to 9.1 minutes for 40 cells at two corners on 2 cores. The whole library is not built yet: scope:study:budget
    * - R7
      - TH22 with a hold1 branch left out of schematic and layout holds Z on charge and passes every transient and LVS.
      - Serious
@@ -51,12 +51,12 @@ The table keeps each failing case of the design review of the architecture and o
      - ngspice with an empty HOME finds no models, the kit's spinit names another kit, and two threads on a busy machine crawl.
      - Serious
      - Own spinit per run folder with OSDI paths under PDK_ROOT and num_threads=1, pool size from the affinity mask.
-     - Not built yet: erhyst:arcs (the characteriser)
+     - Each characterisation run writes its own .spiceinit with the OSDI paths under PDK_ROOT and num_threads=1, and the pool size comes from os.sched_getaffinity. tests/test_characterise.py runs one deck with an empty HOME (pass).
    * - R9
      - A bench that starts in a bistable side state starts at random between corners and samples.
      - Serious
      - Every run starts at NULL or with RST asserted and reaches side states by input edges.
-     - Every phase file in tests/cases/phases/ starts at NULL or with RST asserted, and the phase reader refuses one that does not (tests/test_phases.py). The benches and the characteriser are not built yet: scope:study:phase_walk, erhyst:arcs
+     - Every phase file in tests/cases/phases/ starts at NULL or with RST asserted, and the phase reader refuses one that does not (tests/test_phases.py). Every characterisation run starts at NULL and reaches its side state by input edges (erhyst/characterise/arcs.py, tested in tests/test_characterise.py). The benches are not built yet: scope:study:phase_walk
    * - R10
      - The flow never reads ADDITIONAL_LIBS, and the resizer can swap one style or drive for another.
      - Minor
@@ -71,7 +71,7 @@ The table keeps each failing case of the design review of the architecture and o
      - A grid chosen at run time writes other indices on a slower machine and breaks the rebuilt check.
      - Minor
      - The grid of each cell is fixed in the catalog.
-     - erhyst/catalog.py fixes a 5 by 5 grid per drive, and tests/test_catalog.py finds every point among the kit's index values of sg13g2_inv_1 and sg13g2_inv_2 (pass). The Liberty is not built yet: erhyst:liberty
+     - erhyst/catalog.py fixes a 5 by 5 grid per drive, and tests/test_catalog.py finds every point among the kit's index values of sg13g2_inv_1 and sg13g2_inv_2 (pass). The Liberty views of both TH22 cells use it and pass signoff's rebuilt check.
    * - R13
      - A phase-walk limit in volts lets Z droop at one corner and leaves no margin at another.
      - Minor

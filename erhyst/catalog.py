@@ -45,6 +45,11 @@ class Grid:
     slews_ns: tuple
     loads_pf: tuple
 
+    @property
+    def nominal(self):
+        """Input slew and load of the datasheet, the Verilog delays and the side-state search."""
+        return self.slews_ns[1], self.loads_pf[1]
+
 
 @dataclasses.dataclass(frozen=True)
 class Cell:

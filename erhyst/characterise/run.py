@@ -1,0 +1,293 @@
+# Characterise cells in ngspice on their extracted netlists
+
+import argparse
+import concurrent.futures
+import dataclasses
+import itertools
+import json
+import os
+import pathlib
+import sys
+import time
+import tomllib
+
+from erhyst import catalog
+from erhyst.characterise import arcs as arcs_module
+from erhyst.characterise import ngspice
+from erhyst.characterise.arcs import CharacteriseError, check_point, timeline
+from erhyst.model import set_value
+
+LEAKAGE_HOLD_PS = 10_000_000
+LEAKAGE_STEP_PS = 20000
+SETTLE_PS = 3000
+SETTLE_PS_PER_PF = 25000
+SETTLED = 0.02
+
+
+def corners(limits, names=None):
+    """Corners of the specification by name, all of them where names is empty."""
+    path = pathlib.Path(limits)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: limits file not found")
+    found = {corner["name"]: corner for corner in tomllib.loads(path.read_text()).get("corner", [])}
+    if not found:
+        raise CharacteriseError(f"{path}: no [[corner]]")
+    names = names or list(found)
+    for name in names:
+        if name not in found:
+            raise CharacteriseError(f"{path}: no corner {name} (known: {' '.join(found)})")
+    return [found[name] for name in names]
+
+
+def settle_ps(grid):
+    return SETTLE_PS + round(SETTLE_PS_PER_PF * max(grid.loads_pf))
+
+
+# one arc run
+
+def measure_arc(cell, corner, arc, slews, loads, folder, netlist):
+    grid = cell.grid
+    for slew in slews:
+        for load in loads:
+            check_point(grid, slew, load)
+    vdd = corner["vdd"]
+    waves, edges, stop = timeline(arc, slews, settle_ps(grid))
+    measures = {index: [line for edge in edges for line in ngspice.edge_measures(edge, vdd)]
+                for index in range(len(loads))}
+    where = f"{cell.name} at {corner['name']}, arc {arc.label}"
+    deck = ngspice.deck_text(where, netlist, cell.name, cell.gate.pins, corner, waves, loads, stop, measures)
+    sections = ngspice.run(folder, deck, where)
+    log = pathlib.Path(folder) / "run.log"
+
+    results = []
+    for index, load in enumerate(loads):
+        values = sections.get(index)
+        if values is None:
+            raise CharacteriseError(f"{where}: ngspice printed nothing for load {load} pF (log {log})")
+        for edge in edges:
+            got = {kind: ngspice.need(values, f"{edge.name}_{kind}", where, log) for kind in ngspice.MEASURED}
+            rail = vdd if edge.direction == "rise" else 0.0
+            if abs(got["z"] - rail) > SETTLED * vdd:
+                raise CharacteriseError(
+                    f"{where}: Z is {got['z']:.3f} V at the end of edge {edge.name}, load {load} pF (log {log})")
+            if got["delay"] <= 0 or got["slew"] <= 0:
+                raise CharacteriseError(f"{where}: edge {edge.name} at load {load} pF has no positive delay and slew")
+            results.append({
+                "direction": edge.direction,
+                "slew": slews[edge.slew_index],
+                "load": load,
+                "delay_ns": got["delay"] * 1e9,
+                "transition_ns": got["slew"] * 1e9,
+                "supply_pj": -vdd * got["supply"] * 1e12,
+                "window_ns": edge.window_ps / 1000,
+                "capacitance_pf": abs(got["input"]) / vdd * 1e12,
+            })
+    return results
+
+
+def characterise_pin(cell, corner, pin, candidates, folder, netlist):
+    grid = cell.grid
+    slew, load = grid.nominal
+
+    # search the side states at the nominal point and keep the slowest
+    search = {}
+    if len(candidates) > 1:
+        for index, arc in enumerate(candidates):
+            points = measure_arc(cell, corner, arc, [slew], [load], folder / f"search_{pin}_{index}", netlist)
+            search[arc] = next(point["delay_ns"] for point in points if point["direction"] == "rise")
+        chosen = arcs_module.slowest(search)
+    else:
+        chosen = candidates[0]
+
+    points = measure_arc(cell, corner, chosen, list(grid.slews_ns), list(grid.loads_pf), folder / f"arc_{pin}", netlist)
+    return {
+        "pin": pin,
+        "side": {name: value for name, value in chosen.side},
+        "search": [{"side": {n: v for n, v in arc.side}, "delay_ns": delay} for arc, delay in search.items()],
+        "points": points,
+    }
+
+
+# leakage in every reachable state
+
+def leakage_states(gate):
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(gate.inputs)):
+        high = [pin for pin, bit in zip(gate.inputs, bits) if bit]
+        values = dict(zip(gate.inputs, bits))
+        fired = set_value(gate, values)
+        if not fired:
+            states.append((high, 0))
+        if high:
+            states.append((high, 1))
+    return states
+
+
+def measure_leakage(cell, corner, folder, netlist):
+    gate = cell.gate
+    vdd = corner["vdd"]
+    waves = {pin: [(0, 0)] for pin in gate.inputs}
+    lines, states = [], leakage_states(gate)
+    clock = arcs_module.LEAD_PS
+    edge = arcs_module.SIDE_EDGE_PS
+
+    def move(pin, value):
+        waves[pin].append((clock, 1 - value))
+        waves[pin].append((clock + edge, value))
+
+    for index, (high, z) in enumerate(states):
+        # reach Z=1 through DATA, then lower the inputs that are not part of the state
+        rise = gate.inputs if z else high
+        for pin in rise:
+            move(pin, 1)
+            clock += arcs_module.SIDE_HOLD_PS
+        for pin in gate.inputs:
+            if pin in rise and pin not in high:
+                move(pin, 0)
+                clock += arcs_module.SIDE_HOLD_PS
+        clock += LEAKAGE_HOLD_PS
+        lines.append(f"meas tran s{index}_leak find i(vvdd) at={clock}p")
+        for pin in gate.inputs:
+            lines.append(f"meas tran s{index}_{pin.lower()} find i(v{pin.lower()}) at={clock}p")
+        lines.append(f"meas tran s{index}_z find v(z) at={clock}p")
+        clock += arcs_module.QUIET_PS
+        for pin in high:
+            move(pin, 0)
+        clock += arcs_module.SIDE_HOLD_PS
+
+    where = f"{cell.name} at {corner['name']}, leakage"
+    loads = [cell.grid.loads_pf[0]]
+    # Leakage settles over microseconds, so each state is held long, with large steps
+    deck = ngspice.deck_text(where, netlist, cell.name, gate.pins, corner, waves, loads, clock, {0: lines},
+                             max_step_ps=LEAKAGE_STEP_PS)
+    values = ngspice.run(folder, deck, where).get(0, {})
+    log = pathlib.Path(folder) / "run.log"
+
+    results = []
+    for index, (high, z) in enumerate(states):
+        level = ngspice.need(values, f"s{index}_z", where, log)
+        if abs(level - z * vdd) > SETTLED * vdd:
+            raise CharacteriseError(f"{where}: state {index} should hold Z={z} and reads {level:.3f} V (log {log})")
+        # every source counts, inputs too, since a high input feeds gate and junction leakage
+        power = -vdd * ngspice.need(values, f"s{index}_leak", where, log)
+        for pin in high:
+            power -= vdd * ngspice.need(values, f"s{index}_{pin.lower()}", where, log)
+        results.append({"when": when_text(gate, high, z), "power_pw": power * 1e12})
+    return results
+
+
+def when_text(gate, high, z):
+    terms = [pin if pin in high else f"!{pin}" for pin in gate.inputs]
+    terms.append(catalog.OUTPUT_PIN if z else f"!{catalog.OUTPUT_PIN}")
+    return "&".join(terms)
+
+
+def add_energy(gate, vdd, arc, leakage):
+    """Internal energy of each edge: supply energy less leakage and, on a rise, the load's C V^2."""
+    power = {state["when"]: state["power_pw"] for state in leakage}
+    high = [name for name, value in arc["side"].items() if value] + [arc["pin"]]
+    after = {"rise": when_text(gate, high, 1), "fall": when_text(gate, [], 0)}
+    for point in arc["points"]:
+        state = after[point["direction"]]
+        if state not in power:
+            raise CharacteriseError(f"{gate.name}: no leakage measured in state {state}")
+        energy = point["supply_pj"] - power[state] * 1e-12 * point["window_ns"] * 1e-9 * 1e12
+        if point["direction"] == "rise":
+            energy -= point["load"] * vdd * vdd
+        point["energy_pj"] = energy
+
+
+# whole cells
+
+@dataclasses.dataclass
+class Job:
+    corner: dict
+    name: str
+    kind: str
+    call: tuple
+    seconds: float = 0.0
+
+    def __call__(self):
+        started = time.monotonic()
+        result = self.call[0](*self.call[1:])
+        self.seconds = time.monotonic() - started
+        return result
+
+
+def characterise(names, corner_list, out, netlists, workers):
+    """Characterise every cell at every corner; returns the result files and the timed jobs."""
+    out = pathlib.Path(out)
+    jobs = []
+    for corner in corner_list:
+        for name in names:
+            cell = catalog.cell(name)
+            netlist = pathlib.Path(netlists) / f"{name}.spice"
+            if not netlist.is_file():
+                raise CharacteriseError(f"{name}: extracted netlist {netlist} not found (run signoff extract)")
+            netlist = netlist.resolve()
+            folder = out / corner["name"] / name
+            for pin, candidates in arcs_module.arcs(cell.gate).items():
+                jobs.append(Job(corner, name, "arc", (characterise_pin, cell, corner, pin, candidates, folder, netlist)))
+            jobs.append(Job(corner, name, "leakage", (measure_leakage, cell, corner, folder / "leakage", netlist)))
+
+    collected = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(job): job for job in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            job = futures[future]
+            result = future.result()
+            entry = collected.setdefault((job.corner["name"], job.name), {"arcs": [], "leakage": None})
+            if job.kind == "arc":
+                entry["arcs"].append(result)
+                label = f"arc {result['pin']}"
+            else:
+                entry["leakage"] = result
+                label = "leakage"
+            print(f"characterise: {job.name} at {job.corner['name']}: {label} in {job.seconds:.1f} s", flush=True)
+
+    paths = []
+    for corner in corner_list:
+        for name in names:
+            entry = collected[(corner["name"], name)]
+            entry["arcs"].sort(key=lambda arc: arc["pin"])
+            for arc in entry["arcs"]:
+                add_energy(catalog.cell(name).gate, corner["vdd"], arc, entry["leakage"])
+            record = {"cell": name, "corner": corner, "arcs": entry["arcs"], "leakage": entry["leakage"]}
+            path = out / corner["name"] / f"{name}.json"
+            path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+            paths.append(path)
+    return paths, jobs
+
+
+def drawn_cells():
+    from erhyst.pcells.build import cell_names
+    return cell_names()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m erhyst.characterise",
+                                     description="Characterise cells in ngspice on their extracted netlists.")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="default: every drawn cell")
+    parser.add_argument("--corners", nargs="+", metavar="CORNER", help="default: every corner of the limits file")
+    parser.add_argument("--limits", default="signoff/erhyst.limits.toml")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--out", default="build/characterise")
+    arguments = parser.parse_args(argv)
+
+    started = time.monotonic()
+    workers = len(os.sched_getaffinity(0))
+    names = arguments.cells or drawn_cells()
+    try:
+        for name in names:
+            catalog.cell(name)
+        corner_list = corners(arguments.limits, arguments.corners)
+        paths, jobs = characterise(names, corner_list, arguments.out, arguments.netlists, workers)
+    except (CharacteriseError, catalog.CatalogError) as error:
+        print(f"characterise: error: {error}", file=sys.stderr, flush=True)
+        return 2
+    elapsed = time.monotonic() - started
+    print(f"characterise: {len(names)} cells, {len(corner_list)} corners, {len(jobs)} jobs "
+          f"in {elapsed:.1f} s on {workers} cores", flush=True)
+    for path in paths:
+        print(f"characterise: wrote {path}", flush=True)
+    return 0

@@ -1,0 +1,377 @@
+# Liberty views from the characterisation results
+
+import argparse
+import dataclasses
+import json
+import pathlib
+import re
+import sys
+
+from erhyst import catalog
+from erhyst.catalog import OUTPUT_PIN
+from erhyst.characterise.run import corners, drawn_cells
+from erhyst.characterise.arcs import CharacteriseError
+
+GENERATOR = "python3 -m erhyst.views.liberty"
+STATE = "IQ"
+TABLES = (("cell_rise", "rise", "delay_ns"), ("rise_transition", "rise", "transition_ns"),
+          ("cell_fall", "fall", "delay_ns"), ("fall_transition", "fall", "transition_ns"))
+
+
+class LibertyError(Exception):
+    pass
+
+
+# read a Liberty file
+
+@dataclasses.dataclass
+class Group:
+    kind: str
+    args: list
+    attributes: dict = dataclasses.field(default_factory=dict)
+    groups: list = dataclasses.field(default_factory=list)
+
+    def find(self, kind, name=None):
+        return [group for group in self.groups if group.kind == kind and (name is None or group.args[:1] == [name])]
+
+
+TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){};:,]|[^\s(){};:,"]+', re.DOTALL)
+
+
+def _tokens(text, path):
+    position = 0
+    for match in TOKEN.finditer(text):
+        if match.start() != position:
+            break
+        position = match.end()
+        token = match.group(0)
+        if token.isspace() or token.startswith(("/*", "//", "\\")):
+            continue
+        yield token, text.count("\n", 0, match.start()) + 1
+    if position != len(text):
+        raise LibertyError(f"{path}:{text.count(chr(10), 0, position) + 1}: cannot read the Liberty here")
+
+
+def parse(text, path="liberty"):
+    tokens = list(_tokens(text, path))
+    index = 0
+
+    def take(expected=None):
+        nonlocal index
+        if index >= len(tokens):
+            raise LibertyError(f"{path}: the file ends inside a group")
+        token, line = tokens[index]
+        if expected is not None and token != expected:
+            raise LibertyError(f"{path}:{line}: expected {expected!r}, found {token!r}")
+        index += 1
+        return token
+
+    def peek():
+        if index >= len(tokens):
+            raise LibertyError(f"{path}: the file ends inside a group")
+        return tokens[index][0]
+
+    def value(token):
+        return token[1:-1] if token.startswith('"') else token
+
+    def arguments():
+        args = []
+        while peek() != ")":
+            token = take()
+            if token != ",":
+                args.append(value(token))
+        take(")")
+        return args
+
+    def body(group):
+        while True:
+            name = take()
+            if name == "}":
+                return group
+            following = take()
+            if following == ":":
+                words = []
+                while peek() != ";":
+                    words.append(value(take()))
+                take(";")
+                group.attributes[name] = " ".join(words)
+                continue
+            if following != "(":
+                raise LibertyError(f"{path}:{tokens[index - 1][1]}: unexpected {following!r} after {name}")
+            args = arguments()
+            if peek() == "{":
+                take("{")
+                group.groups.append(body(Group(name, args)))
+            else:
+                take(";")
+                group.attributes[name] = args
+
+    kind = take()
+    take("(")
+    args = arguments()
+    take("{")
+    library = body(Group(kind, args))
+    if index != len(tokens):
+        raise LibertyError(f"{path}:{tokens[index][1]}: text after the library group")
+    return library
+
+
+def read(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: Liberty file not found")
+    return parse(path.read_text(), path)
+
+
+def nominal_delays(library, cell, path):
+    """Rise and fall delay of each input's arc at the grid's nominal point, in ns."""
+    where = f"{path}: {cell.name}"
+    found = library.find("cell", cell.name)
+    if len(found) != 1:
+        raise LibertyError(f"{where}: the Liberty has {len(found)} such cells")
+    outputs = found[0].find("pin", OUTPUT_PIN)
+    if len(outputs) != 1:
+        raise LibertyError(f"{where}: no pin {OUTPUT_PIN}")
+    slew, load = cell.grid.nominal
+    delays = {}
+    for timing in outputs[0].find("timing"):
+        pin = timing.attributes.get("related_pin")
+        pair = []
+        for kind in ("cell_rise", "cell_fall"):
+            tables = timing.find(kind)
+            if len(tables) != 1:
+                raise LibertyError(f"{where}: arc {pin} has {len(tables)} {kind} tables")
+            attributes = tables[0].attributes
+            try:
+                slews = [float(text) for text in attributes["index_1"][0].split(",")]
+                loads = [float(text) for text in attributes["index_2"][0].split(",")]
+                rows = [[float(text) for text in row.split(",")] for row in attributes["values"]]
+                pair.append(rows[slews.index(slew)][loads.index(load)])
+            except (KeyError, ValueError, IndexError) as error:
+                raise LibertyError(f"{where}: arc {pin} {kind} has no value at the nominal point ({error})") from None
+        delays[pin] = tuple(pair)
+    if sorted(delays) != sorted(cell.gate.inputs):
+        raise LibertyError(f"{where}: arcs from {sorted(delays)}, inputs are {list(cell.gate.inputs)}")
+    return delays
+
+
+# write a Liberty file
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def lef_areas(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: LEF not found")
+    areas, current = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["MACRO"] and len(words) == 2:
+            current = words[1]
+        elif words[:1] == ["SIZE"] and current:
+            match = re.fullmatch(r"SIZE ([0-9.]+) BY ([0-9.]+) ;", line.strip())
+            if not match:
+                raise LibertyError(f"{path}: cannot read the SIZE of {current}: {line.strip()}")
+            areas[current] = round(float(match.group(1)) * float(match.group(2)), 6)
+    return areas
+
+
+def read_results(folder, corner_name, names):
+    records = []
+    for name in names:
+        path = pathlib.Path(folder) / corner_name / f"{name}.json"
+        if not path.is_file():
+            raise LibertyError(f"{path}: no characterisation of {name} at {corner_name}")
+        try:
+            record = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise LibertyError(f"{path}: cannot read ({error})") from None
+        if record.get("cell") != name or record.get("corner", {}).get("name") != corner_name:
+            raise LibertyError(f"{path}: holds {record.get('cell')} at {record.get('corner', {}).get('name')}")
+        records.append(record)
+    return records
+
+
+def table(points, direction, key, grid, where):
+    """Values of one table, rows by input slew and columns by load, from the grid points."""
+    found = {(point["slew"], point["load"]): point[key] for point in points if point["direction"] == direction}
+    rows = []
+    for slew in grid.slews_ns:
+        row = []
+        for load in grid.loads_pf:
+            if (slew, load) not in found:
+                raise LibertyError(f"{where}: no {direction} {key} at slew {slew} ns and load {load} pF")
+            row.append(number(found[(slew, load)]))
+        rows.append(row)
+    return rows
+
+
+def table_lines(kind, template, grid, rows, indent):
+    pad = " " * indent
+    lines = [
+        f"{pad}{kind} ({template}) {{",
+        f'{pad}  index_1 ("{", ".join(number(value) for value in grid.slews_ns)}");',
+        f'{pad}  index_2 ("{", ".join(number(value) for value in grid.loads_pf)}");',
+        f"{pad}  values ( \\",
+    ]
+    for index, row in enumerate(rows):
+        end = ", \\" if index < len(rows) - 1 else " \\"
+        lines.append(f'{pad}    "{", ".join(row)}"{end}')
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def statetable_lines(gate):
+    rows = []
+    for bits in [tuple((number_ >> shift) & 1 for shift in reversed(range(len(gate.inputs))))
+                 for number_ in range(2 ** len(gate.inputs))]:
+        values = dict(zip(gate.inputs, bits))
+        fired = any(all(values[pin] for pin in term) for term in gate.set_terms)
+        next_state = "H" if fired else ("L" if not any(bits) else "N")
+        rows.append(f"{' '.join('H' if bit else 'L' for bit in bits)} : - : {next_state}")
+    lines = [f'    statetable ("{" ".join(gate.inputs)}", "{STATE}") {{']
+    for index, row in enumerate(rows):
+        head = '      table : "' if index == 0 else "               "
+        tail = ' ,\\' if index < len(rows) - 1 else '";'
+        lines.append(f"{head}{row}{tail}")
+    lines.append("    }")
+    return lines
+
+
+def cell_lines(record, area):
+    cell = catalog.cell(record["cell"])
+    gate, grid = cell.gate, cell.grid
+    where = f"{cell.name} at {record['corner']['name']}"
+    arcs = {arc["pin"]: arc for arc in record["arcs"]}
+    if sorted(arcs) != sorted(gate.inputs):
+        raise LibertyError(f"{where}: arcs of {sorted(arcs)}, inputs are {list(gate.inputs)}")
+    leakage = record["leakage"]
+    if len(leakage) < 3:
+        raise LibertyError(f"{where}: leakage in {len(leakage)} states, at least 3 are needed")
+
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)};",
+             f"    cell_leakage_power : {number(sum(s['power_pw'] for s in leakage) / len(leakage))};"]
+    for state in leakage:
+        lines += ["    leakage_power () {", f"      value : {number(state['power_pw'])};",
+                  f'      when : "{state["when"]}";', "    }"]
+    lines += statetable_lines(gate)
+    lines += [f"    pin ({STATE}) {{", '      direction : "internal";', f'      internal_node : "{STATE}";', "    }"]
+
+    # output pin with its arcs and internal energy
+    lines += [f"    pin ({OUTPUT_PIN}) {{", '      direction : "output";', f'      state_function : "{STATE}";',
+              f"      min_capacitance : {number(grid.loads_pf[0])};",
+              f"      max_capacitance : {number(grid.loads_pf[-1])};"]
+    template = f"erhyst_delay_x{cell.drive}"
+    for pin in gate.inputs:
+        points = arcs[pin]["points"]
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_sense : positive_unate;",
+                  "        timing_type : combinational;"]
+        for kind, direction, key in TABLES:
+            lines += table_lines(kind, template, grid, table(points, direction, key, grid, where), 8)
+        lines.append("      }")
+    for pin in gate.inputs:
+        points = arcs[pin]["points"]
+        lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+        for kind, direction in (("rise_power", "rise"), ("fall_power", "fall")):
+            rows = table(points, direction, "energy_pj", grid, where)
+            lines += table_lines(kind, f"erhyst_energy_x{cell.drive}", grid, rows, 8)
+        lines.append("      }")
+    lines.append("    }")
+
+    # input pins: capacitance at the nominal point
+    slew, load = grid.nominal
+    for pin in gate.inputs:
+        at = {point["direction"]: point["capacitance_pf"] for point in arcs[pin]["points"]
+              if point["slew"] == slew and point["load"] == load}
+        if set(at) != {"rise", "fall"}:
+            raise LibertyError(f"{where}: no input charge of {pin} at the nominal point")
+        lines += [f"    pin ({pin}) {{", '      direction : "input";',
+                  f"      capacitance : {number((at['rise'] + at['fall']) / 2)};",
+                  f"      rise_capacitance : {number(at['rise'])};", f"      fall_capacitance : {number(at['fall'])};",
+                  f"      max_transition : {number(grid.slews_ns[-1])};", "    }"]
+    lines.append("  }")
+    return lines
+
+
+def library_text(corner, records, areas):
+    name = f"erhyst_{corner['name']}"
+    lines = [
+        f"/* Erhyst cells at {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C).",
+        f"   Generated by {GENERATOR} from the results of python3 -m erhyst.characterise; do not edit. */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_output_pin_cap : 0;",
+        "  input_threshold_pct_fall : 50;",
+        "  input_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  slew_derate_from_library : 1;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {number(corner['temp'])};",
+        f"  nom_voltage : {number(corner['vdd'])};",
+        f"  operating_conditions ({name}) {{",
+        "    process : 1;",
+        f"    temperature : {number(corner['temp'])};",
+        f"    voltage : {number(corner['vdd'])};",
+        "  }",
+        f"  default_operating_conditions : {name};",
+    ]
+    for drive in sorted({catalog.cell(record["cell"]).drive for record in records}):
+        grid = catalog.GRIDS[drive]
+        indices = [f'    index_1 ("{", ".join(number(value) for value in grid.slews_ns)}");',
+                   f'    index_2 ("{", ".join(number(value) for value in grid.loads_pf)}");']
+        lines += [f"  lu_table_template (erhyst_delay_x{drive}) {{", "    variable_1 : input_net_transition;",
+                  "    variable_2 : total_output_net_capacitance;", *indices, "  }",
+                  f"  power_lut_template (erhyst_energy_x{drive}) {{", "    variable_1 : input_transition_time;",
+                  "    variable_2 : total_output_net_capacitance;", *indices, "  }"]
+    for record in records:
+        if record["cell"] not in areas:
+            raise LibertyError(f"{record['cell']}: no MACRO in the LEF, so its area is unknown")
+        lines += cell_lines(record, areas[record["cell"]])
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Write the Liberty view of each corner.")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="default: every drawn cell")
+    parser.add_argument("--corners", nargs="+", metavar="CORNER", help="default: every corner of the limits file")
+    parser.add_argument("--limits", default="signoff/erhyst.limits.toml")
+    parser.add_argument("--results", default="build/characterise")
+    parser.add_argument("--lef", default="views/lef/erhyst.lef")
+    parser.add_argument("--out", default="build/lib")
+    arguments = parser.parse_args(argv)
+
+    names = arguments.cells or drawn_cells()
+    try:
+        corner_names = [corner["name"] for corner in corners(arguments.limits, arguments.corners)]
+        areas = lef_areas(arguments.lef)
+        out = pathlib.Path(arguments.out)
+        out.mkdir(parents=True, exist_ok=True)
+        for corner_name in corner_names:
+            records = read_results(arguments.results, corner_name, names)
+            path = out / f"erhyst_{corner_name}.lib"
+            path.write_text(library_text(records[0]["corner"], records, areas))
+            print(f"liberty: wrote {path} ({len(records)} cells)", flush=True)
+    except (LibertyError, CharacteriseError, catalog.CatalogError, KeyError) as error:
+        print(f"liberty: error: {error}", file=sys.stderr, flush=True)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,9 +18,10 @@ You need the tools that the project calls: `signoff` (the sign-off command of th
 
 | Command | What it does |
 |---|---|
-| `make` | writes build/gds/CELL.gds and build/gds/erhyst.gds from the PCells, build/lef/erhyst.lef from the GDS, build/verilog/erhyst.v from the catalog, and build/extracted/CELL.spice through `signoff extract` |
+| `make` | writes build/gds/CELL.gds and build/gds/erhyst.gds from the PCells, build/lef/erhyst.lef from the GDS, build/extracted/CELL.spice through `signoff extract`, build/lib/erhyst_CORNER.lib from the characterisation of the extracted netlists, and build/verilog/erhyst.v from the catalog and the committed typical Liberty |
 | `make test` | runs pytest, the reference model and UDP tests, the static check on the schematics and the extracted netlists, `signoff run signoff/erhyst.toml` whole, and prints signoff/pending |
-| `make views` | copies the LEF and Verilog just built over views/lef/erhyst.lef and views/verilog/erhyst.v |
+| `make views` | copies the LEF and Liberty just built over views/lef/ and views/lib/, then writes the Verilog from the new typical Liberty into views/verilog/erhyst.v |
+| `make benchmark` | times the characterisation of the drawn cells on this machine and extrapolates it to the whole library |
 | `make phases` | rewrites tests/cases/phases/GATE.txt from the catalog |
 | `make pwl` | writes the PWL sources of every phase file to build/pwl/GATE.sp |
 
@@ -54,7 +55,7 @@ The reference model (erhyst/model.py) gives the next Z from the inputs, RST and 
 
 ### Verilog
 
-views/verilog/erhyst.v holds one sequential UDP per gate and one module per cell, written by `python3 -m erhyst.views.verilog` from the catalog. Each table row gives the next state IQ, and Z is a buffer of IQ. Rows with an unknown input are written wherever the catalog decides the output anyway (for example A=0, B=x and IQ=0 stays 0 in TH22). The specify blocks come with the Liberty. signoff's logic check simulates the two drawn TH22 cells against these modules.
+views/verilog/erhyst.v holds one sequential UDP per gate and one module per cell, written by `python3 -m erhyst.views.verilog` from the catalog. Each table row gives the next state IQ, and Z is a buffer of IQ. Rows with an unknown input are written wherever the catalog decides the output anyway (for example A=0, B=x and IQ=0 stays 0 in TH22). The specify block of each characterised cell gives the rise and fall delay of each input at the nominal point of the typical Liberty (0.0966 ns input slew and 0.0234 pF load for X1). signoff's logic check simulates the two drawn TH22 cells against these modules.
 
 ### Phase sequences
 
@@ -69,6 +70,29 @@ tests/cases/phases/GATE.txt walks a gate from NULL through every input subset be
 The files are written by `make phases` and committed. `python3 -m erhyst.phases pwl FILE... --out DIR` turns them into PWL sources for the SPICE benches, one phase step every 2 ns with 50 ps edges by default, with the high level given as the parameter `vdd`. A garbled line, an unknown gate or a missing file stops the reader with the file and line named.
 
 The UDP test (tests/udp/, run by tests/test_udp.py) drives all 40 cell modules in Icarus through cocotb. Each cell runs through its phase file and then 2,000 random legal steps with a fixed seed per cell. A data input only rises while the walk heads for DATA and only falls while it heads for NULL, and RST changes alone. Z is compared with the reference model after every step. Its planted case, tests/cases/udp/th23w2_row_flipped.patch, flips the TH23w2 row A=1, C=0 to Z=0 in a copy of the Verilog, and the test fails there.
+
+## Characterisation
+
+`python3 -m erhyst.characterise` simulates each drawn cell in ngspice on the netlist that `signoff extract` writes, at every corner of the specification. Every run has its own folder under build/characterise/CORNER/CELL/ with its own .spiceinit, which loads the OSDI models from `$PDK_ROOT/ihp-sg13g2` and sets one ngspice thread. The runs share as many workers as the process may use cores (`os.sched_getaffinity`).
+
+Each input has a positive-unate arc. A run starts at NULL, raises the side inputs, raises the input (Z rises), lowers the side inputs, and lowers the input (Z falls), once for each of the five input slews in one transient. The five loads run as five transients in the same ngspice process, so the models load once. Where several side states let an input switch Z, each is simulated at the nominal point and the slowest is kept for the whole table. Delays are taken from 50 % of the input to 50 % of Z, and slews from 20 % to 80 %, as in the kit's Liberty. The input edge is a straight ramp whose 20 % to 80 % time is the table's slew. Runs use Gear integration with reltol=1e-4, which stays within 0.8 % of a run at a 2 ps step on the TH22 tables.
+
+Internal energy is the supply energy of each edge, less leakage and, on a rising Z, the load's C V^2. Pin capacitance is the charge drawn by the input during the edge over VDD, at the nominal point. Leakage is read after each reachable state has been held for 10 us, from all sources, in every state of the inputs and Z.
+
+The Liberty cell uses a statetable over the data inputs with the internal node IQ, and Z has `state_function : "IQ"`. A run that fails, prints no measurement, or prints one that cannot be parsed stops the characterisation with the cell, the arc and the log named.
+
+TH22 at the nominal point (0.0966 ns input slew, 0.0234 pF load), from views/lib as written by `make views` on 2026-12-22:
+
+| Cell | Corner | A to Z rise / fall | B to Z rise / fall | C(A), C(B) | Energy from A, rise / fall | Leakage, mean of 6 states |
+|---|---|---|---|---|---|---|
+| erhyst_th22_separate_1 | typ_1p20V_25C | 216.2 / 229.8 ps | 215.8 / 229.6 ps | 6.50, 6.01 fF | 5.89 / 18.45 fJ | 180 pW |
+| erhyst_th22_composite_1 | typ_1p20V_25C | 196.5 / 202.2 ps | 202.8 / 213.6 ps | 2.94, 5.60 fF | 9.50 / 15.18 fJ | 186 pW |
+| erhyst_th22_separate_1 | slow_1p08V_125C | 333.0 / 356.1 ps | 328.4 / 351.2 ps | 6.29, 5.80 fF | 5.11 / 14.88 fJ | 932 pW |
+| erhyst_th22_composite_1 | slow_1p08V_125C | 294.6 / 306.9 ps | 308.3 / 328.1 ps | 2.84, 5.40 fF | 7.80 / 12.19 fJ | 844 pW |
+
+The composite cell is faster and its A input carries half the load, because A drives one transistor of each network there. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes both cells at both corners.
+
+`make benchmark` on 2026-12-22 characterised the two TH22 cells at both corners in 4.5 s on 8 cores (27.9 s of ngspice jobs: 3.09 s an arc job of 25 points, 0.13 s a leakage state). Extrapolated from these rates to all 40 cells of the catalog at two corners, with a one-point search run counted as a tenth of an arc job, it would take 9.1 minutes on 2 cores, against the budget of 15.
 
 ## Circuits
 
@@ -111,9 +135,10 @@ Each diffusion row has an outer contact level next to its rail and an inner one 
 | GDS | build/gds/ (not committed) | `make gds` |
 | Schematic (CDL) | cells/ | written as source |
 | LEF | views/lef/erhyst.lef | `python3 -m erhyst.views.lef`, from the Metal1 pin shapes; all other Metal1 is OBS |
-| Verilog | views/verilog/erhyst.v | `python3 -m erhyst.views.verilog`, from the catalog |
+| Liberty | views/lib/erhyst_typ_1p20V_25C.lib, views/lib/erhyst_slow_1p08V_125C.lib | `python3 -m erhyst.characterise`, then `python3 -m erhyst.views.liberty` |
+| Verilog | views/verilog/erhyst.v | `python3 -m erhyst.views.verilog`, from the catalog and the typical Liberty |
 
-signoff's rebuilt check compares the committed LEF and Verilog with the ones just built.
+signoff's rebuilt check compares the committed LEF, Liberty and Verilog with the ones just built.
 
 ## Open items
 
