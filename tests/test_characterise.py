@@ -183,3 +183,44 @@ def test_extrapolation_scales_with_jobs():
 def test_extrapolation_needs_both_kinds():
     with pytest.raises(ValueError):
         benchmark.extrapolate([run.Job(TYPICAL, CELL.name, "arc", (), 1.0)], 2)
+
+
+
+def fake_measures(tmp_path, monkeypatch, **rise):
+    """A fake ngspice that prints one plausible rise and fall, with the rise's values changed as given."""
+    lines = ["load_index = 0"]
+    for edge in ("r0", "f0"):
+        values = {"delay": "1e-10", "slew": "5e-11", "supply": "-1e-14", "input": "-7e-15",
+                  "z": "1.2" if edge == "r0" else "0"}
+        if edge == "r0":
+            values.update(rise)
+        lines += [f"{edge}_{kind} = {value}" for kind, value in values.items()]
+    lines.append("run_complete = 1")
+    fake_ngspice(tmp_path, monkeypatch, "".join(f"echo '{line}'\n" for line in lines))
+
+
+def measure_nominal(tmp_path):
+    slew, load = CELL.grid.nominal
+    return run.measure_arc(CELL, TYPICAL, arcs.arcs(CELL.gate)["A"][0], [slew], [load], tmp_path / "run", NETLIST)
+
+
+@pytest.mark.parametrize("delay,fails", [("-8.0e-11", False), ("-8.1e-11", True)], ids=["inside", "past"])
+def test_delay_before_input_start_fails(tmp_path, monkeypatch, delay, fails):
+    # the nominal ramp is 161 ps, so a delay below -80.5 ps puts Z before the input's start
+    fake_measures(tmp_path, monkeypatch, delay=delay)
+    if fails:
+        with pytest.raises(arcs.CharacteriseError, match="edge r0 at load 0.0234 pF gives delay"):
+            measure_nominal(tmp_path)
+    else:
+        assert measure_nominal(tmp_path)[0]["delay_ns"] == pytest.approx(-0.08)
+
+
+@pytest.mark.parametrize("level,fails", [("1.1772", False), ("1.1748", True)], ids=["inside", "past"])
+def test_unsettled_output_fails(tmp_path, monkeypatch, level, fails):
+    # Z must end within 2 % of VDD (24 mV at 1.2 V) of its rail
+    fake_measures(tmp_path, monkeypatch, z=level)
+    if fails:
+        with pytest.raises(arcs.CharacteriseError, match="Z is 1.175 V at the end of edge r0"):
+            measure_nominal(tmp_path)
+    else:
+        assert len(measure_nominal(tmp_path)) == 2

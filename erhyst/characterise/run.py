@@ -70,8 +70,11 @@ def measure_arc(cell, corner, arc, slews, loads, folder, netlist):
             if abs(got["z"] - rail) > SETTLED * vdd:
                 raise CharacteriseError(
                     f"{where}: Z is {got['z']:.3f} V at the end of edge {edge.name}, load {load} pF (log {log})")
-            if got["delay"] <= 0 or got["slew"] <= 0:
-                raise CharacteriseError(f"{where}: edge {edge.name} at load {load} pF has no positive delay and slew")
+            # a slow input may pass Z before its own midpoint, but never before it starts
+            if got["slew"] <= 0 or got["delay"] * 1e12 <= -edge.ramp_ps / 2:
+                raise CharacteriseError(
+                    f"{where}: edge {edge.name} at load {load} pF gives delay {got['delay']:.3g} s and slew "
+                    f"{got['slew']:.3g} s (log {log})")
             results.append({
                 "direction": edge.direction,
                 "slew": slews[edge.slew_index],
