@@ -35,7 +35,7 @@ liberty: characterise lef
 views: lef liberty
 	cp build/lef/erhyst.lef views/lef/erhyst.lef
 	cp build/lib/*.lib views/lib/
-	$(PYTHON) -m erhyst.views.verilog --liberty $(TYPICAL) --out build/verilog/erhyst.v
+	$(MAKE) --no-print-directory verilog PYTHON=$(PYTHON)
 	cp build/verilog/erhyst.v views/verilog/erhyst.v
 
 # characterisation time on this machine, with its extrapolation to the whole library

@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import itertools
 import json
 import pathlib
 import re
@@ -11,6 +12,7 @@ from erhyst import catalog
 from erhyst.catalog import OUTPUT_PIN
 from erhyst.characterise.run import corners, drawn_cells
 from erhyst.characterise.arcs import CharacteriseError
+from erhyst.model import set_value
 
 GENERATOR = "python3 -m erhyst.views.liberty"
 STATE = "IQ"
@@ -225,11 +227,9 @@ def table_lines(kind, template, grid, rows, indent):
 
 def statetable_lines(gate):
     rows = []
-    for bits in [tuple((number_ >> shift) & 1 for shift in reversed(range(len(gate.inputs))))
-                 for number_ in range(2 ** len(gate.inputs))]:
+    for bits in itertools.product((0, 1), repeat=len(gate.inputs)):
         values = dict(zip(gate.inputs, bits))
-        fired = any(all(values[pin] for pin in term) for term in gate.set_terms)
-        next_state = "H" if fired else ("L" if not any(bits) else "N")
+        next_state = "H" if set_value(gate, values) else ("N" if any(bits) else "L")
         rows.append(f"{' '.join('H' if bit else 'L' for bit in bits)} : - : {next_state}")
     lines = [f'    statetable ("{" ".join(gate.inputs)}", "{STATE}") {{']
     for index, row in enumerate(rows):
