@@ -1,4 +1,4 @@
-# Layout generator: build both TH22 cells and refuse bad requests
+# Layout generator: build every cell and refuse bad requests
 
 import subprocess
 import sys
@@ -6,17 +6,19 @@ import sys
 import klayout.db as db
 import pytest
 
+from erhyst.layout import rows
 from erhyst.layout.placer import Gap, Gate, Placement
 from erhyst.pcells import build
 
 
-def test_build_writes_both_cells(tmp_path):
+def test_build_writes_every_cell(tmp_path):
     build.build(tmp_path)
     layout = db.Layout()
     layout.read(str(tmp_path / "erhyst.gds"))
     names = sorted(cell.name for cell in layout.top_cells())
     print("top cells:", names)
-    assert names == ["erhyst_th22_composite_1", "erhyst_th22_separate_1"]
+    assert names == sorted(build.cell_names())
+    assert len(names) == 6
     for name in names:
         box = layout.cell(name).bbox_per_layer(layout.layer(189, 4))
         print(name, "outline", box)
@@ -47,3 +49,58 @@ def test_placer_refuses_break_at_row_end():
 def test_placer_refuses_output_and_network_gates_in_one_run():
     with pytest.raises(ValueError):
         Placement([Gap(), Gate("A"), Gap(), Gate("ZB", output=True), Gap()]).activ_runs("n")
+
+
+def narrow_row(tall=False):
+    return Placement([
+        Gap(), Gate("A"), Gap(ntall=tall), Gate("B", narrow="np"), Gap(), Gate("C", narrow="n"), Gap(),
+    ])
+
+
+def test_narrow_gate_takes_the_strip():
+    place = narrow_row()
+    boxes = place.activ_boxes("n")
+    for x, gate in zip(place.g, place.gates):
+        under = [box for box in boxes if box[0] <= x - 65 and box[1] >= x + 65]
+        heights = {(box[2], box[3]) for box in under}
+        print(gate.net, gate.narrow, heights)
+        if "n" in gate.narrow:
+            assert heights == {rows.NMOS_NARROW}
+        else:
+            assert rows.NMOS_ACTIV in heights
+
+
+def test_full_height_activ_keeps_clear_of_narrow_poly():
+    for tall in (False, True):
+        place = narrow_row(tall)
+        full = [box for box in place.activ_boxes("n") if box[2:] == rows.NMOS_ACTIV]
+        for x, gate in zip(place.g, place.gates):
+            if "n" not in gate.narrow:
+                continue
+            gaps = [min(abs(box[0] - (x + 65)), abs(box[1] - (x - 65))) for box in full]
+            print("tall" if tall else "flat", gate.net, "nearest full Activ", min(gaps))
+            assert min(gaps) >= 70
+
+
+def test_tall_gap_moves_the_contact_off_the_narrow_gate():
+    flat = narrow_row(False)
+    tall = narrow_row(True)
+    print("flat", flat.g, flat.d, "tall", tall.g, tall.d)
+    assert tall.g[1] - tall.g[0] == flat.g[1] - flat.g[0] + 30
+    assert tall.g[1] - 65 - (tall.d[1] + 80) == 140
+    assert flat.g[1] - 65 - (flat.d[1] + 80) == 110
+
+
+def test_pmos_row_of_an_n_only_narrow_gate_stays_wide():
+    place = narrow_row()
+    x = place.g[2]
+    heights = {box[2:] for box in place.activ_boxes("p") if box[0] <= x - 65 and box[1] >= x + 65}
+    print("C in the PMOS row", heights)
+    assert rows.PMOS_ACTIV in heights
+
+
+def test_placer_refuses_bad_narrow_rows():
+    with pytest.raises(ValueError):
+        Placement([Gap(), Gate("A", narrow="x"), Gap()])
+    with pytest.raises(ValueError):
+        Placement([Gap(), Gate("ZB", output=True, narrow="n"), Gap()])

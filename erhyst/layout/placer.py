@@ -2,19 +2,32 @@
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from erhyst.layout import rows
 from erhyst.layout.primitives import ACTIV_ENCL, CONT, POLY_L
 
 CONT_TO_GATE = 110       # Cnt.f
+POLY_TO_ACTIV = 70       # Gat.d
 ACTIV_SPACE = 210        # Act.b
 EDGE_MARGIN = 110        # half of Act.b across an abutment, rounded up
 GRID = 5
 
+# A contact above a narrow device's strip sits in full-height Activ, which keeps Gat.d from the
+# narrow gate's bare poly, so the contact moves this much further from that gate.
+TALL_EXTRA = POLY_TO_ACTIV + ACTIV_ENCL - CONT_TO_GATE
+
 
 @dataclass
 class Gate:
+    """One poly column.
+
+    narrow names the rows ('n', 'p' or both) where the device only holds a state. Its Activ
+    there is the row's narrow strip next to the rail.
+    """
     net: str
     output: bool = False      # output stage: its Activ runs take the output widths
+    narrow: str = ""
 
 
 @dataclass
@@ -24,10 +37,24 @@ class Gap:
     extra widens the gap (at an end: moves the contact away from the gate).
     nbreak and pbreak cut the NMOS or PMOS diffusion in the middle of the gap,
     leaving a contact on either side.
+    ntall and ptall mark a gap whose contact in that row lies outside a neighbouring narrow
+    device's strip, so the gap keeps full-height Activ there.
     """
     extra: int = 0
     nbreak: bool = False
     pbreak: bool = False
+    ntall: bool = False
+    ptall: bool = False
+
+    def tall(self, row):
+        return self.ntall if row == "n" else self.ptall
+
+    def cut(self, row):
+        return self.nbreak if row == "n" else self.pbreak
+
+
+def _narrow(gate, row):
+    return gate is not None and row in gate.narrow
 
 
 class Placement:
@@ -45,24 +72,46 @@ class Placement:
         for end in (self.gaps[0], self.gaps[-1]):
             if end.nbreak or end.pbreak:
                 raise ValueError("a row end cannot carry a break")
+        for gate in self.gates:
+            if set(gate.narrow) - {"n", "p"}:
+                raise ValueError(f"gate {gate.net}: narrow takes 'n' and 'p' only")
+            if gate.output and gate.narrow:
+                raise ValueError(f"gate {gate.net}: an output device cannot be narrow")
         self._place()
 
-    def _place(self):
-        contacted = CONT_TO_GATE + CONT + CONT_TO_GATE
-        end_run = CONT_TO_GATE + CONT + ACTIV_ENCL
-        split = 2 * end_run + ACTIV_SPACE
+    def _neighbours(self, index):
+        left = self.gates[index - 1] if index > 0 else None
+        right = self.gates[index] if index < len(self.gates) else None
+        return left, right
 
+    def _clearance(self, index, side):
+        """Contact to gate distance on one side of gap index."""
+        gap = self.gaps[index]
+        left, right = self._neighbours(index)
+        gate = left if side == "left" else right
+        for row in "np":
+            if gap.tall(row) and _narrow(gate, row):
+                return CONT_TO_GATE + TALL_EXTRA
+        return CONT_TO_GATE
+
+    def _place(self):
         # gate centres, from a provisional origin at the first Activ edge
-        x = end_run + self.gaps[0].extra + POLY_L // 2
+        first = self._clearance(0, "right")
+        x = ACTIV_ENCL + CONT + first + self.gaps[0].extra + POLY_L // 2
         self.g = []
-        for index, gate in enumerate(self.gates):
+        for index in range(len(self.gates)):
             self.g.append(x)
-            gap = self.gaps[index + 1]
             if index + 1 < len(self.gates):
-                span = split if (gap.nbreak or gap.pbreak) else contacted
+                gap = self.gaps[index + 1]
+                left = self._clearance(index + 1, "left")
+                right = self._clearance(index + 1, "right")
+                if gap.nbreak or gap.pbreak:
+                    span = left + right + 2 * (CONT + ACTIV_ENCL) + ACTIV_SPACE
+                else:
+                    span = left + CONT + right
                 x += POLY_L + span + gap.extra
-        right_edge = self.g[-1] + POLY_L // 2 + end_run + self.gaps[-1].extra
-        content = right_edge
+        last = self._clearance(len(self.gaps) - 1, "left")
+        content = self.g[-1] + POLY_L // 2 + last + CONT + ACTIV_ENCL + self.gaps[-1].extra
 
         site = rows.template()["site_width"]
         width = -(-(content + 2 * EDGE_MARGIN) // site) * site
@@ -77,20 +126,25 @@ class Placement:
         for index, gap in enumerate(self.gaps):
             left_gate = self.g[index - 1] if index > 0 else None
             right_gate = self.g[index] if index < len(self.g) else None
+            if left_gate is not None:
+                from_left = left_gate + POLY_L // 2 + self._clearance(index, "left") + CONT // 2
+            if right_gate is not None:
+                from_right = right_gate - POLY_L // 2 - self._clearance(index, "right") - CONT // 2
             if left_gate is None:
-                centre = right_gate - POLY_L // 2 - CONT_TO_GATE - CONT // 2 - gap.extra
+                centre = from_right - gap.extra
                 self.d.append(centre)
                 self.dl.append(centre)
                 self.dr.append(centre)
             elif right_gate is None:
-                centre = left_gate + POLY_L // 2 + CONT_TO_GATE + CONT // 2 + gap.extra
+                centre = from_left + gap.extra
                 self.d.append(centre)
                 self.dl.append(centre)
                 self.dr.append(centre)
             else:
-                self.d.append((left_gate + right_gate) // 2 // GRID * GRID)
-                self.dl.append(left_gate + POLY_L // 2 + CONT_TO_GATE + CONT // 2)
-                self.dr.append(right_gate - POLY_L // 2 - CONT_TO_GATE - CONT // 2)
+                middle = (from_left + from_right) // 2 // GRID * GRID
+                self.d.append(middle)
+                self.dl.append(from_left)
+                self.dr.append(from_right)
 
         self.left_activ = self.d[0] - CONT // 2 - ACTIV_ENCL
         self.right_activ = self.d[-1] + CONT // 2 + ACTIV_ENCL
@@ -102,8 +156,7 @@ class Placement:
         output = False
         for index, gap in enumerate(self.gaps[1:-1], start=1):
             output = output or self.gates[index - 1].output
-            cut = gap.nbreak if row == "n" else gap.pbreak
-            if cut:
+            if gap.cut(row):
                 runs.append((start, self.dl[index] + CONT // 2 + ACTIV_ENCL, output))
                 start = self.dr[index] - CONT // 2 - ACTIV_ENCL
                 output = False
@@ -115,16 +168,54 @@ class Placement:
                 raise ValueError(f"Activ run {x1}..{x2} mixes output and network gates")
         return runs
 
+    def activ_boxes(self, row):
+        """Activ boxes of one row: full height where a wide device or a tall contact needs it,
+        the narrow strip elsewhere, and full height kept Gat.d clear of every narrow gate."""
+        network = rows.NMOS_ACTIV if row == "n" else rows.PMOS_ACTIV
+        output_stage = rows.NMOS_OUTPUT_ACTIV if row == "n" else rows.PMOS_OUTPUT_ACTIV
+        strip = rows.NMOS_NARROW if row == "n" else rows.PMOS_NARROW
+        half = POLY_L // 2
+        boxes = []
+        for x1, x2, output in self.activ_runs(row):
+            full = output_stage if output else network
+            inside = [index for index, x in enumerate(self.g) if x1 < x < x2]
+
+            # gates
+            for index in inside:
+                y1, y2 = strip if _narrow(self.gates[index], row) else full
+                boxes.append((self.g[index] - half, self.g[index] + half, y1, y2))
+
+            # diffusion between and beyond the gates
+            edges = [x1] + [x for index in inside for x in (self.g[index] - half, self.g[index] + half)] + [x2]
+            for position, (left_x, right_x) in enumerate(zip(edges[0::2], edges[1::2])):
+                left = self.gates[inside[position - 1]] if position > 0 else None
+                right = self.gates[inside[position]] if position < len(inside) else None
+                gap = self.gaps[inside[0] + position]
+                left_narrow = _narrow(left, row)
+                right_narrow = _narrow(right, row)
+                boxes.append((left_x, right_x, *strip))
+                wide_neighbour = (left is not None and not left_narrow) or (right is not None and not right_narrow)
+                if wide_neighbour or gap.tall(row) or left is None or right is None:
+                    if left is None and right_narrow and not gap.tall(row):
+                        continue
+                    if right is None and left_narrow and not gap.tall(row):
+                        continue
+                    lo = left_x + (POLY_TO_ACTIV if left_narrow else 0)
+                    hi = right_x - (POLY_TO_ACTIV if right_narrow else 0)
+                    if hi - lo < CONT + 2 * ACTIV_ENCL and (left_narrow or right_narrow):
+                        raise ValueError(f"gap at {left_x}..{right_x} too short for full-height Activ")
+                    boxes.append((lo, hi, *full))
+        return boxes
+
     def draw_devices(self, canvas):
         """Activ of both rows and one GatPoly column per gate."""
-        heights = (
-            ("n", rows.NMOS_ACTIV, rows.NMOS_OUTPUT_ACTIV),
-            ("p", rows.PMOS_ACTIV, rows.PMOS_OUTPUT_ACTIV),
-        )
-        for row, network, output_stage in heights:
-            for x1, x2, output in self.activ_runs(row):
-                y1, y2 = output_stage if output else network
-                canvas.activ(x1, x2, y1, y2)
+        for row in "np":
+            region = db.Region()
+            for x1, x2, y1, y2 in self.activ_boxes(row):
+                region.insert(db.Box(x1, y1, x2, y2))
+            region.merge()
+            for polygon in region.each():
+                canvas.activ_polygon(polygon)
         bottom = min(rows.NMOS_ACTIV[0], rows.NMOS_OUTPUT_ACTIV[0]) - rows.POLY_ENDCAP
         top = max(rows.PMOS_ACTIV[1], rows.PMOS_OUTPUT_ACTIV[1]) + rows.POLY_ENDCAP
         for x in self.g:

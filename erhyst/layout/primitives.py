@@ -75,6 +75,9 @@ class CellCanvas:
     def activ(self, x1, x2, y1, y2):
         self.box("Activ", x1, y1, x2, y2)
 
+    def activ_polygon(self, polygon):
+        self.cell.shapes(self.layers["Activ"]).insert(polygon)
+
     def poly(self, x, y1, y2):
         self.box("GatPoly", x - POLY_L // 2, y1, x + POLY_L // 2, y2)
 
@@ -122,6 +125,11 @@ class CellCanvas:
             self.strap(x, 0, level)
         else:
             self.strap(x, level, self.template["height"])
+
+    def landing(self, x1, y1, x2, y2):
+        """Metal1 and pin shape for a Via1 landing; it must touch a labelled pin shape of its net."""
+        self.box("Metal1", x1, y1, x2, y2)
+        self.box("Metal1.pin", x1, y1, x2, y2)
 
     def pin_on_wire(self, net, y, x1, x2, ext=CONT_ENDCAP):
         """Pin over a horizontal wire drawn by hwire with its default endcaps."""

@@ -55,6 +55,8 @@ NMOS_ACTIV = (480, 1120)
 PMOS_ACTIV = (2240, 3300)
 NMOS_OUTPUT_ACTIV = (480, 1220)      # output inverter, sg13g2_inv_1 widths
 PMOS_OUTPUT_ACTIV = (2180, 3300)
+NMOS_NARROW = (480, 780)             # hold devices, one contact high, next to the rail
+PMOS_NARROW = (3000, 3300)
 POLY_ENDCAP = 180            # Gat.c
 
 N_OUT = 630

@@ -3,13 +3,14 @@
 import klayout.db as db
 
 from erhyst.layout.placer import Gap, Gate, Placement
-from erhyst.layout.primitives import CONT, CellCanvas
+from erhyst.layout.primitives import CONT, WIRE, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
 
 # output inverter, then Z, B, Z, B, A; the PMOS row breaks after the inverter
 COLUMNS = [
-    Gap(extra=185), Gate("ZB", output=True), Gap(nbreak=True, pbreak=True), Gate("Z"), Gap(), Gate("B"), Gap(),
-    Gate("Z"), Gap(), Gate("B"), Gap(extra=270), Gate("A"), Gap(),
+    Gap(extra=185), Gate("ZB", output=True), Gap(nbreak=True, pbreak=True, ptall=True), Gate("Z", narrow="np"),
+    Gap(ntall=True), Gate("B"), Gap(ptall=True), Gate("Z", narrow="np"), Gap(), Gate("B", narrow="np"),
+    Gap(extra=270, ntall=True, ptall=True), Gate("A"), Gap(),
 ]
 
 
@@ -49,11 +50,11 @@ def draw(layout, cell, drive=1):
     canvas.cont(d[6], N_OUT)
     canvas.hwire(N_OUT, d[4], d[6], ext1=-CONT // 2)
 
-    # q1: over VDD, then above ZB to the A source
-    canvas.cont(dr[1], P_IN)
-    canvas.cont(d[3], P_IN)
-    canvas.hwire(P_IN, dr[1], d[4], ext2=-CONT // 2)
-    canvas.vwire(d[4], P_IN, P_OUT, ext1=0, ext2=0)
+    # q1: over VDD, then above ZB to the A source; P_IN stays free for the B landing
+    canvas.cont(dr[1], P_MID)
+    canvas.cont(d[3], P_MID)
+    canvas.hwire(P_MID, dr[1], d[4], ext2=-CONT // 2)
+    canvas.vwire(d[4], P_MID, P_OUT, ext1=0, ext2=0)
     canvas.cont(d[6], P_OUT)
     canvas.hwire(P_OUT, d[4], d[6], ext1=-CONT // 2)
 
@@ -73,13 +74,16 @@ def draw(layout, cell, drive=1):
     canvas.hwire(BAND1, d[0], g[3], ext1=0)
     canvas.hwire(BAND2, g[0], d[5], ext2=0)
     canvas.hwire(BAND3, g[2], g[4])
-    pad = (g[5] - CONT // 2, BAND1 - CONT // 2, g[5] + CONT // 2 + 100, BAND3 + CONT // 2)
+    pitch = canvas.template["pin_pitch"]
+    pad = (g[5] - CONT // 2, BAND1 - CONT // 2, 9 * pitch + 105, BAND3 + CONT // 2)
     canvas.metal(*pad)
 
-    # pins
+    # pins, each with a Via1 landing on a Metal2 track
     canvas.pin("A", *pad)
     canvas.pin_on_wire("B", BAND3, g[2], g[4])
+    canvas.landing(6 * pitch - 105, BAND3 - WIRE // 2, 6 * pitch + 105, BAND3 - WIRE // 2 + 290)
     canvas.pin_strap("Z", d[0], N_OUT, P_OUT)
+    canvas.landing(pitch - 105, N_OUT - CONT // 2, pitch + 105, N_IN + CONT // 2)
     return canvas
 
 

@@ -3,13 +3,14 @@
 import klayout.db as db
 
 from erhyst.layout.placer import Gap, Gate, Placement
-from erhyst.layout.primitives import CellCanvas
+from erhyst.layout.primitives import CONT, WIRE, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
 
 # hold1 A, hold1 B, set B, set A, hold1 Z, output inverter
 COLUMNS = [
-    Gap(extra=135), Gate("A"), Gap(), Gate("B"), Gap(), Gate("B"), Gap(), Gate("A"),
-    Gap(), Gate("Z"), Gap(nbreak=True, pbreak=True), Gate("ZB", output=True), Gap(extra=185),
+    Gap(extra=135, ntall=True, ptall=True), Gate("A", narrow="np"), Gap(), Gate("B", narrow="np"),
+    Gap(ntall=True, ptall=True), Gate("B"), Gap(), Gate("A"), Gap(), Gate("Z", narrow="np"),
+    Gap(nbreak=True, pbreak=True, ntall=True, ptall=True), Gate("ZB", output=True), Gap(extra=185),
 ]
 
 
@@ -26,10 +27,10 @@ def draw(layout, cell, drive=1):
     canvas.cont(d[0], N_IN)
     canvas.cont(d[2], N_IN)
     canvas.hwire(N_IN, d[0], d[2])
-    canvas.cont(d[0], P_IN)
-    canvas.cont(d[2], P_IN)
-    canvas.hwire(P_IN, d[0], d[2])
-    canvas.vwire(d[0], N_IN, P_IN)
+    canvas.cont(d[0], P_MID)
+    canvas.cont(d[2], P_MID)
+    canvas.hwire(P_MID, d[0], d[2])
+    canvas.vwire(d[0], N_IN, P_MID)
 
     # n2: hold1 A/B sources to the hold1 Z drain, over ZB and under VSS
     canvas.cont(d[1], N_OUT)
@@ -64,20 +65,26 @@ def draw(layout, cell, drive=1):
     canvas.strap(d[6], N_OUT, P_OUT)
 
     # gate contacts
-    for index, level in ((0, BAND1), (1, BAND3), (2, BAND3), (3, BAND1), (4, BAND1), (5, BAND2)):
+    for index, level in ((0, BAND2), (1, BAND3), (2, BAND3), (3, BAND2), (4, BAND3), (5, BAND2)):
         canvas.gate_pad(g[index], level)
         canvas.cont(g[index], level)
 
-    # A, B, Z feedback and ZB to the inverter gate
-    canvas.hwire(BAND1, g[0], g[3])
+    # ZB to the inverter gate, A, B and Z feedback
+    canvas.hwire(BAND1, d[0], g[5], ext1=0)
+    canvas.vwire(g[5], BAND1, BAND2, ext1=0, ext2=0)
+    canvas.contact_pad(g[5], BAND2)
+    canvas.hwire(BAND2, g[0], g[3])
     canvas.hwire(BAND3, g[1], g[2])
-    canvas.hwire(BAND1, g[4], d[6], ext2=0)
-    canvas.hwire(BAND2, d[0], g[5], ext1=0)
+    canvas.hwire(BAND3, g[4], d[6], ext2=0)
 
-    # pins
-    canvas.pin_on_wire("A", BAND1, g[0], g[3])
+    # pins, each with a Via1 landing on a Metal2 track
+    pitch = canvas.template["pin_pitch"]
+    canvas.pin_on_wire("A", BAND2, g[0], g[3])
+    canvas.landing(5 * pitch - 145, BAND2 - WIRE // 2, 5 * pitch + 145, BAND2 - WIRE // 2 + 210)
     canvas.pin_on_wire("B", BAND3, g[1], g[2])
+    canvas.landing(3 * pitch - 105, BAND3 - WIRE // 2, 3 * pitch + 105, BAND3 - WIRE // 2 + 290)
     canvas.pin_strap("Z", d[6], N_OUT, P_OUT)
+    canvas.landing(9 * pitch - 105, N_OUT - CONT // 2, 9 * pitch + 105, N_IN + CONT // 2)
     return canvas
 
 

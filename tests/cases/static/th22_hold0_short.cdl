@@ -12,21 +12,21 @@
 .SUBCKT erhyst_th22_separate_1 A B Z VDD VSS
 *.PININFO A:I B:I Z:O VDD:B VSS:B
 * hold1
-MN1 ZB A n2 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
-MN2 n2 B ZB VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MN1 ZB A n2 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+MN2 n2 B ZB VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 * set
 MN3 ZB B n1 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
 MN4 n1 A VSS VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
 * hold1 feedback
-MN5 VSS Z n2 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MN5 VSS Z n2 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 * hold0
-MP1 ZB A p2 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
-MP2 p2 B ZB VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
+MP1 ZB A p2 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
+MP2 p2 B ZB VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 * reset
 MP3 ZB B p1 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
 MP4 p1 A VDD VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
 * hold0 feedback
-MP5 VDD VSS p2 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
+MP5 VDD VSS p2 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 * output inverter
 MN6 Z ZB VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
 MP6 Z ZB VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
