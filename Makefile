@@ -5,13 +5,19 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/erhyst.toml
 TYPICAL = views/lib/erhyst_typ_1p20V_25C.lib
+CELLS := $(shell $(PYTHON) -c 'from erhyst.pcells.build import cell_names; print(" ".join(cell_names()))')
+SCHEMATICS = $(sort $(wildcard cells/*.cdl))
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+ifeq ($(CELLS),)
+$(error no cell names from erhyst.pcells.build; check that $(PYTHON) imports klayout)
+endif
 
 define stage
 	@start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all gds lef verilog characterise liberty views phases pwl extract static pytest models benchmark signoff pending test clean
+.PHONY: all gds lef verilog characterise liberty views phases pwl extract static bench compositions pytest models benchmark signoff pending test clean
 
 all: gds lef verilog extract liberty
 
@@ -53,7 +59,17 @@ extract: gds
 	$(call stage,extract,$(SIGNOFF) extract $(CONFIG))
 
 static: extract
-	$(call stage,static,$(PYTHON) -m erhyst.check.static cells/th22_separate.cdl cells/th22_composite.cdl build/extracted/erhyst_th22_separate_1.spice build/extracted/erhyst_th22_composite_1.spice)
+	$(call stage,static,$(PYTHON) -m erhyst.check.static $(SCHEMATICS) $(EXTRACTED))
+
+# set and reset delay and cycle energy of the TH22 cells at the typical corner
+bench: extract
+	$(call stage,bench,$(PYTHON) -m erhyst.bench.set_reset build/extracted/erhyst_th22_separate_1.spice build/extracted/erhyst_th22_composite_1.spice)
+
+# kit compositions of the central gates: equivalence with each function, and area
+compositions:
+	mkdir -p build/kit
+	yosys -q -c doc/kit/compositions.tcl
+	grep -h "Chip area" build/kit/*.stat
 
 pytest:
 	$(call stage,pytest,$(PYTHON) -m pytest -q tests --ignore=tests/test_model.py --ignore=tests/test_udp.py)

@@ -7,6 +7,7 @@ import re
 import pytest
 
 from erhyst import catalog
+from erhyst.pcells import build
 from erhyst.views import liberty, verilog
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -114,20 +115,20 @@ def test_garbled_liberty_fails(text, message):
 def test_committed_typical_gives_verilog_delays():
     library = liberty.read(TYPICAL)
     text = verilog.library_text(TYPICAL)
-    for name in ("erhyst_th22_separate_1", "erhyst_th22_composite_1"):
+    for name in build.cell_names():
         delays = liberty.nominal_delays(library, catalog.cell(name), TYPICAL)
         module = text[text.index(f"module {name} "):]
         module = module[:module.index("endmodule")]
         for pin, (rise, fall) in delays.items():
             assert f"({pin} => Z) = ({rise:.4f}, {fall:.4f});" in module
-    later = text[text.index("module erhyst_th23_separate_1 "):]
+    later = text[text.index("module erhyst_th22n_separate_1 "):]
     assert "specify" not in later[:later.index("endmodule")]
 
 
 def test_cell_missing_from_liberty_fails():
     library = liberty.read(TYPICAL)
     with pytest.raises(liberty.LibertyError, match="the Liberty has 0 such cells"):
-        liberty.nominal_delays(library, catalog.cell("erhyst_th23_separate_1"), TYPICAL)
+        liberty.nominal_delays(library, catalog.cell("erhyst_th22n_separate_1"), TYPICAL)
 
 
 def test_missing_liberty_stops_verilog(tmp_path):

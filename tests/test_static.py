@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+from erhyst import catalog
 from erhyst.check import static
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -62,12 +63,25 @@ def only(path):
 
 # check the library schematics
 
-@pytest.mark.parametrize("path", [SEPARATE, COMPOSITE], ids=["separate", "composite"])
+SCHEMATICS = sorted((ROOT / "cells").glob("*.cdl"))
+
+
+def test_every_central_cell_has_a_schematic():
+    names = [path.stem for path in SCHEMATICS]
+    print(names)
+    assert names == ["th22_composite", "th22_separate", "th23_composite", "th23_separate",
+                     "th23w2_composite", "th23w2_separate"]
+
+
+@pytest.mark.parametrize("path", SCHEMATICS, ids=[path.stem for path in SCHEMATICS])
 def test_schematic_passes(path):
+    gate = catalog.gate(path.stem.split("_")[0].upper().replace("W2", "w2"))
     result = only(path)
+    print(path.name, result.inputs, result.vectors, result.states)
     assert result.passed
-    assert (result.vectors, result.states) == (4, 8)
-    assert result.inputs == ["A", "B"]
+    width = len(gate.inputs)
+    assert (result.vectors, result.states) == (2 ** width, 2 ** (width + 1))
+    assert result.inputs == list(gate.inputs)
     assert result.state_nodes == ["ZB"]
 
     done = run(path)
@@ -91,6 +105,16 @@ def test_missing_hold1_floats():
     assert done.returncode == 1
     assert "FAIL" in done.stdout
     assert "A=1 B=0 Z=1: ZB floating" in done.stdout
+
+
+def test_missing_weight2_set_device_floats():
+    result = only(CASES / "th23w2_no_weight2.cdl")
+    floating = [((("A", 1), ("B", b), ("C", c)), 0, "ZB", "floating") for b, c in ((0, 0), (0, 1), (1, 0))]
+    assert cases(result) == floating
+
+    done = run(CASES / "th23w2_no_weight2.cdl")
+    assert done.returncode == 1
+    assert "A=1 B=0 C=0 Z=0: ZB floating" in done.stdout
 
 
 def test_hold0_short():

@@ -2,7 +2,9 @@
 
 import klayout.db as db
 
-from erhyst.pcells import th22_composite, th22_separate
+from erhyst.pcells import (
+    th22_composite, th22_separate, th23_composite, th23_separate, th23w2_composite, th23w2_separate,
+)
 
 LIBRARY_NAME = "Erhyst"
 
@@ -10,6 +12,10 @@ LIBRARY_NAME = "Erhyst"
 PCELLS = {
     "th22_separate": (th22_separate.TH22Separate, "erhyst_th22_separate"),
     "th22_composite": (th22_composite.TH22Composite, "erhyst_th22_composite"),
+    "th23_separate": (th23_separate.TH23Separate, "erhyst_th23_separate"),
+    "th23_composite": (th23_composite.TH23Composite, "erhyst_th23_composite"),
+    "th23w2_separate": (th23w2_separate.TH23W2Separate, "erhyst_th23w2_separate"),
+    "th23w2_composite": (th23w2_composite.TH23W2Composite, "erhyst_th23w2_composite"),
 }
 
 

@@ -397,8 +397,8 @@ module erhyst_th22_separate_1 (A, B, Z);
   buf output_buffer (Z, IQ);
 
   specify
-    (A => Z) = (0.2162, 0.2298);
-    (B => Z) = (0.2158, 0.2296);
+    (A => Z) = (0.1902, 0.1990);
+    (B => Z) = (0.1909, 0.1984);
   endspecify
 endmodule
 `endcelldefine
@@ -424,8 +424,8 @@ module erhyst_th22_composite_1 (A, B, Z);
   buf output_buffer (Z, IQ);
 
   specify
-    (A => Z) = (0.1965, 0.2023);
-    (B => Z) = (0.2028, 0.2136);
+    (A => Z) = (0.1842, 0.1842);
+    (B => Z) = (0.1884, 0.1928);
   endspecify
 endmodule
 `endcelldefine
@@ -449,6 +449,12 @@ module erhyst_th23_separate_1 (A, B, C, Z);
 
   erhyst_th23_udp state (IQ, A, B, C);
   buf output_buffer (Z, IQ);
+
+  specify
+    (A => Z) = (0.2161, 0.2350);
+    (B => Z) = (0.2308, 0.2581);
+    (C => Z) = (0.2306, 0.2572);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -471,6 +477,12 @@ module erhyst_th23_composite_1 (A, B, C, Z);
 
   erhyst_th23_udp state (IQ, A, B, C);
   buf output_buffer (Z, IQ);
+
+  specify
+    (A => Z) = (0.2329, 0.2977);
+    (B => Z) = (0.2248, 0.2888);
+    (C => Z) = (0.2164, 0.2785);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -493,6 +505,12 @@ module erhyst_th23w2_separate_1 (A, B, C, Z);
 
   erhyst_th23w2_udp state (IQ, A, B, C);
   buf output_buffer (Z, IQ);
+
+  specify
+    (A => Z) = (0.1746, 0.2414);
+    (B => Z) = (0.2089, 0.2544);
+    (C => Z) = (0.2176, 0.2466);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -515,6 +533,12 @@ module erhyst_th23w2_composite_1 (A, B, C, Z);
 
   erhyst_th23w2_udp state (IQ, A, B, C);
   buf output_buffer (Z, IQ);
+
+  specify
+    (A => Z) = (0.1669, 0.2273);
+    (B => Z) = (0.1965, 0.2497);
+    (C => Z) = (0.2031, 0.2529);
+  endspecify
 endmodule
 `endcelldefine
 

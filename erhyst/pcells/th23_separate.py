@@ -1,0 +1,122 @@
+# TH23, separate set, reset, hold1 and hold0 networks
+
+import klayout.db as db
+
+from erhyst.layout.placer import Gap, Gate, Placement
+from erhyst.layout.primitives import CONT, WIRE, CellCanvas
+from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
+
+# set C, B, A, C, B over hold0; hold1 C, B, A over reset; hold Z; output inverter.
+# The gap after the second set B holds no contact in either row, so it closes to poly
+# spacing. The gap before Z is widened so that the ZB crossing clears both gate contacts.
+COLUMNS = [
+    Gap(), Gate("C", narrow="p"), Gap(), Gate("B", narrow="p"), Gap(), Gate("A", narrow="p"), Gap(),
+    Gate("C", narrow="p"), Gap(extra=-115), Gate("B", narrow="p"), Gap(),
+    Gate("C", narrow="n"), Gap(), Gate("B", narrow="n"), Gap(ntall=True), Gate("A", narrow="n"), Gap(extra=270),
+    Gate("Z", narrow="np"), Gap(nbreak=True, pbreak=True), Gate("ZB", output=True), Gap(extra=185),
+]
+
+
+def draw(layout, cell, drive=1):
+    if drive != 1:
+        raise ValueError(f"erhyst_th23_separate: drive {drive} is not drawn yet")
+    place = Placement(COLUMNS)
+    canvas = CellCanvas(layout, cell, place.width)
+    canvas.frame()
+    place.draw_devices(canvas)
+    g, d, dl, dr = place.g, place.d, place.dl, place.dr
+
+    # n1: set C/B sources to the set A drain, under ZB
+    canvas.cont(d[0], N_OUT)
+    canvas.cont(d[2], N_OUT)
+    canvas.hwire(N_OUT, d[0], d[2])
+
+    # ZB: set drains and hold1 drains along N_IN, up to the reset drain and the inverter at d8
+    canvas.cont(d[1], N_IN)
+    canvas.hwire(N_IN, d[1], d[8], ext2=-CONT // 2)
+    canvas.cont(d[5], N_OUT)
+    canvas.vwire(d[5], N_OUT, N_IN, ext2=0)
+    canvas.cont(d[7], N_IN)
+    canvas.vwire(d[8], N_IN, P_IN, ext1=0, ext2=0)
+    canvas.cont(d[8], P_IN)
+    canvas.contact_pad(d[8], P_IN)
+
+    # n2: hold1 sources to the hold Z drain, under ZB
+    canvas.cont(d[6], N_OUT)
+    canvas.hwire(N_OUT, d[6], d[8])
+
+    # hold1 A source: its only contact
+    canvas.cont(d[8], N_OUT)
+
+    # p4: hold0 C/B drains to the hold0 A source, over VDD
+    canvas.cont(d[0], P_OUT)
+    canvas.cont(d[2], P_OUT)
+    canvas.vwire(d[0], P_MID, P_OUT, ext1=0)
+    canvas.vwire(d[2], P_MID, P_OUT, ext1=0)
+    canvas.hwire(P_MID, d[0], d[2], ext1=0, ext2=0)
+
+    # p2: hold0 A and C to the hold Z drain, over VDD and ZB
+    canvas.cont(d[3], P_OUT)
+    canvas.cont(dl[9], P_OUT)
+    canvas.vwire(d[3], P_MID, P_OUT, ext1=0)
+    canvas.vwire(dl[9], P_MID, P_OUT, ext1=0)
+    canvas.hwire(P_MID, d[3], dl[9], ext1=0, ext2=0)
+
+    # rails: set A/C, hold Z, hold0 C/B, hold0 B and reset C, inverter sources
+    canvas.cont(d[3], N_OUT)
+    canvas.rail_strap(d[3], "n", N_OUT)
+    canvas.cont(dl[9], N_OUT)
+    canvas.rail_strap(dl[9], "n", N_OUT)
+    canvas.cont(d[1], P_OUT)
+    canvas.rail_strap(d[1], "p", P_OUT)
+    canvas.cont(d[5], P_OUT)
+    canvas.rail_strap(d[5], "p", P_OUT)
+    canvas.cont(dr[9], N_OUT)
+    canvas.cont(dr[9], N_IN)
+    canvas.rail_strap(dr[9], "n", N_IN)
+    canvas.cont(dr[9], P_IN)
+    canvas.cont(dr[9], P_MID)
+    canvas.cont(dr[9], P_OUT)
+    canvas.rail_strap(dr[9], "p", P_IN)
+
+    # Z: inverter drains
+    for level in (N_OUT, N_IN, P_IN, P_MID, P_OUT):
+        canvas.cont(d[10], level)
+    canvas.strap(d[10], N_OUT, P_OUT)
+
+    # gate contacts: C on BAND1, A on BAND2, B on BAND3
+    levels = (BAND1, BAND3, BAND2, BAND1, BAND3, BAND1, BAND3, BAND2, BAND1, BAND2)
+    for x, level in zip(g, levels):
+        canvas.gate_pad(x, level)
+        canvas.cont(x, level)
+
+    # inputs, Z feedback and ZB to the inverter gate
+    canvas.hwire(BAND1, g[0], g[5])
+    canvas.hwire(BAND2, g[2], g[7])
+    canvas.hwire(BAND3, g[1], g[6])
+    canvas.hwire(BAND1, g[8], d[10], ext2=0)
+    canvas.hwire(BAND2, d[8], g[9], ext1=0)
+
+    # pins, each with a Via1 landing on a Metal2 track
+    pitch = canvas.template["pin_pitch"]
+    canvas.pin_on_wire("C", BAND1, g[0], g[5])
+    canvas.landing(2 * pitch - 145, BAND1 - WIRE // 2, 2 * pitch + 145, BAND1 - WIRE // 2 + 210)
+    canvas.pin_on_wire("A", BAND2, g[2], g[7])
+    canvas.landing(8 * pitch - 145, BAND2 + WIRE // 2 - 210, 8 * pitch + 145, BAND2 + WIRE // 2)
+    canvas.pin_on_wire("B", BAND3, g[1], g[6])
+    canvas.landing(4 * pitch - 145, BAND3 - WIRE // 2, 4 * pitch + 145, BAND3 - WIRE // 2 + 210)
+    canvas.pin_strap("Z", d[10], N_OUT, P_OUT)
+    canvas.landing(13 * pitch - 105, N_OUT - CONT // 2, 13 * pitch + 105, N_IN + CONT // 2)
+    return canvas
+
+
+class TH23Separate(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("drive", self.TypeInt, "Drive strength", default=1, choices=[["X1", 1]])
+
+    def display_text_impl(self):
+        return f"erhyst_th23_separate_{self.drive}"
+
+    def produce_impl(self):
+        draw(self.layout, self.cell, self.drive)
