@@ -1,10 +1,15 @@
-TH22 composite networks
-=======================
+Composite networks
+==================
 
-The composite style merges the set and hold1 networks into one pull-down and the reset and hold0 networks into one pull-up. The reference paper (CMOS Implementation of Static Threshold Gates with Hysteresis: A New Approach, Section IV) gives the idea; the netlist below is derived here from the gate's equations.
+The composite style merges the set and hold1 networks into one pull-down and the reset and hold0 networks into one pull-up. The reference paper (CMOS Implementation of Static Threshold Gates with Hysteresis: A New Approach, Section IV) gives the idea. The networks below are derived here from each gate's equations, ZB+ = not(set + Z * hold1).
+
+A device that conducts only while ZB already sits at the rail it connects to never carries switching current. In the pull-down that is every device in a branch that also holds a Z-gated NMOS, and in the pull-up every device in a branch that holds a Z-gated PMOS. These hold-only devices are 0.30 um wide, the rest keep the set and reset widths (0.64 um NMOS, 1.06 um PMOS).
+
+TH22
+----
 
 Pull-down
----------
+~~~~~~~~~
 
 ZB must be pulled low whenever the next Z is 1::
 
@@ -17,7 +22,7 @@ This is the majority of A, B and Z. Factoring out A shares one input transistor 
 So the pull-down is an NMOS gated by A in series with a parallel pair gated by B and Z, and, in parallel with that, a series pair gated by B and Z. It has five transistors, the same count as the separate style, but Z gates two of them and the set path AB runs through the shared pair.
 
 Pull-up
--------
+~~~~~~~
 
 The pull-up is the exact dual, so that ZB conducts to exactly one rail for every input vector and both values of Z. Series and parallel are exchanged and every gate is inverted by the PMOS::
 
@@ -26,25 +31,121 @@ The pull-up is the exact dual, so that ZB conducts to exactly one rail for every
 It expands to A'B' + A'Z' + B'Z', the majority of the complements, which is the complement of the pull-down function.
 
 Netlist
--------
+~~~~~~~
 
 cells/th22_composite.cdl holds the transistors in the diffusion order of the layout. Internal nets m1 and m2 are the NMOS nodes (m1 joins A to the B-Z pair at VSS, m2 lies inside the B-Z series pair), and q1 and q2 are the PMOS nodes.
 
-=======  =====  =========  =========
-Device   Gate   Drain      Source
-=======  =====  =========  =========
-MN1      Z      VSS        m1
-MN2      B      m1         VSS
-MN3      Z      VSS        m2
-MN4      B      m2         ZB
-MN5      A      ZB         m1
-MP1      Z      q1         VDD
-MP2      B      VDD        q1
-MP3      Z      q1         q2
-MP4      B      q2         ZB
-MP5      A      ZB         q1
-=======  =====  =========  =========
+=======  =====  =========  =========  ===========
+Device   Gate   Drain      Source     Width (um)
+=======  =====  =========  =========  ===========
+MN1      Z      VSS        m1         0.30
+MN2      B      m1         VSS        0.64
+MN3      Z      VSS        m2         0.30
+MN4      B      m2         ZB         0.30
+MN5      A      ZB         m1         0.64
+MP1      Z      q1         VDD        0.30
+MP2      B      VDD        q1         1.06
+MP3      Z      q1         q2         0.30
+MP4      B      q2         ZB         0.30
+MP5      A      ZB         q1         1.06
+=======  =====  =========  =========  ===========
 
 The diffusion order Z, B, Z, B, A is an Euler path of both networks, so one poly column serves each NMOS and PMOS pair. The output inverter stands in its own diffusion at the left, because the NMOS path ends on m1 and the PMOS path on q1.
 
-The static check (``python3 -m erhyst.check.static cells/th22_composite.cdl``) proves at switch level that ZB reaches exactly one rail for all four input vectors in both states.
+TH23
+----
+
+Pull-down
+~~~~~~~~~
+
+The next Z of TH23 is 1 when at least two of A, B, C and Z are high::
+
+    Z+ = AB + AC + BC + Z(A + B + C) = AB + AC + AZ + BC + BZ + CZ
+
+Split the four variables into the pairs (A, B) and (C, Z). Two of the four are high when one pair is high as a whole, or when one variable of each pair is high. The sum of all six pairs therefore factors into a product of two blocks::
+
+    (C + Z + AB)(A + B + CZ)
+
+Expanding it gives every pair once, plus ABCZ, which the pair AB already covers. Each block is a parallel of two single NMOS and one series pair, so the pull-down has eight transistors. A set path runs through at most three of them (A and B in series in the first block, then A or B in the second), and no single transistor is shared between the blocks.
+
+Pull-up
+~~~~~~~
+
+The exact dual exchanges series and parallel::
+
+    A'B'(C' + Z') + C'Z'(A' + B')
+
+It conducts when at least three of the complements are high, which is the complement of the pull-down. With Z high it reduces to the reset network A'B'C', three PMOS in series. Every transistor of the branch C'Z'(A' + B') is in series with Z' and so only holds, as are the Z-gated devices of the pull-down (the pair CZ and the Z of the first block).
+
+Netlist
+~~~~~~~
+
+cells/th23_composite.cdl draws the block C + Z + AB next to ZB and A + B + CZ next to VSS, and the first pull-up branch as B' from VDD, then A', then C' + Z'. Internal nets m1 to m3 are NMOS nodes (m1 joins the two blocks), q1 to q4 are PMOS nodes.
+
+=======  =====  =========  =========  ===========
+Device   Gate   Drain      Source     Width (um)
+=======  =====  =========  =========  ===========
+MN1      A      ZB         m2         0.64
+MN2      B      m2         m1         0.64
+MN3      Z      m1         ZB         0.30
+MN4      C      ZB         m1         0.64
+MN5      B      m1         VSS        0.64
+MN6      A      VSS        m1         0.64
+MN7      C      m1         m3         0.30
+MN8      Z      m3         VSS        0.30
+MP1      A      q2         ZB         0.30
+MP2      B      ZB         q2         0.30
+MP3      Z      q2         q1         0.30
+MP4      C      q1         VDD        0.30
+MP5      B      VDD        q3         1.06
+MP6      A      q3         q4         1.06
+MP7      C      q4         ZB         1.06
+MP8      Z      ZB         q4         0.30
+=======  =====  =========  =========  ===========
+
+The diffusion order A, B, Z, C, B, A, C, Z serves both rows, so the cell needs one break only, before the output inverter.
+
+TH23w2
+------
+
+Pull-down
+~~~~~~~~~
+
+A carries weight 2, so A alone reaches the threshold, and otherwise two of B, C and Z must be high::
+
+    Z+ = A + BC + Z(A + B + C) = A + BC + BZ + CZ = A + B(C + Z) + CZ
+
+The pull-down is a single NMOS gated by A in parallel with the majority of B, C and Z, factored as in TH22: B in series with the pair C, Z in parallel, and the pair C, Z in series. It has six transistors, and the set path BC runs through two of them.
+
+Pull-up
+~~~~~~~
+
+The exact dual puts A' in series with the dual of the majority::
+
+    A'(B' + C'Z')(C' + Z')
+
+With Z high it reduces to A'B'C', the reset network, and with Z low to A'(B' + C'), the complement of the set function. The branch C'Z' and the Z' beside C' only hold, as do the pair CZ and the Z beside C in the pull-down.
+
+Netlist
+~~~~~~~
+
+cells/th23w2_composite.cdl runs the pull-up from C' + Z' at VDD, through B' + C'Z', to A' at ZB, and draws the pull-down pair CZ with Z at ZB. Internal nets n1 and n2 are NMOS nodes, p1 to p3 PMOS nodes.
+
+=======  =====  =========  =========  ===========
+Device   Gate   Drain      Source     Width (um)
+=======  =====  =========  =========  ===========
+MN1      A      ZB         VSS        0.64
+MN2      C      VSS        n1         0.64
+MN3      Z      n1         VSS        0.30
+MN4      C      VSS        n2         0.30
+MN5      Z      n2         ZB         0.30
+MN6      B      ZB         n1         0.64
+MP1      A      ZB         p2         1.06
+MP2      C      p2         p3         0.30
+MP3      Z      p3         p1         0.30
+MP4      C      p1         VDD        1.06
+MP5      Z      VDD        p1         0.30
+MP6      B      p1         p2         1.06
+=======  =====  =========  =========  ===========
+
+The static check (``make static``) proves for every composite schematic and its extracted netlist that ZB reaches exactly one rail for every input vector in both states.

@@ -46,7 +46,7 @@ The table keeps each failing case of the design review of the architecture and o
      - TH22 with a hold1 branch left out of schematic and layout holds Z on charge and passes every transient and LVS.
      - Serious
      - Switch-level static check on each schematic and extracted netlist.
-     - ``make static`` on both TH22 schematics and extracted netlists (pass); tests/test_static.py on tests/cases/static/th22_no_hold1.cdl (fails as it must)
+     - ``make static`` on the six schematics and extracted netlists of TH22, TH23 and TH23w2 (pass); tests/test_static.py on tests/cases/static/th22_no_hold1.cdl and tests/cases/static/th23w2_no_weight2.cdl (both fail as they must)
    * - R8
      - ngspice with an empty HOME finds no models, the kit's spinit names another kit, and two threads on a busy machine crawl.
      - Serious
@@ -66,7 +66,7 @@ The table keeps each failing case of the design review of the architecture and o
      - Layout faults built with a full make stop in extraction or characterisation, which counts as no catch.
      - Minor
      - Both layout faults build with make gds lef only.
-     - Not built yet: scope:fault:hold1_contact_removed, scope:fault:th23w2_weights_swapped
+     - signoff/erhyst.toml builds hold1_contact_removed, th23w2_weights_swapped and th23w2_weights_swapped_both with ``make gds lef`` only, and signoff's faults check caught all three on 2026-12-22.
    * - R12
      - A grid chosen at run time writes other indices on a slower machine and breaks the rebuilt check.
      - Minor
@@ -82,5 +82,20 @@ The table keeps each failing case of the design review of the architecture and o
      - Serious
      - Budget for 40 cells and three corners before the characteriser is built on: rise and fall in one pulse, all loads of a cell in one ngspice process so the models load once, and the rate timed on one extracted cell first.
      - Not built yet: scope:study:budget
+   * - B1
+     - Narrow hold transistors on a strip beside full-height diffusion: the full-height part of a shared gap comes within 0.07 um of the narrow gate's bare poly (Gat.d), and a contact above the strip has no Activ enclosure on the narrow side.
+     - Minor
+     - The placer keeps full-height Activ 0.07 um from every narrow gate and moves a contact above the strip 0.03 um further off it (a tall gap). Contacts at the strip level need neither.
+     - tests/test_layout.py checks the strip under each narrow gate, the clearance with and without a tall gap, and the contact offset (pass); signoff drc and lvs on all six cells.
+   * - B2
+     - The band holds three 0.16 um wires with 0.06 um of slack, so a pin drawn as a band wire offers no Via1 landing (the TH22 B pins were 0.16 um tall, the composite A pin 0.26 um wide, and the composite Z strap stopped short of its track).
+     - Serious
+     - Each pin widens into a track or row level that is free at a Metal2 track x, or the Z strap widens over the NMOS row.
+     - tests/test_landing.py runs the landing check on the committed LEF (pass) and on tests/cases/lef/landing_missing.lef (fails as it must).
+   * - B3
+     - The plan's fault table swaps TH23w2's A and B in the schematic and the PCell alike and expects logic to fail, while the issue that builds the fault swaps them in the PCell only and expects lvs to fail. Each catches a different slip.
+     - Minor
+     - Both are planted: th23w2_weights_swapped (PCell only, lvs) and th23w2_weights_swapped_both (schematic and PCell, logic).
+     - signoff's faults check, both caught.
 
 The arithmetic of S1 was redone from the plan's figures (66 tables, 25 points, 4 variants, 0.3 s a run, 0.15 s a point) and holds. Nothing was simulated for it, because the characteriser does not exist yet.

@@ -2,15 +2,18 @@
 
 Erhyst is a library of static NULL Convention Logic threshold gates with hysteresis for IHP SG13G2. Each gate is drawn by the project's own PCells in klayout.db, sits in the kit's 3.78 um rows on the 0.48 um CoreSite, and abuts the kit's sg13g2_stdcell cells. Every gate comes in the two static styles of the reference paper (CMOS Implementation of Static Threshold Gates with Hysteresis: A New Approach, Sections III and IV): separate set, reset, hold1 and hold0 networks, or one composite pull-down and its dual.
 
-The first cells are TH22 in both styles at drive X1.
+The central cells TH22, TH23 and TH23w2 are drawn in both styles at drive X1.
 
-| Cell | Function | Width | Area |
-|---|---|---|---|
-| erhyst_th22_separate_1 | Z = AB + Z(A + B) | 4.80 um | 18.144 um2 |
-| erhyst_th22_composite_1 | Z = AB + Z(A + B) | 4.80 um | 18.144 um2 |
-| sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1 | the same, from kit cells | 6.24 um | 23.587 um2 |
+| Cell | Function | Width | Area | Transistors | Kit composition | Its width and area |
+|---|---|---|---|---|---|---|
+| erhyst_th22_separate_1 | Z = AB + Z(A + B) | 4.80 um | 18.144 um2 | 12 | sg13g2_o21ai_1, 2 x sg13g2_nand2_1 | 6.24 um, 23.587 um2 |
+| erhyst_th22_composite_1 | Z = AB + Z(A + B) | 4.80 um | 18.144 um2 | 12 | | |
+| erhyst_th23_separate_1 | Z = AB + AC + BC + Z(A + B + C) | 6.72 um | 25.402 um2 | 20 | 2 x sg13g2_nor2_1, sg13g2_a22oi_1, sg13g2_o21ai_1 | 9.12 um, 34.436 um2 |
+| erhyst_th23_composite_1 | Z = AB + AC + BC + Z(A + B + C) | 6.24 um | 23.587 um2 | 18 | | |
+| erhyst_th23w2_separate_1 | Z = A + BC + Z(A + B + C) | 5.76 um | 21.773 um2 | 16 | sg13g2_o21ai_1, sg13g2_a21oi_1, sg13g2_nand2_1 | 6.72 um, 25.402 um2 |
+| erhyst_th23w2_composite_1 | Z = A + BC + Z(A + B + C) | 4.80 um | 18.144 um2 | 14 | | |
 
-Widths and areas are those of `signoff run signoff/erhyst.toml` (figures `erhyst_th22_*.area_um2`) on 2026-12-22. The kit composition is the sum of the three kit cells' LEF widths (1.92 + 2.40 + 1.92 um) at the row height. Both cells are 23 % narrower.
+Widths and areas of the cells are the figures `CELL.area_um2` of `signoff run signoff/erhyst.toml` on 2026-12-22, and the transistor counts are those of the schematics in cells/. A kit composition computes the gate's next state from the inputs and Z with sg13g2_stdcell cells, and its output is wired back to its Z input. Yosys and ABC mapped each next-state function onto the kit's typical Liberty for least area. For TH22 and TH23w2 their result is the one in the table. For TH23 ABC gave sg13g2_and2_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nor3_1 and sg13g2_o21ai_1 (41.731 um2), and the table gives a smaller composition factored by hand as (A + B)(C + Z) + AB + CZ. `make compositions` proves each composition of doc/kit/compositions.v equal to its function with Yosys and prints the areas above. Every Erhyst cell is smaller than its kit composition, by 23 % (TH22), 26 % and 32 % (TH23) and 14 % and 29 % (TH23w2).
 
 ## Commands
 
@@ -22,6 +25,9 @@ You need the tools that the project calls: `signoff` (the sign-off command of th
 | `make test` | runs pytest, the reference model and UDP tests, the static check on the schematics and the extracted netlists, `signoff run signoff/erhyst.toml` whole, and prints signoff/pending |
 | `make views` | copies the LEF and Liberty just built over views/lef/ and views/lib/, then writes the Verilog from the new typical Liberty into views/verilog/erhyst.v |
 | `make benchmark` | times the characterisation of the drawn cells on this machine and extrapolates it to the whole library |
+| `make static` | runs the switch-level static check on every schematic and every extracted netlist |
+| `make bench` | measures the set and reset delay and the cycle energy of the extracted TH22 cells at tt |
+| `make compositions` | proves each kit composition of doc/kit/compositions.v equal to its gate's next-state function with Yosys, and prints its area |
 | `make phases` | rewrites tests/cases/phases/GATE.txt from the catalog |
 | `make pwl` | writes the PWL sources of every phase file to build/pwl/GATE.sp |
 
@@ -55,7 +61,7 @@ The reference model (erhyst/model.py) gives the next Z from the inputs, RST and 
 
 ### Verilog
 
-views/verilog/erhyst.v holds one sequential UDP per gate and one module per cell, written by `python3 -m erhyst.views.verilog` from the catalog. Each table row gives the next state IQ, and Z is a buffer of IQ. Rows with an unknown input are written wherever the catalog decides the output anyway (for example A=0, B=x and IQ=0 stays 0 in TH22). The specify block of each characterised cell gives the rise and fall delay of each input at the nominal point of the typical Liberty (0.0966 ns input slew and 0.0234 pF load for X1). signoff's logic check simulates the two drawn TH22 cells against these modules.
+views/verilog/erhyst.v holds one sequential UDP per gate and one module per cell, written by `python3 -m erhyst.views.verilog` from the catalog. Each table row gives the next state IQ, and Z is a buffer of IQ. Rows with an unknown input are written wherever the catalog decides the output anyway (for example A=0, B=x and IQ=0 stays 0 in TH22). The specify block of each characterised cell gives the rise and fall delay of each input at the nominal point of the typical Liberty (0.0966 ns input slew and 0.0234 pF load for X1). signoff's logic check simulates the six drawn cells against these modules.
 
 ### Phase sequences
 
@@ -81,31 +87,56 @@ Internal energy is the supply energy of each edge, less leakage and, on a rising
 
 The Liberty cell uses a statetable over the data inputs with the internal node IQ, and Z has `state_function : "IQ"`. A run that fails, prints no measurement, or prints one that cannot be parsed stops the characterisation with the cell, the arc and the log named.
 
-TH22 at the nominal point (0.0966 ns input slew, 0.0234 pF load), from views/lib as written by `make views` on 2026-12-22:
+The six cells at the nominal point (0.0966 ns input slew, 0.0234 pF load), rise and fall delay of each input to Z, from views/lib as written by `make views` on 2026-12-22:
 
-| Cell | Corner | A to Z rise / fall | B to Z rise / fall | C(A), C(B) | Energy from A, rise / fall | Leakage, mean of 6 states |
+| Cell | Corner | A to Z | B to Z | C to Z | Input capacitance (A, B, C) | Leakage |
 |---|---|---|---|---|---|---|
-| erhyst_th22_separate_1 | typ_1p20V_25C | 216.2 / 229.8 ps | 215.8 / 229.6 ps | 6.50, 6.01 fF | 5.89 / 18.45 fJ | 180 pW |
-| erhyst_th22_composite_1 | typ_1p20V_25C | 196.5 / 202.2 ps | 202.8 / 213.6 ps | 2.94, 5.60 fF | 9.50 / 15.18 fJ | 186 pW |
-| erhyst_th22_separate_1 | slow_1p08V_125C | 333.0 / 356.1 ps | 328.4 / 351.2 ps | 6.29, 5.80 fF | 5.11 / 14.88 fJ | 932 pW |
-| erhyst_th22_composite_1 | slow_1p08V_125C | 294.6 / 306.9 ps | 308.3 / 328.1 ps | 2.84, 5.40 fF | 7.80 / 12.19 fJ | 844 pW |
+| erhyst_th22_separate_1 | typ_1p20V_25C | 190.2 / 199.0 ps | 190.9 / 198.4 ps | | 4.74, 4.18 fF | 133 pW |
+| erhyst_th22_composite_1 | typ_1p20V_25C | 184.2 / 184.2 ps | 188.4 / 192.8 ps | | 2.95, 4.04 fF | 134 pW |
+| erhyst_th23_separate_1 | typ_1p20V_25C | 216.1 / 235.0 ps | 230.8 / 258.1 ps | 230.6 / 257.2 ps | 4.83, 6.40, 6.71 fF | 168 pW |
+| erhyst_th23_composite_1 | typ_1p20V_25C | 232.9 / 297.7 ps | 224.8 / 288.8 ps | 216.4 / 278.5 ps | 5.97, 4.63, 4.04 fF | 164 pW |
+| erhyst_th23w2_separate_1 | typ_1p20V_25C | 174.6 / 241.4 ps | 208.9 / 254.4 ps | 217.6 / 246.6 ps | 4.69, 3.81, 4.05 fF | 146 pW |
+| erhyst_th23w2_composite_1 | typ_1p20V_25C | 166.9 / 227.3 ps | 196.5 / 249.7 ps | 203.1 / 252.9 ps | 2.96, 2.66, 4.12 fF | 143 pW |
+| erhyst_th22_separate_1 | slow_1p08V_125C | 289.9 / 307.0 ps | 287.0 / 301.6 ps | | 4.60, 4.04 fF | 657 pW |
+| erhyst_th22_composite_1 | slow_1p08V_125C | 275.1 / 278.7 ps | 285.4 / 296.1 ps | | 2.85, 3.91 fF | 635 pW |
+| erhyst_th23_separate_1 | slow_1p08V_125C | 330.8 / 362.9 ps | 352.3 / 401.9 ps | 355.5 / 404.0 ps | 4.68, 6.18, 6.51 fF | 662 pW |
+| erhyst_th23_composite_1 | slow_1p08V_125C | 356.6 / 465.2 ps | 344.2 / 452.1 ps | 328.9 / 430.9 ps | 5.81, 4.45, 3.88 fF | 734 pW |
+| erhyst_th23w2_separate_1 | slow_1p08V_125C | 255.8 / 373.0 ps | 316.8 / 399.2 ps | 333.4 / 383.9 ps | 4.54, 3.67, 3.91 fF | 648 pW |
+| erhyst_th23w2_composite_1 | slow_1p08V_125C | 243.5 / 348.0 ps | 295.2 / 386.1 ps | 308.9 / 393.0 ps | 2.85, 2.56, 3.98 fF | 634 pW |
 
-The composite cell is faster and its A input carries half the load, because A drives one transistor of each network there. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes both cells at both corners.
+Leakage is the Liberty's cell_leakage_power, the mean over the reachable states. The TH22 composite cell is the fastest of the six, and its A input carries the least load, because A drives one transistor of each network there. The TH23 composite cell falls about 40 ps slower than the separate one at tt, although both raise ZB through three PMOS in series. Its ZB runs the length of the cell on P_MID and carries 2.66 fF of wiring against 2.24 fF in the separate cell (extracted netlists), which explains only part of the difference, and the rest was not studied further. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes all six cells at both corners (338 items).
 
-`make benchmark` on 2026-12-22 characterised the two TH22 cells at both corners in 4.5 s on 8 cores (27.9 s of ngspice jobs: 3.09 s an arc job of 25 points, 0.13 s a leakage state). Extrapolated from these rates to all 40 cells of the catalog at two corners, with a one-point search run counted as a tenth of an arc job, it would take 9.1 minutes on 2 cores, against the budget of 15.
+`make benchmark` on 2026-12-22, before the hold transistors were narrowed, characterised the two TH22 cells at both corners in 4.5 s on 8 cores (27.9 s of ngspice jobs: 3.09 s an arc job of 25 points, 0.13 s a leakage state). Extrapolated from these rates to all 40 cells of the catalog at two corners, with a one-point search run counted as a tenth of an arc job, it would take 9.1 minutes on 2 cores, against the budget of 15.
 
 ## Circuits
 
-Both styles drive an internal node ZB and invert it to Z with an output stage of sg13g2_inv_1 strength (Wn 0.74 um, Wp 1.12 um). The network transistors are sg13_lv_nmos 0.64 um and sg13_lv_pmos 1.06 um wide, all at L = 0.13 um. The schematics in cells/ are written as source, never generated from the layout.
+Both styles drive an internal node ZB and invert it to Z with an output stage of sg13g2_inv_1 strength (Wn 0.74 um, Wp 1.12 um). The set and reset transistors are sg13_lv_nmos 0.64 um and sg13_lv_pmos 1.06 um wide. A transistor that conducts only while ZB already sits at the rail it connects to carries no switching current, so every hold1 and hold0 transistor and every Z-gated feedback transistor is 0.30 um wide, which is one contact high. All transistors are at L = 0.13 um. The schematics in cells/ are written as source, never generated from the layout.
 
-| Style | Pull-down of ZB | Pull-up of ZB | Transistors |
-|---|---|---|---|
-| separate | AB in parallel with (A + B) in series with Z | A'B' in parallel with (A' + B') in series with Z' | 12 |
-| composite | A(B + Z) + BZ, the majority of A, B and Z | (A' + B'Z')(B' + Z') | 12 |
+| Gate | Style | Pull-down of ZB | Pull-up of ZB | Transistors |
+|---|---|---|---|---|
+| TH22 | separate | AB in parallel with (A + B) in series with Z | A'B' in parallel with (A' + B') in series with Z' | 12 |
+| TH22 | composite | A(B + Z) + BZ, the majority of A, B and Z | (A' + B'Z')(B' + Z') | 12 |
+| TH23 | separate | A(B + C) + BC in parallel with (A + B + C) in series with Z | A'B'C' in parallel with Z' in series with A'(B' + C') + B'C' | 20 |
+| TH23 | composite | (C + Z + AB)(A + B + CZ), two of A, B, C and Z | A'B'(C' + Z') + C'Z'(A' + B') | 18 |
+| TH23w2 | separate | A + BC in parallel with (A + B + C) in series with Z | A'B'C' in parallel with Z' in series with A'(B' + C') | 16 |
+| TH23w2 | composite | A + B(C + Z) + CZ | A'(B' + C'Z')(C' + Z') | 14 |
 
-The derivation of the composite networks is in doc/th22_composite.rst.
+The derivation of the composite networks of all three gates is in doc/composite_networks.rst.
 
-Every gate is static. For every input vector and both values of Z, ZB conducts to exactly one rail. `python3 -m erhyst.check.static NETLIST...` proves this at switch level and runs on each schematic and on each netlist that `signoff extract` writes. Its planted case, tests/cases/static/th22_no_hold1.cdl, is TH22 with the A-gated hold1 transistor left out, and it fails there with ZB floating at A=1, B=0, Z=1.
+Every gate is static. For every input vector and both values of Z, ZB conducts to exactly one rail. `python3 -m erhyst.check.static NETLIST...` proves this at switch level, and `make static` runs it on each schematic and on each netlist that `signoff extract` writes. Its planted cases fail as they must: tests/cases/static/th22_no_hold1.cdl is TH22 with the A-gated hold1 transistor left out (ZB floats at A=1, B=0, Z=1), and tests/cases/static/th23w2_no_weight2.cdl is TH23w2 with the weight-2 input A left out of the set network (ZB floats at A=1 and Z=0 whenever B and C are not both high).
+
+### Narrow hold transistors
+
+`make bench` runs benches/th22_set_reset.spice through `python3 -m erhyst.bench.set_reset` on each extracted TH22 netlist at tt, 1.2 V and 25 C. It starts at NULL, raises A and then B, lowers A and then B, with 50 ps edges and 10 fF on Z. The set delay is B rising with A high and the reset delay B falling with A low, each from the input at VDD/2 to Z at VDD/2. The energy is the charge drawn from VDD over the whole NULL-DATA-NULL cycle times VDD (the input sources are not counted).
+
+| Cell | Hold transistors | Set | Reset | Energy per cycle |
+|---|---|---|---|---|
+| erhyst_th22_separate_1 | as wide as set and reset | 151.4 ps | 171.1 ps | 39.0 fJ |
+| erhyst_th22_separate_1 | 0.30 um | 125.9 ps | 140.4 ps | 34.5 fJ |
+| erhyst_th22_composite_1 | as wide as set and reset | 141.9 ps | 157.2 ps | 42.4 fJ |
+| erhyst_th22_composite_1 | 0.30 um | 126.1 ps | 137.6 ps | 36.6 fJ |
+
+The 0.30 um rows are from `make bench` on 2026-12-22. The other rows are from the same command on the extracted netlists of the layout before the change (commit 1eb41d1). Every figure improved by 11 % to 18 %. The narrow feedback transistors take 1.1 um of gate off Z and the narrow hold transistors take drain area off ZB, while the set and reset paths keep their strength. A hand estimate of the energy (switched capacitance of Z and ZB from the extracted netlist, gate and junction capacitance from the model, plus the 10 fF load, times VDD squared) gave 37.2 fJ and 44.3 fJ for the layout before the change, against 39.0 fJ and 42.4 fJ simulated.
 
 ## Row template
 
@@ -128,6 +159,10 @@ erhyst/layout/ holds the drawing primitives and the column placer. A PCell sourc
 
 Each diffusion row has an outer contact level next to its rail and an inner one next to the gate band, so a net can pass over another net's contact in the same row. Three gate-contact tracks run in the band between the rows. Gate edges stay 0.30 um from pSD, which is why the network transistors are narrower than the output stage. All routing is in Metal1.
 
+A hold transistor is drawn on a 0.30 um strip of Activ next to its rail, so its contacts sit at the outer level and the inner level above it stays free for Metal1. Where it shares a diffusion with a wide transistor, or where its gap needs a contact at the inner level, the Activ jogs to full height there. The full-height Activ keeps 0.07 um from the narrow gate's poly (Gat.d), and a contact above the strip moves 0.03 um further from that gate (`Gap(ntall=True)` or `ptall`), because the jog must also enclose it by 0.07 um.
+
+Every signal pin offers a router a Via1 landing: Metal1 pin shape that holds a 0.19 um Via1 with 0.01 um of enclosure on two sides and 0.05 um on the other two, centred on a Metal2 track (x = k * 0.48 um from the cell origin). The band leaves only 0.06 um of slack for its three wires, so each landing widens a wire into a neighbouring track or row level that is free at that x, or widens the Z strap over the NMOS row. `python3 -m erhyst.check.landing views/lef/erhyst.lef` finds the landing of every pin in the LEF and fails on a pin without one, and tests/test_landing.py runs it on the committed LEF and on its planted case, tests/cases/lef/landing_missing.lef (the old 0.16 um tall B pin of erhyst_th22_separate_1).
+
 ## Views
 
 | View | Where | Made by |
@@ -139,6 +174,18 @@ Each diffusion row has an outer contact level next to its rail and an inner one 
 | Verilog | views/verilog/erhyst.v | `python3 -m erhyst.views.verilog`, from the catalog and the typical Liberty |
 
 signoff's rebuilt check compares the committed LEF, Liberty and Verilog with the ones just built.
+
+## Planted faults
+
+signoff's faults check applies each patch of tests/faults/ to a copy of the project, rebuilds it with `make gds lef` only, and expects the named item to go from pass to fail. A full make would stop in extraction or characterisation, which would count as no catch.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| hold1_contact_removed | removes the only contact of the hold1 transistor MN8 (gate A) of erhyst_th23_separate_1, on the strip it shares with the hold1 feedback transistor | lvs of erhyst_th23_separate_1 |
+| th23w2_weights_swapped | swaps the pin labels A and B in the PCell of erhyst_th23w2_separate_1, so the layout computes B + AC | lvs of erhyst_th23w2_separate_1 |
+| th23w2_weights_swapped_both | swaps A and B in the schematic and the PCell alike, so lvs passes and both compute B + AC | logic of erhyst_th23w2_separate_1 |
+
+`signoff run signoff/erhyst.toml` on 2026-12-22 caught all three.
 
 ## Open items
 
