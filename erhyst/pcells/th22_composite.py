@@ -1,10 +1,9 @@
 # TH22, composite networks: majority of A, B and Z and its dual
 
-import klayout.db as db
-
 from erhyst.layout.placer import Gap, Gate, Placement
 from erhyst.layout.primitives import CONT, WIRE, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
+from erhyst.pcells.cell import RowCell
 
 # output inverter, then Z, B, Z, B, A; the PMOS row breaks after the inverter
 COLUMNS = [
@@ -87,13 +86,6 @@ def draw(layout, cell, drive=1):
     return canvas
 
 
-class TH22Composite(db.PCellDeclarationHelper):
-    def __init__(self):
-        super().__init__()
-        self.param("drive", self.TypeInt, "Drive strength", default=1, choices=[["X1", 1]])
-
-    def display_text_impl(self):
-        return f"erhyst_th22_composite_{self.drive}"
-
-    def produce_impl(self):
-        draw(self.layout, self.cell, self.drive)
+class TH22Composite(RowCell):
+    base = "erhyst_th22_composite"
+    draw = staticmethod(draw)

@@ -1,10 +1,9 @@
 # TH22, separate set, reset, hold1 and hold0 networks
 
-import klayout.db as db
-
 from erhyst.layout.placer import Gap, Gate, Placement
 from erhyst.layout.primitives import CONT, WIRE, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
+from erhyst.pcells.cell import RowCell
 
 # hold1 A, hold1 B, set B, set A, hold1 Z, output inverter
 COLUMNS = [
@@ -88,13 +87,6 @@ def draw(layout, cell, drive=1):
     return canvas
 
 
-class TH22Separate(db.PCellDeclarationHelper):
-    def __init__(self):
-        super().__init__()
-        self.param("drive", self.TypeInt, "Drive strength", default=1, choices=[["X1", 1]])
-
-    def display_text_impl(self):
-        return f"erhyst_th22_separate_{self.drive}"
-
-    def produce_impl(self):
-        draw(self.layout, self.cell, self.drive)
+class TH22Separate(RowCell):
+    base = "erhyst_th22_separate"
+    draw = staticmethod(draw)

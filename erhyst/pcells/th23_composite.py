@@ -1,10 +1,9 @@
 # TH23, composite networks: at least two of A, B, C and Z, and its dual
 
-import klayout.db as db
-
 from erhyst.layout.placer import Gap, Gate, Placement
 from erhyst.layout.primitives import CONT, WIRE, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
+from erhyst.pcells.cell import RowCell
 
 # A, B, Z, C, B, A, C, Z, then the output inverter. ZB crosses the gate band at the left
 # end and runs along P_MID to the inverter, so the end gap keeps the crossing clear of
@@ -106,13 +105,6 @@ def draw(layout, cell, drive=1):
     return canvas
 
 
-class TH23Composite(db.PCellDeclarationHelper):
-    def __init__(self):
-        super().__init__()
-        self.param("drive", self.TypeInt, "Drive strength", default=1, choices=[["X1", 1]])
-
-    def display_text_impl(self):
-        return f"erhyst_th23_composite_{self.drive}"
-
-    def produce_impl(self):
-        draw(self.layout, self.cell, self.drive)
+class TH23Composite(RowCell):
+    base = "erhyst_th23_composite"
+    draw = staticmethod(draw)

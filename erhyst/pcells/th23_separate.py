@@ -1,10 +1,9 @@
 # TH23, separate set, reset, hold1 and hold0 networks
 
-import klayout.db as db
-
 from erhyst.layout.placer import Gap, Gate, Placement
 from erhyst.layout.primitives import CONT, WIRE, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
+from erhyst.pcells.cell import RowCell
 
 # set C, B, A, C, B over hold0; hold1 C, B, A over reset; hold Z; output inverter.
 # The gap after the second set B holds no contact in either row, so it closes to poly
@@ -110,13 +109,6 @@ def draw(layout, cell, drive=1):
     return canvas
 
 
-class TH23Separate(db.PCellDeclarationHelper):
-    def __init__(self):
-        super().__init__()
-        self.param("drive", self.TypeInt, "Drive strength", default=1, choices=[["X1", 1]])
-
-    def display_text_impl(self):
-        return f"erhyst_th23_separate_{self.drive}"
-
-    def produce_impl(self):
-        draw(self.layout, self.cell, self.drive)
+class TH23Separate(RowCell):
+    base = "erhyst_th23_separate"
+    draw = staticmethod(draw)

@@ -1,10 +1,9 @@
 # TH23w2, composite networks: A, or two of B, C and Z, and the dual
 
-import klayout.db as db
-
 from erhyst.layout.placer import Gap, Gate, Placement
 from erhyst.layout.primitives import CONT, WIRE, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
+from erhyst.pcells.cell import RowCell
 
 # A, C, Z, C, Z, B, then the output inverter; its drain strap ends the row
 COLUMNS = [
@@ -101,13 +100,6 @@ def draw(layout, cell, drive=1):
     return canvas
 
 
-class TH23W2Composite(db.PCellDeclarationHelper):
-    def __init__(self):
-        super().__init__()
-        self.param("drive", self.TypeInt, "Drive strength", default=1, choices=[["X1", 1]])
-
-    def display_text_impl(self):
-        return f"erhyst_th23w2_composite_{self.drive}"
-
-    def produce_impl(self):
-        draw(self.layout, self.cell, self.drive)
+class TH23W2Composite(RowCell):
+    base = "erhyst_th23w2_composite"
+    draw = staticmethod(draw)

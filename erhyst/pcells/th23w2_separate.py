@@ -1,10 +1,9 @@
 # TH23w2, separate set, reset, hold1 and hold0 networks
 
-import klayout.db as db
-
 from erhyst.layout.placer import Gap, Gate, Placement
 from erhyst.layout.primitives import CONT, WIRE, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
+from erhyst.pcells.cell import RowCell
 
 # set C and B over hold0 C and B, hold1 B, C, A over reset B, C, A, hold Z, set A over hold0 A
 COLUMNS = [
@@ -96,13 +95,6 @@ def draw(layout, cell, drive=1):
     return canvas
 
 
-class TH23W2Separate(db.PCellDeclarationHelper):
-    def __init__(self):
-        super().__init__()
-        self.param("drive", self.TypeInt, "Drive strength", default=1, choices=[["X1", 1]])
-
-    def display_text_impl(self):
-        return f"erhyst_th23w2_separate_{self.drive}"
-
-    def produce_impl(self):
-        draw(self.layout, self.cell, self.drive)
+class TH23W2Separate(RowCell):
+    base = "erhyst_th23w2_separate"
+    draw = staticmethod(draw)
