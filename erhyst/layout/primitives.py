@@ -23,6 +23,8 @@ ACTIV_ENCL = 70      # Cnt.c
 POLY_ENCL = 70       # Cnt.d
 POLY_L = 130         # gate length
 WIRE = 160           # narrow Metal1 wire over a contact
+LANDING_NARROW = 210  # Via1 (V1.a) with Metal1 enclosure on two sides (V1.c)
+LANDING_LONG = 290    # Via1 with the Metal1 endcap on the other two (V1.c1)
 
 
 class CellCanvas:
@@ -130,6 +132,21 @@ class CellCanvas:
         """Metal1 and pin shape for a Via1 landing; it must touch a labelled pin shape of its net."""
         self.box("Metal1", x1, y1, x2, y2)
         self.box("Metal1.pin", x1, y1, x2, y2)
+
+    def wire_landing(self, track, y, up, tall=False):
+        """Landing on Metal2 track number track, widening the wire at y up or down into a free track.
+
+        A tall landing is 0.21 um wide and 0.29 um high, a wide one 0.29 um by 0.21 um.
+        """
+        half, height = (LANDING_NARROW // 2, LANDING_LONG) if tall else (LANDING_LONG // 2, LANDING_NARROW)
+        x = track * self.template["pin_pitch"]
+        y1 = y - WIRE // 2 if up else y + WIRE // 2 - height
+        self.landing(x - half, y1, x + half, y1 + height)
+
+    def strap_landing(self, track, y1, y2):
+        """Tall landing on Metal2 track number track from level y1 to level y2, beside a strap."""
+        x = track * self.template["pin_pitch"]
+        self.landing(x - LANDING_NARROW // 2, y1 - CONT // 2, x + LANDING_NARROW // 2, y2 + CONT // 2)
 
     def pin_on_wire(self, net, y, x1, x2, ext=CONT_ENDCAP):
         """Pin over a horizontal wire drawn by hwire with its default endcaps."""

@@ -1,7 +1,7 @@
 # TH22, composite networks: majority of A, B and Z and its dual
 
 from erhyst.layout.placer import Gap, Gate, Placement
-from erhyst.layout.primitives import CONT, WIRE, CellCanvas
+from erhyst.layout.primitives import CONT, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
 from erhyst.pcells.cell import RowCell
 
@@ -80,9 +80,9 @@ def draw(layout, cell, drive=1):
     # pins, each with a Via1 landing on a Metal2 track
     canvas.pin("A", *pad)
     canvas.pin_on_wire("B", BAND3, g[2], g[4])
-    canvas.landing(6 * pitch - 105, BAND3 - WIRE // 2, 6 * pitch + 105, BAND3 - WIRE // 2 + 290)
+    canvas.wire_landing(6, BAND3, up=True, tall=True)
     canvas.pin_strap("Z", d[0], N_OUT, P_OUT)
-    canvas.landing(pitch - 105, N_OUT - CONT // 2, pitch + 105, N_IN + CONT // 2)
+    canvas.strap_landing(1, N_OUT, N_IN)
     return canvas
 
 

@@ -1,7 +1,7 @@
 # TH22, separate set, reset, hold1 and hold0 networks
 
 from erhyst.layout.placer import Gap, Gate, Placement
-from erhyst.layout.primitives import CONT, WIRE, CellCanvas
+from erhyst.layout.primitives import CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
 from erhyst.pcells.cell import RowCell
 
@@ -77,13 +77,12 @@ def draw(layout, cell, drive=1):
     canvas.hwire(BAND3, g[4], d[6], ext2=0)
 
     # pins, each with a Via1 landing on a Metal2 track
-    pitch = canvas.template["pin_pitch"]
     canvas.pin_on_wire("A", BAND2, g[0], g[3])
-    canvas.landing(5 * pitch - 145, BAND2 - WIRE // 2, 5 * pitch + 145, BAND2 - WIRE // 2 + 210)
+    canvas.wire_landing(5, BAND2, up=True)
     canvas.pin_on_wire("B", BAND3, g[1], g[2])
-    canvas.landing(3 * pitch - 105, BAND3 - WIRE // 2, 3 * pitch + 105, BAND3 - WIRE // 2 + 290)
+    canvas.wire_landing(3, BAND3, up=True, tall=True)
     canvas.pin_strap("Z", d[6], N_OUT, P_OUT)
-    canvas.landing(9 * pitch - 105, N_OUT - CONT // 2, 9 * pitch + 105, N_IN + CONT // 2)
+    canvas.strap_landing(9, N_OUT, N_IN)
     return canvas
 
 

@@ -94,14 +94,13 @@ def draw(layout, cell, drive=1):
     canvas.hwire(BAND1, g[2], d[9], ext2=0)
 
     # pins, each with a Via1 landing on a Metal2 track
-    pitch = canvas.template["pin_pitch"]
     canvas.pin("A", g[0] - WIRE // 2, P_IN - WIRE // 2, g[5] + WIRE // 2, P_IN + WIRE // 2)
     canvas.pin_on_wire("B", BAND3, g[1], g[4])
-    canvas.landing(3 * pitch - 145, BAND3 + WIRE // 2 - 210, 3 * pitch + 145, BAND3 + WIRE // 2)
+    canvas.wire_landing(3, BAND3, up=False)
     canvas.pin_on_wire("C", BAND2, g[3], g[6])
-    canvas.landing(8 * pitch - 145, BAND2 - WIRE // 2, 8 * pitch + 145, BAND2 - WIRE // 2 + 210)
+    canvas.wire_landing(8, BAND2, up=True)
     canvas.pin_strap("Z", d[9], N_OUT, P_OUT)
-    canvas.landing(12 * pitch - 105, N_OUT - CONT // 2, 12 * pitch + 105, N_IN + CONT // 2)
+    canvas.strap_landing(12, N_OUT, N_IN)
     return canvas
 
 

@@ -1,7 +1,7 @@
 # TH23, separate set, reset, hold1 and hold0 networks
 
 from erhyst.layout.placer import Gap, Gate, Placement
-from erhyst.layout.primitives import CONT, WIRE, CellCanvas
+from erhyst.layout.primitives import CONT, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
 from erhyst.pcells.cell import RowCell
 
@@ -97,15 +97,14 @@ def draw(layout, cell, drive=1):
     canvas.hwire(BAND2, d[8], g[9], ext1=0)
 
     # pins, each with a Via1 landing on a Metal2 track
-    pitch = canvas.template["pin_pitch"]
     canvas.pin_on_wire("C", BAND1, g[0], g[5])
-    canvas.landing(2 * pitch - 145, BAND1 - WIRE // 2, 2 * pitch + 145, BAND1 - WIRE // 2 + 210)
+    canvas.wire_landing(2, BAND1, up=True)
     canvas.pin_on_wire("A", BAND2, g[2], g[7])
-    canvas.landing(8 * pitch - 145, BAND2 + WIRE // 2 - 210, 8 * pitch + 145, BAND2 + WIRE // 2)
+    canvas.wire_landing(8, BAND2, up=False)
     canvas.pin_on_wire("B", BAND3, g[1], g[6])
-    canvas.landing(4 * pitch - 145, BAND3 - WIRE // 2, 4 * pitch + 145, BAND3 - WIRE // 2 + 210)
+    canvas.wire_landing(4, BAND3, up=True)
     canvas.pin_strap("Z", d[10], N_OUT, P_OUT)
-    canvas.landing(13 * pitch - 105, N_OUT - CONT // 2, 13 * pitch + 105, N_IN + CONT // 2)
+    canvas.strap_landing(13, N_OUT, N_IN)
     return canvas
 
 

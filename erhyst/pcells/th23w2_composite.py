@@ -92,9 +92,9 @@ def draw(layout, cell, drive=1):
     canvas.pin_on_wire("A", BAND3, g[0], g[0])
     canvas.landing(pitch - 145, BAND3 - WIRE // 2, pitch + 145, BAND3 - WIRE // 2 + 320)
     canvas.pin_on_wire("B", BAND2, g[5], g[5])
-    canvas.landing(7 * pitch - 145, BAND2 + WIRE // 2 - 210, 7 * pitch + 145, BAND2 + WIRE // 2)
+    canvas.wire_landing(7, BAND2, up=False)
     canvas.pin_on_wire("C", BAND1, g[1], g[3])
-    canvas.landing(2 * pitch - 145, BAND1 + WIRE // 2 - 210, 2 * pitch + 145, BAND1 + WIRE // 2)
+    canvas.wire_landing(2, BAND1, up=False)
     canvas.pin("Z", d[7] - WIRE // 2, N_OUT - CONT // 2 - 50, d[7] + WIRE // 2, P_OUT + CONT // 2 + 50)
     canvas.landing(9 * pitch - 105, P_IN - CONT // 2, d[7], P_IN - CONT // 2 + 290)
     return canvas

@@ -1,7 +1,7 @@
 # TH23w2, separate set, reset, hold1 and hold0 networks
 
 from erhyst.layout.placer import Gap, Gate, Placement
-from erhyst.layout.primitives import CONT, WIRE, CellCanvas
+from erhyst.layout.primitives import CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
 from erhyst.pcells.cell import RowCell
 
@@ -83,15 +83,14 @@ def draw(layout, cell, drive=1):
     canvas.hwire(BAND1, g[5], d[8], ext2=0)
 
     # pins, each with a Via1 landing on a Metal2 track
-    pitch = canvas.template["pin_pitch"]
     canvas.pin_on_wire("A", BAND3, g[4], g[6])
-    canvas.landing(8 * pitch - 105, BAND3 - WIRE // 2, 8 * pitch + 105, BAND3 - WIRE // 2 + 290)
+    canvas.wire_landing(8, BAND3, up=True, tall=True)
     canvas.pin_on_wire("B", BAND2, g[1], g[2])
-    canvas.landing(3 * pitch - 145, BAND2 + WIRE // 2 - 210, 3 * pitch + 145, BAND2 + WIRE // 2)
+    canvas.wire_landing(3, BAND2, up=False)
     canvas.pin_on_wire("C", BAND3, g[0], g[3])
-    canvas.landing(2 * pitch - 105, BAND3 - WIRE // 2, 2 * pitch + 105, BAND3 - WIRE // 2 + 290)
+    canvas.wire_landing(2, BAND3, up=True, tall=True)
     canvas.pin_strap("Z", d[8], N_OUT, P_OUT)
-    canvas.landing(11 * pitch - 105, N_OUT - CONT // 2, 11 * pitch + 105, N_IN + CONT // 2)
+    canvas.strap_landing(11, N_OUT, N_IN)
     return canvas
 
 
