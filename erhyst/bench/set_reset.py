@@ -2,9 +2,7 @@
 
 import argparse
 import dataclasses
-import os
 import pathlib
-import subprocess
 import sys
 
 from erhyst import catalog
@@ -106,29 +104,12 @@ def deck_text(netlist, cell, template=DECK):
 
 def run(netlist, cell, folder):
     """Run the deck on one cell in its own folder, with the folder as HOME, and return its figures."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    log = folder / "run.log"
     try:
-        (folder / ".spiceinit").write_text(ngspice.spinit_text())
-        deck = deck_text(netlist, cell)
+        text, log = ngspice.execute(folder, deck_text(netlist, cell), cell, timeout=TIMEOUT_S, home=True)
     except CharacteriseError as error:
-        raise BenchError(f"{cell}: {error}") from None
-    (folder / "run.sp").write_text(deck)
-
-    environment = {**os.environ, "HOME": str(folder.resolve())}
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise BenchError(f"{cell}: ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        log.write_text(f"ngspice stopped after {TIMEOUT_S} s\n")
-        raise BenchError(f"{cell}: ngspice ran past {TIMEOUT_S} s (log {log})") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"{cell}: ngspice failed with exit code {done.returncode} (log {log})")
-    return parse(done.stdout, cell, log)
+        message = str(error)
+        raise BenchError(message if message.startswith(f"{cell}:") else f"{cell}: {message}") from None
+    return parse(text, cell, log)
 
 
 # measurements

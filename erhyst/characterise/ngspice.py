@@ -102,25 +102,36 @@ def deck_text(title, netlist, cell, pins, corner, waves, loads_pf, stop_ps, meas
     return "\n".join(lines) + "\n"
 
 
-def run(folder, deck, where):
-    """Run ngspice on deck in folder, with the folder's own spinit, and return its measures by load."""
+def execute(folder, deck, where, timeout=TIMEOUT_S, home=False):
+    """Run ngspice on deck in folder with the folder's own spinit, and return its output and log path.
+
+    home also makes the folder HOME, so that no .spiceinit of the user is read.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spinit_text())
     path = folder / "run.sp"
     path.write_text(deck)
     log = folder / "run.log"
+    environment = {**os.environ, "HOME": str(folder.resolve())} if home else None
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=timeout)
     except FileNotFoundError:
         raise CharacteriseError(f"{where}: ngspice not found") from None
     except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{where}: ngspice ran past {TIMEOUT_S} s (log {log})") from None
+        log.write_text(f"ngspice stopped after {timeout} s\n")
+        raise CharacteriseError(f"{where}: ngspice ran past {timeout} s (log {log})") from None
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise CharacteriseError(f"{where}: ngspice failed with exit code {done.returncode} (log {log})")
-    return parse(done.stdout, where, log)
+    return done.stdout, log
+
+
+def run(folder, deck, where):
+    """Run ngspice on deck in folder and return its measures by load."""
+    text, log = execute(folder, deck, where)
+    return parse(text, where, log)
 
 
 def parse(text, where, log):
