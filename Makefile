@@ -8,6 +8,7 @@ TYPICAL = views/lib/erhyst_typ_1p20V_25C.lib
 CELLS := $(shell $(PYTHON) -c 'from erhyst.pcells.build import cell_names; print(" ".join(cell_names()))')
 SCHEMATICS = $(sort $(wildcard cells/*.cdl))
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+PLANTED = $(filter-out %_extracted.cdl,$(sort $(wildcard tests/cases/static/*.cdl)))
 ifeq ($(CELLS),)
 $(error no cell names from erhyst.pcells.build; check that $(PYTHON) imports klayout)
 endif
@@ -58,12 +59,18 @@ pwl:
 extract: gds
 	$(call stage,extract,$(SIGNOFF) extract $(CONFIG))
 
+# The planted cases must each fail with exit code 1: a failed proof, not a netlist error.
 static: extract
 	$(call stage,static,$(PYTHON) -m erhyst.check.static $(SCHEMATICS) $(EXTRACTED))
+	@for planted in $(PLANTED); do \
+	    $(PYTHON) -m erhyst.check.static $$planted; status=$$?; \
+	    [ $$status -eq 1 ] || { echo "static: $$planted gave exit code $$status, not a failed proof"; exit 1; }; \
+	done; echo "static: $(words $(PLANTED)) planted cases fail as they should"
 
-# set and reset delay and cycle energy of the TH22 cells at the typical corner
+# set and reset delay and cycle energy of the TH22 cells, and supply current of TH22n with RST high, at tt
 bench: extract
 	$(call stage,bench,$(PYTHON) -m erhyst.bench.set_reset build/extracted/erhyst_th22_separate_1.spice build/extracted/erhyst_th22_composite_1.spice)
+	$(call stage,reset-current,$(PYTHON) -m erhyst.bench.reset_current build/extracted/erhyst_th22n_separate_1.spice build/extracted/erhyst_th22n_composite_1.spice)
 
 # kit compositions of the central gates: equivalence with each function, and area
 compositions:

@@ -148,4 +148,49 @@ MP5      Z      VDD        p1         0.30
 MP6      B      p1         p2         1.06
 =======  =====  =========  =========  ===========
 
+TH22n
+-----
+
+TH22n is TH22 with an active-high reset: while RST is high, Z is 0 whatever A, B and Z were, and when RST falls the gate holds 0 until A and B are both high. Both styles keep the TH22 networks, their widths and their narrow hold transistors, and add the same four transistors.
+
+Reset without a fight
+~~~~~~~~~~~~~~~~~~~~~
+
+A reset PMOS that out-sizes the pull-down it fights wins at one corner and loses at another, and draws a DC current for as long as RST is high. So RST never fights a network here:
+
+- An inverter (MN8, MP8) makes RSTB from RST.
+- The reset cut MN7, gated by RSTB, joins the foot f of the whole pull-down to VSS. Every transistor that reached VSS in TH22 now reaches f, so RST high opens every path from ZB to VSS, whatever A, B and Z are.
+- The reset pull-up MP7, gated by RSTB, joins ZB to VDD. With the pull-down cut it has nothing to fight.
+
+With RST high ZB conducts to VDD alone for every input vector and both values of Z, so Z falls and no path from VDD to VSS conducts. The static check proves this at switch level for RST = 1 as well as RST = 0. With RST low, MN7 conducts and MP7 is off, and the cell is TH22 with one more transistor in series with the pull-down.
+
+The alternative of gating the output stage with a NOR2 of ZB and RST leaves ZB following the inputs while RST is high. It would need four transistors in the output stage instead of two, and it puts two PMOS in series in the stage that drives Z on every data edge, so it was not chosen.
+
+Widths
+~~~~~~
+
+MN7 is 0.64 um, as wide as the set transistors, because every set edge now runs through it. MP7 and the RST inverter are 0.30 um. They switch only when RST moves, and a wider MP7 would add its drain to ZB on every data edge. The price is a slow reset: RST rising to Z falling takes 331 ps at the nominal point at tt, against about 205 ps for a data input.
+
+Layout
+~~~~~~
+
+Both cells are 5.76 um wide, one site more than TH22 with its 4.80 um and two more transistor columns.
+
+- Separate: RST inverter, reset cut with reset pull-up, set B, set A, hold Z, hold A, hold B, output inverter. The inverter sits at the left edge and shares its VSS contact with the cut and its VDD contact with the pull-up. RSTB runs along the inner contact levels of the rows, so RST has the band to itself at the edge. The NMOS row needs one break inside the networks: no column order gives it one diffusion run with the cut in it. The break lies between the cut's foot and the set B drain, and f reaches the set A and hold Z sources along the outer NMOS level.
+- Composite: output inverter, A, B, Z, Z, B, reset cut with reset pull-up, RST inverter. The network order A, B, Z, Z, B is the one order that keeps both rows in one run after the inverter's break with the cut at the foot. The cut shares f with the B drain and VSS with the RST inverter, and the pull-up shares the ZB drain of the B' hold transistor. The RST inverter at the right edge keeps its RSTB riser out of the band that the Z and ZB wires use.
+
+Netlist
+~~~~~~~
+
+cells/th22n_separate.cdl and cells/th22n_composite.cdl hold the transistors in the diffusion order of each layout. The added transistors are the same in both:
+
+=======  =====  =========  =========  ===========
+Device   Gate   Drain      Source     Width (um)
+=======  =====  =========  =========  ===========
+MN7      RSTB   f          VSS        0.64
+MP7      RSTB   ZB         VDD        0.30
+MN8      RST    RSTB       VSS        0.30
+MP8      RST    RSTB       VDD        0.30
+=======  =====  =========  =========  ===========
+
 The static check (``make static``) proves for every composite schematic and its extracted netlist that ZB reaches exactly one rail for every input vector in both states.

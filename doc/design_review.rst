@@ -21,7 +21,7 @@ The table keeps each failing case of the design review of the architecture and o
      - A reset by a sized fight wins at one corner and loses at another, and draws a DC current while RST is high.
      - Serious
      - RST cuts the opposing network with a series device and forces ZB, or gates the output stage.
-     - Not built yet: scope:cell:erhyst_th22n_separate_1 and the other TH22n and TH22d rows
+     - Both TH22n cells cut the whole pull-down from VSS with an NMOS gated by RSTB and pull ZB to VDD with a PMOS of their own. ``make static`` proves on both schematics and extracted netlists that ZB reaches VDD alone with RST high for every A, B and Z (pass), and fails on tests/cases/static/th22n_no_reset_cut.cdl, TH22n without the cut (as it must). ``make bench`` on 2026-12-22 measures at most 0.123 nA from VDD with RST high at tt. The slow and fast corners of that current were not measured. TH22d is not built yet: scope:cell:erhyst_th22d_separate_1 and its other rows
    * - R3
      - A transient Monte Carlo of every arrival order runs for hours, and several large cells in one deck void the run.
      - Serious
@@ -46,7 +46,7 @@ The table keeps each failing case of the design review of the architecture and o
      - TH22 with a hold1 branch left out of schematic and layout holds Z on charge and passes every transient and LVS.
      - Serious
      - Switch-level static check on each schematic and extracted netlist.
-     - ``make static`` on the six schematics and extracted netlists of TH22, TH23 and TH23w2 (pass); tests/test_static.py on tests/cases/static/th22_no_hold1.cdl and tests/cases/static/th23w2_no_weight2.cdl (both fail as they must)
+     - ``make static`` on the eight schematics and extracted netlists of TH22, TH23, TH23w2 and TH22n (pass); tests/test_static.py on tests/cases/static/th22_no_hold1.cdl and tests/cases/static/th23w2_no_weight2.cdl (both fail as they must)
    * - R8
      - ngspice with an empty HOME finds no models, the kit's spinit names another kit, and two threads on a busy machine crawl.
      - Serious

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import pathlib
 import stat
 
@@ -9,6 +10,7 @@ import pytest
 
 from erhyst import catalog
 from erhyst.characterise import arcs, benchmark, ngspice, run
+from erhyst.model import next_z
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "tests" / "cases" / "characterise" / "erhyst_th22_separate_1.spice"
@@ -24,9 +26,42 @@ def test_side_states_of_th23w2():
     assert arcs.rise_side_states(gate, "B") == [(("A", 0), ("C", 1))]
 
 
-def test_reset_gates_are_refused():
-    with pytest.raises(arcs.CharacteriseError, match="RST are not characterised yet"):
-        arcs.arcs(catalog.gate("TH22n"))
+def test_rst_side_states_of_th22n():
+    gate = catalog.gate("TH22n")
+    release, hold = arcs.reset_side_states(gate)
+    assert release == [(("A", 1), ("B", 1))]
+    assert hold == [(("A", 0), ("B", 1)), (("A", 1), ("B", 0)), (("A", 1), ("B", 1))]
+    found = arcs.arcs(gate)
+    assert found["A"] == [arcs.Arc("A", (("B", 1),))]
+    assert [arc.sides["fall"] for arc in found["RST"]] == hold
+    assert {arc.sides["rise"] for arc in found["RST"]} == set(release)
+    assert {arc.sense for arc in found["RST"]} == {"negative_unate"}
+    assert arcs.search_direction(found["RST"]) == "fall"
+
+
+def test_rst_side_states_of_th22d():
+    gate = catalog.gate("TH22d")
+    release, hold = arcs.reset_side_states(gate)
+    assert release == [(("A", 0), ("B", 0))]
+    assert hold == [(("A", 0), ("B", 0)), (("A", 0), ("B", 1)), (("A", 1), ("B", 0))]
+    found = arcs.arcs(gate)["RST"]
+    assert [arc.sides["rise"] for arc in found] == hold
+    assert {arc.sense for arc in found} == {"positive_unate"}
+    assert arcs.search_direction(found) == "rise"
+
+
+def test_rst_of_gate_without_reset_fails():
+    with pytest.raises(arcs.CharacteriseError, match="TH22: no reset, so no RST arc"):
+        arcs.reset_side_states(catalog.gate("TH22"))
+    assert "RST" not in arcs.arcs(catalog.gate("TH22"))
+
+
+def test_side_states_differing_at_both_edges_fail():
+    one = arcs.Arc("RST", (("A", 1), ("B", 1)), (("A", 1), ("B", 0)), "n")
+    other = arcs.Arc("RST", (("A", 1), ("B", 0)), (("A", 0), ("B", 1)), "n")
+    with pytest.raises(arcs.CharacteriseError, match="side states differ at both edges"):
+        arcs.search_direction([one, other])
+    assert arcs.search_direction([one]) is None
 
 
 @pytest.mark.parametrize("order", ["slow first", "fast first"])
@@ -93,6 +128,136 @@ def test_timeline_starts_at_null_and_reaches_side_state_by_edges():
     assert high_b and high_b[0] < rise.start_ps
     assert waves["C"] == [(0, 0)]
     assert stop > edges[-1].start_ps + edges[-1].window_ps
+
+
+def logic_walk(gate, waves):
+    """The start and each input change of waves at its midpoint, with Z from the reference model.
+
+    Each step is (time, pin, values, Z before, Z after); the start has no pin.
+    """
+    values = {pin: waves[pin][0][1] if pin in waves else 0 for pin in gate.pins}
+    assert next_z(gate, values, 0) == next_z(gate, values, 1), "the run starts in a bistable state"
+    z = next_z(gate, values, 0)
+    changes = sorted((start + (end - start) / 2, pin, new)
+                     for pin, points in waves.items()
+                     for (start, old), (end, new) in zip(points, points[1:]) if old != new)
+    walk = [(0, None, values, z, z)]
+    for time, pin, value in changes:
+        values = {**values, pin: value}
+        before, z = z, next_z(gate, values, z)
+        walk.append((time, pin, values, before, z))
+    return walk
+
+
+@pytest.mark.parametrize("name", ["TH22n", "TH22d"])
+def test_rst_timeline_moves_z_only_at_measured_edges(name):
+    gate = catalog.gate(name)
+    for arc in arcs.arcs(gate)["RST"]:
+        waves, edges, stop = arcs.timeline(arc, [0.0186, 0.0966], 5000)
+        assert waves["RST"][0] == (0, 1) and all(waves[pin][0] == (0, 0) for pin in gate.inputs)
+        measured = {edge.start_ps + edge.ramp_ps / 2: edge for edge in edges}
+        moves = 0
+        for time, pin, values, before, after in logic_walk(gate, waves)[1:]:
+            edge = measured.get(time)
+            if edge is None or pin != "RST":
+                assert before == after, f"{arc.label}: {pin} moves Z at {time} ps"
+                continue
+            moves += 1
+            assert after == int(edge.direction == "rise") and before != after
+            assert edge.input_direction == ("rise" if values["RST"] else "fall")
+            assert tuple((name, values[name]) for name in gate.inputs) == arc.sides[edge.direction]
+        assert moves == len(edges) == 4
+        assert stop > edges[-1].start_ps + edges[-1].window_ps
+
+
+def test_rst_measures_trigger_on_the_input_direction():
+    gate = catalog.gate("TH22n")
+    _, edges, _ = arcs.timeline(arcs.arcs(gate)["RST"][0], [0.0966], 5000)
+    rise, fall = edges
+    lines = ngspice.edge_measures(fall, 1.2)
+    assert f"trig v(rst) val=0.6 rise=1 td={fall.start_ps}p targ v(z) val=0.6 fall=1" in lines[0]
+    assert "trig v(z) val=0.96 fall=1" in lines[1] and "targ v(z) val=0.24 fall=1" in lines[1]
+    assert "integ i(vrst)" in lines[3]
+    assert "trig v(rst) val=0.6 fall=1" in ngspice.edge_measures(rise, 1.2)[0]
+    assert "targ v(z) val=0.6 rise=1" in ngspice.edge_measures(rise, 1.2)[0]
+    _, edges, _ = arcs.timeline(arcs.arcs(catalog.gate("TH22d"))["RST"][0], [0.0966], 5000)
+    assert [(edge.direction, edge.input_direction) for edge in edges] == [("fall", "fall"), ("rise", "rise")]
+
+
+def test_data_arcs_of_reset_gate_hold_rst_low():
+    cell = catalog.cell("erhyst_th22n_separate_1")
+    waves, _, stop = arcs.timeline(arcs.arcs(cell.gate)["A"][0], [0.0966], 5000)
+    assert "RST" not in waves
+    deck = ngspice.deck_text("test", NETLIST, cell.name, cell.gate.pins, TYPICAL, waves, [0.0234], stop, {0: []})
+    assert "xdut a b rst z vdd vss erhyst_th22n_separate_1" in deck
+    assert "vrst rst 0 0" in deck
+
+
+@pytest.mark.parametrize("name", ["TH22n", "TH22d"])
+@pytest.mark.parametrize("order", ["slow first", "fast first"])
+def test_rst_search_keeps_slowest_of_the_varied_direction(tmp_path, monkeypatch, name, order):
+    gate = catalog.gate(name)
+    cell = catalog.cell(f"erhyst_{gate.key}_separate_1")
+    candidates = arcs.arcs(gate)["RST"]
+    varied = arcs.search_direction(candidates)
+    other = "rise" if varied == "fall" else "fall"
+    # the slowest of the varied direction is the fastest of the other one
+    delays = {arc: (0.300 + 0.001 * index, 0.400 - 0.001 * index) for index, arc in enumerate(candidates)}
+    if order == "fast first":
+        candidates = candidates[::-1]
+
+    def fake_measure(cell, corner, arc, slews, loads, folder, netlist):
+        varied_delay, other_delay = delays[arc]
+        return [{"direction": varied, "delay_ns": varied_delay}, {"direction": other, "delay_ns": other_delay}]
+
+    monkeypatch.setattr(run, "measure_arc", fake_measure)
+    result = run.characterise_pin(cell, TYPICAL, "RST", candidates, tmp_path, NETLIST)
+    slowest = max(delays, key=lambda arc: delays[arc][0])
+    assert result["search_direction"] == varied
+    assert result["side"] == dict(slowest.sides["rise"]) and result["fall_side"] == dict(slowest.sides["fall"])
+    assert len(result["search"]) == 3
+
+
+# leakage states
+
+@pytest.mark.parametrize("name,forced", [("TH22n", 0), ("TH22d", 1)])
+def test_leakage_states_add_every_vector_under_rst(name, forced):
+    gate = catalog.gate(name)
+    texts = [run.when_text(gate, high, z) for high, z in run.leakage_states(gate)]
+    z = "Z" if forced else "!Z"
+    assert texts == ["!A&!B&!RST&!Z", "!A&B&!RST&!Z", "!A&B&!RST&Z", "A&!B&!RST&!Z", "A&!B&!RST&Z", "A&B&!RST&Z",
+                     f"!A&!B&RST&{z}", f"!A&B&RST&{z}", f"A&!B&RST&{z}", f"A&B&RST&{z}"]
+    assert run.when_text(catalog.gate("TH22"), ["A", "B"], 1) == "A&B&Z"
+
+
+@pytest.mark.parametrize("name", ["TH22", "TH22n", "TH22d"])
+def test_leakage_timeline_reaches_each_state_by_edges(name):
+    gate = catalog.gate(name)
+    states = run.leakage_states(gate)
+    waves, reads, stop = run.leakage_timeline(gate, states)
+    if gate.reset:
+        assert waves["RST"][0] == (0, 1)
+    walk = logic_walk(gate, waves)
+    assert len(reads) == len(states) and stop > reads[-1]
+    for (high, z), read in zip(states, reads):
+        _, _, values, _, now = [step for step in walk if step[0] < read][-1]
+        assert {pin for pin, value in values.items() if value} == set(high)
+        assert now == z
+
+
+@pytest.mark.parametrize("reset,rise,fall", [("n", "A&B&!RST&Z", "A&!B&RST&!Z"), ("d", "A&!B&RST&Z", "!A&!B&!RST&!Z")])
+def test_rst_energy_takes_the_state_after_each_edge(reset, rise, fall):
+    gate = catalog.gate(f"TH22{reset}")
+    side, fall_side = ({"A": 1, "B": 1}, {"A": 1, "B": 0}) if reset == "n" else ({"A": 1, "B": 0}, {"A": 0, "B": 0})
+    points = [{"direction": direction, "load": 0.0234, "supply_pj": 0.02, "window_ns": 10.0}
+              for direction in ("rise", "fall")]
+    arc = {"pin": "RST", "side": side, "fall_side": fall_side, "points": points}
+    leakage = [{"when": rise, "power_pw": 100.0}, {"when": fall, "power_pw": 300.0}]
+    run.add_energy(gate, 1.2, arc, leakage)
+    assert points[0]["energy_pj"] == pytest.approx(0.02 - 100e-12 * 10e-9 * 1e12 - 0.0234 * 1.44)
+    assert points[1]["energy_pj"] == pytest.approx(0.02 - 300e-12 * 10e-9 * 1e12)
+    with pytest.raises(arcs.CharacteriseError, match=f"no leakage measured in state {re.escape(fall)}"):
+        run.add_energy(gate, 1.2, arc, leakage[:1])
 
 
 # ngspice failures
@@ -180,6 +345,13 @@ def test_extrapolation_scales_with_jobs():
     assert seconds == pytest.approx((2 * 5.0 + 6 * 0.2) * 2 / 2)
 
 
+@pytest.mark.parametrize("name", ["TH22n", "TH22d"])
+def test_benchmark_counts_the_rst_arc_and_its_search(name):
+    # A, B and RST, three RST side states, six states with RST low and four with RST high
+    assert benchmark.planned_jobs(catalog.gate(name)) == (3, 3, 10)
+    assert benchmark.planned_jobs(catalog.gate("TH22")) == (2, 0, 6)
+
+
 def test_extrapolation_needs_both_kinds():
     with pytest.raises(ValueError):
         benchmark.extrapolate([run.Job(TYPICAL, CELL.name, "arc", (), 1.0)], 2)
@@ -224,3 +396,45 @@ def test_unsettled_output_fails(tmp_path, monkeypatch, level, fails):
             measure_nominal(tmp_path)
     else:
         assert len(measure_nominal(tmp_path)) == 2
+
+
+def fake_rst_measures(tmp_path, monkeypatch, **fall):
+    """A fake ngspice for the TH22n RST arc: a plausible Z rise and fall, with the fall's values changed as given."""
+    lines = ["load_index = 0"]
+    for edge in ("r0", "f0"):
+        values = {"delay": "1.5e-10", "slew": "5e-11", "supply": "-1e-14", "input": "-2e-15",
+                  "z": "1.2" if edge == "r0" else "0"}
+        if edge == "f0":
+            values.update(fall)
+        lines += [f"{edge}_{kind} = {value}" for kind, value in values.items()]
+    lines.append("run_complete = 1")
+    fake_ngspice(tmp_path, monkeypatch, "".join(f"echo '{line}'\n" for line in lines))
+
+
+def measure_rst(tmp_path):
+    cell = catalog.cell("erhyst_th22n_separate_1")
+    slew, load = cell.grid.nominal
+    arc = arcs.arcs(cell.gate)["RST"][0]
+    return run.measure_arc(cell, TYPICAL, arc, [slew], [load], tmp_path / "run", NETLIST)
+
+
+@pytest.mark.parametrize("level,fails", [("0.0228", False), ("0.0252", True)], ids=["inside", "past"])
+def test_unsettled_output_after_rst_fails(tmp_path, monkeypatch, level, fails):
+    # RST rising must leave Z within 24 mV of VSS
+    fake_rst_measures(tmp_path, monkeypatch, z=level)
+    if fails:
+        with pytest.raises(arcs.CharacteriseError, match="arc RST .*Z is 0.025 V at the end of edge f0"):
+            measure_rst(tmp_path)
+    else:
+        assert [point["direction"] for point in measure_rst(tmp_path)] == ["rise", "fall"]
+
+
+@pytest.mark.parametrize("fall,message", [({"delay": "garbage"}, "measurement f0_delay cannot be parsed"),
+                                          ({"delay": "-8.1e-11"}, "edge f0 at load 0.0234 pF gives delay")],
+                         ids=["garbled", "before start"])
+def test_bad_rst_measure_fails(tmp_path, monkeypatch, fall, message):
+    fake_rst_measures(tmp_path, monkeypatch, **fall)
+    with pytest.raises(arcs.CharacteriseError) as caught:
+        measure_rst(tmp_path)
+    assert message in str(caught.value) and "erhyst_th22n_separate_1" in str(caught.value)
+    assert str(tmp_path / "run" / "run.log") in str(caught.value)

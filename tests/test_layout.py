@@ -18,7 +18,7 @@ def test_build_writes_every_cell(tmp_path):
     names = sorted(cell.name for cell in layout.top_cells())
     print("top cells:", names)
     assert names == sorted(build.cell_names())
-    assert len(names) == 6
+    assert len(names) == 8
     for name in names:
         box = layout.cell(name).bbox_per_layer(layout.layer(189, 4))
         print(name, "outline", box)

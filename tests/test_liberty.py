@@ -17,9 +17,12 @@ CELL = catalog.cell("erhyst_th22_composite_1")
 
 
 def record(cell=CELL, skip=None, states=6):
-    """A characterisation record whose delay is 1 ns + slew + load (ns, pF), so every entry is known."""
+    """A characterisation record whose delay is 1 ns + slew + load (ns, pF), so every entry is known.
+
+    The input charge is 0.1 fF more where Z falls than where it rises.
+    """
     arcs = []
-    for index, pin in enumerate(cell.gate.inputs):
+    for index, pin in enumerate(cell.gate.pins):
         points = []
         for slew in cell.grid.slews_ns:
             for load in cell.grid.loads_pf:
@@ -29,7 +32,7 @@ def record(cell=CELL, skip=None, states=6):
                     offset = 0.5 if direction == "fall" else 0.0
                     points.append({"direction": direction, "slew": slew, "load": load,
                                    "delay_ns": 1 + slew + load + offset + index, "transition_ns": 0.1 + load,
-                                   "energy_pj": 0.01, "capacitance_pf": 0.003 + 0.001 * index})
+                                   "energy_pj": 0.01, "capacitance_pf": 0.003 + 0.001 * index + offset / 5000})
         arcs.append({"pin": pin, "side": {}, "search": [], "points": points})
     leakage = [{"when": f"state{number}", "power_pw": 100.0 + number} for number in range(states)]
     return {"cell": cell.name, "corner": CORNER, "arcs": arcs, "leakage": leakage}
@@ -50,7 +53,59 @@ def test_written_library_reads_back():
     assert delays["A"] == pytest.approx((1 + slew + load, 1.5 + slew + load))
     assert delays["B"] == pytest.approx((2 + slew + load, 2.5 + slew + load))
     (pin_b,) = cell.find("pin", "B")
-    assert float(pin_b.attributes["capacitance"]) == pytest.approx(0.004)
+    assert float(pin_b.attributes["capacitance"]) == pytest.approx(0.00405)
+    assert float(pin_b.attributes["rise_capacitance"]) == pytest.approx(0.004)
+    assert "RST" not in text
+
+
+RESET_CELLS = {"n": catalog.cell("erhyst_th22n_separate_1"), "d": catalog.cell("erhyst_th22d_composite_1")}
+
+
+@pytest.mark.parametrize("reset,forced,sense", [("n", "L", "negative_unate"), ("d", "H", "positive_unate")])
+def test_reset_cell_has_rst_in_statetable_timing_power_and_pins(reset, forced, sense):
+    cell = RESET_CELLS[reset]
+    library = liberty.parse(liberty.library_text(CORNER, [record(cell, states=10)], {cell.name: 20.0}))
+    (found,) = library.find("cell", cell.name)
+    (table,) = found.find("statetable")
+    assert table.args == ["A B RST", "IQ"]
+    assert re.sub(r"[\s\\]+", " ", table.attributes["table"]) == (
+        f"L L L : - : L , L H L : - : N , H L L : - : N , H H L : - : H , - - H : - : {forced}")
+
+    (output,) = found.find("pin", "Z")
+    timings = {timing.attributes["related_pin"]: timing for timing in output.find("timing")}
+    assert list(timings) == ["A", "B", "RST"]
+    assert timings["RST"].attributes["timing_sense"] == sense
+    assert timings["A"].attributes["timing_sense"] == "positive_unate"
+    assert [group.kind for group in timings["RST"].groups] == ["cell_rise", "rise_transition", "cell_fall",
+                                                              "fall_transition"]
+    assert [power.attributes["related_pin"] for power in output.find("internal_power")] == ["A", "B", "RST"]
+    assert [pin.args[0] for pin in found.find("pin")] == ["IQ", "Z", "A", "B", "RST"]
+    slew, load = cell.grid.nominal
+    assert liberty.nominal_delays(library, cell, "test")["RST"] == pytest.approx((3 + slew + load, 3.5 + slew + load))
+
+    # a negative-unate pin rises where Z falls, whose charge is the larger
+    (rst,) = found.find("pin", "RST")
+    high, low = (0.0051, 0.005) if reset == "n" else (0.005, 0.0051)
+    assert float(rst.attributes["rise_capacitance"]) == pytest.approx(high)
+    assert float(rst.attributes["fall_capacitance"]) == pytest.approx(low)
+
+
+def test_missing_rst_arc_fails():
+    cell = RESET_CELLS["n"]
+    broken = record(cell)
+    broken["arcs"] = [arc for arc in broken["arcs"] if arc["pin"] != "RST"]
+    with pytest.raises(liberty.LibertyError, match=re.escape("arcs of ['A', 'B'], pins are ['A', 'B', 'RST']")):
+        liberty.library_text(CORNER, [broken], {cell.name: 20.0})
+    slew, load = cell.grid.slews_ns[4], cell.grid.loads_pf[0]
+    with pytest.raises(liberty.LibertyError, match="no rise delay_ns at slew 2.5074 ns and load 0.001 pF"):
+        liberty.library_text(CORNER, [record(cell, skip=("RST", "rise", slew, load))], {cell.name: 20.0})
+
+
+def test_reset_cell_verilog_has_rst_delay():
+    cell = RESET_CELLS["n"]
+    text = verilog.module_text(cell, {"A": (0.2, 0.21), "B": (0.22, 0.23), "RST": (0.25, 0.18)})
+    assert "(RST => Z) = (0.2500, 0.1800);" in text
+    assert text.index("(B => Z)") < text.index("(RST => Z)")
 
 
 def test_missing_grid_point_fails():
@@ -121,14 +176,14 @@ def test_committed_typical_gives_verilog_delays():
         module = module[:module.index("endmodule")]
         for pin, (rise, fall) in delays.items():
             assert f"({pin} => Z) = ({rise:.4f}, {fall:.4f});" in module
-    later = text[text.index("module erhyst_th22n_separate_1 "):]
+    later = text[text.index("module erhyst_th33_separate_1 "):]
     assert "specify" not in later[:later.index("endmodule")]
 
 
 def test_cell_missing_from_liberty_fails():
     library = liberty.read(TYPICAL)
     with pytest.raises(liberty.LibertyError, match="the Liberty has 0 such cells"):
-        liberty.nominal_delays(library, catalog.cell("erhyst_th22n_separate_1"), TYPICAL)
+        liberty.nominal_delays(library, catalog.cell("erhyst_th33_separate_1"), TYPICAL)
 
 
 def test_missing_liberty_stops_verilog(tmp_path):

@@ -69,8 +69,8 @@ SCHEMATICS = sorted((ROOT / "cells").glob("*.cdl"))
 def test_every_central_cell_has_a_schematic():
     names = [path.stem for path in SCHEMATICS]
     print(names)
-    assert names == ["th22_composite", "th22_separate", "th23_composite", "th23_separate",
-                     "th23w2_composite", "th23w2_separate"]
+    assert names == ["th22_composite", "th22_separate", "th22n_composite", "th22n_separate",
+                     "th23_composite", "th23_separate", "th23w2_composite", "th23w2_separate"]
 
 
 @pytest.mark.parametrize("path", SCHEMATICS, ids=[path.stem for path in SCHEMATICS])
@@ -79,9 +79,9 @@ def test_schematic_passes(path):
     result = only(path)
     print(path.name, result.inputs, result.vectors, result.states)
     assert result.passed
-    width = len(gate.inputs)
+    width = len(gate.pins)
     assert (result.vectors, result.states) == (2 ** width, 2 ** (width + 1))
-    assert result.inputs == list(gate.inputs)
+    assert result.inputs == list(gate.pins)
     assert result.state_nodes == ["ZB"]
 
     done = run(path)
@@ -115,6 +115,18 @@ def test_missing_weight2_set_device_floats():
     done = run(CASES / "th23w2_no_weight2.cdl")
     assert done.returncode == 1
     assert "A=1 B=0 C=0 Z=0: ZB floating" in done.stdout
+
+
+def test_missing_reset_cut_shorts():
+    result = only(CASES / "th22n_no_reset_cut.cdl")
+    assert result.reset_rail == "VDD"
+    shorts = [((("A", a), ("B", b), ("RST", 1)), z, "ZB", "short") for a, b, z in
+              ((0, 1, 1), (1, 0, 1), (1, 1, 0), (1, 1, 1))]
+    assert cases(result) == shorts
+
+    done = run(CASES / "th22n_no_reset_cut.cdl")
+    assert done.returncode == 1
+    assert "A=1 B=1 RST=1 Z=0: ZB short" in done.stdout
 
 
 def test_hold0_short():
@@ -215,19 +227,46 @@ def test_path_to_input_fails(tmp_path):
 
 # find state nodes and flatten
 
-def test_nor_output_stage_finds_only_zb(tmp_path):
-    nor = (
-        "MN6 Z ZB VSS VSS sg13_lv_nmos w=740n l=130n\n"
-        "MN7 Z RST VSS VSS sg13_lv_nmos w=740n l=130n\n"
-        "MP6 Z ZB x VDD sg13_lv_pmos w=1.12u l=130n\n"
-        "MP7 x RST VDD VDD sg13_lv_pmos w=1.12u l=130n\n"
-    )
-    text = separate(output=nor).replace(".SUBCKT th22 A B Z", ".SUBCKT th22r A B RST Z")
-    result = static.check_cell(static.parse_netlist(write(tmp_path, text))["th22r"])
+NOR_OUTPUT = (
+    "MN6 Z ZB VSS VSS sg13_lv_nmos w=740n l=130n\n"
+    "MN7 Z RST VSS VSS sg13_lv_nmos w=740n l=130n\n"
+    "MP6 Z ZB x VDD sg13_lv_pmos w=1.12u l=130n\n"
+    "MP7 x RST VDD VDD sg13_lv_pmos w=1.12u l=130n\n"
+)
+
+
+def with_reset(name):
+    return separate(output=NOR_OUTPUT).replace(".SUBCKT th22 A B Z", f".SUBCKT {name} A B RST Z")
+
+
+def test_nor_output_stage_finds_only_zb_and_is_not_reset(tmp_path):
+    result = only(write(tmp_path, with_reset("erhyst_th22n_separate_1")))
     assert result.state_nodes == ["ZB"]
     assert result.inputs == ["A", "B", "RST"]
     assert (result.vectors, result.states) == (8, 16)
-    assert result.passed
+    assert result.reset_rail == "VDD"
+    expected = [((("A", 1), ("B", 1), ("RST", 1)), 0, "ZB", "not reset")]
+    expected += [((("A", a), ("B", b), ("RST", 1)), 1, "ZB", "not reset") for a, b in ((0, 1), (1, 0), (1, 1))]
+    assert sorted(cases(result)) == sorted(expected)
+    assert {failure.detail for failure in result.failures} == {"reaches VSS, RST needs VDD"}
+
+
+def test_reset_to_data_needs_vss(tmp_path):
+    result = only(write(tmp_path, with_reset("erhyst_th22d_composite_2")))
+    assert result.reset_rail == "VSS"
+    assert {failure.vector[2] for failure in result.failures} == {("RST", 1)}
+    assert {failure.detail for failure in result.failures} == {"reaches VDD, RST needs VSS"}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("nokit", "has a RST port but is no cell of the catalog"),
+    ("erhyst_th22_separate_1", "has a RST port but TH22 has no reset"),
+])
+def test_reset_port_on_unknown_cell(tmp_path, name, message):
+    path = write(tmp_path, with_reset(name))
+    done = run(path)
+    assert done.returncode == 2
+    assert f"{path}:1: {name}: {message}" in done.stderr
 
 
 def test_instance_is_flattened(tmp_path):

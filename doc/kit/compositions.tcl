@@ -3,7 +3,7 @@
 yosys -import
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-foreach gate {th22 th23 th23w2} {
+foreach gate {th22 th22n th23 th23w2} {
     # prove the composition against the function
     design -reset
     read_liberty -ignore_miss_func $lib

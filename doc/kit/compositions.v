@@ -5,6 +5,10 @@ module th22_function(input A, B, Z, output N);
   assign N = (A & B) | (Z & (A | B));
 endmodule
 
+module th22n_function(input A, B, RST, Z, output N);
+  assign N = !RST & ((A & B) | (Z & (A | B)));
+endmodule
+
 module th23_function(input A, B, C, Z, output N);
   assign N = (A & B) | (A & C) | (B & C) | (Z & (A | B | C));
 endmodule
@@ -19,6 +23,14 @@ module th22_kit(input A, B, Z, output N);
   sg13g2_o21ai_1 u_either (.A1(A), .A2(B), .B1(Z), .Y(either));
   sg13g2_nand2_1 u_both (.A(A), .B(B), .Y(both));
   sg13g2_nand2_1 u_out (.A(either), .B(both), .Y(N));
+endmodule
+
+// TH22n: the TH22 majority with its last gate an a21oi, so RST clears it
+module th22n_kit(input A, B, RST, Z, output N);
+  wire either, both;
+  sg13g2_o21ai_1 u_either (.A1(A), .A2(B), .B1(Z), .Y(either));
+  sg13g2_nand2_1 u_both (.A(A), .B(B), .Y(both));
+  sg13g2_a21oi_1 u_out (.A1(either), .A2(both), .B1(RST), .Y(N));
 endmodule
 
 // TH23: at least two of A, B, C and Z, as (A+B)(C+Z) + AB + CZ

@@ -16,12 +16,9 @@ SEARCH_SHARE = 0.1
 def planned_jobs(gate):
     """Arc jobs, one-point search runs and leakage states that characterising gate takes."""
     arc_jobs = searches = 0
-    for pin in gate.inputs:
-        candidates = len(arcs.rise_side_states(gate, pin))
+    for candidates in arcs.arcs(gate).values():
         arc_jobs += 1
-        searches += candidates if candidates > 1 else 0
-    if gate.reset:
-        arc_jobs += 1
+        searches += len(candidates) if len(candidates) > 1 else 0
     return arc_jobs, searches, len(leakage_states(gate))
 
 
@@ -58,7 +55,8 @@ def main():
           flush=True)
     print(f"benchmark: {len(catalog.CELLS)} cells at {len(corner_list)} corners would take {seconds / 60:.1f} min "
           f"on {BUDGET_CORES} cores, against a budget of {BUDGET_S / 60:.0f} min "
-          f"(search runs counted as {SEARCH_SHARE:.0%} of an arc job each, RST as one more arc)", flush=True)
+          f"(search runs counted as {SEARCH_SHARE:.0%} of an arc job each, RST as an arc with its own search)",
+          flush=True)
     return 0
 
 

@@ -60,14 +60,18 @@ def pwl(points, vdd):
 
 
 def edge_measures(edge, vdd, prefix=""):
-    """Measure lines of one input edge: delay, output slew, supply charge, input charge, settled levels."""
+    """Measure lines of one input edge: delay, output slew, supply charge, input charge, settled levels.
+
+    The delay triggers on the input's own direction, so a negative-unate edge runs from an input
+    rise to a Z fall.
+    """
     sense = edge.direction
     name = f"{prefix}{edge.name}"
     start, stop = edge.start_ps, edge.start_ps + edge.window_ps
     first, second = (SLEW_LOW, SLEW_HIGH) if sense == "rise" else (SLEW_HIGH, SLEW_LOW)
     pin = edge.pin.lower()
     return [
-        f"meas tran {name}_delay trig v({pin}) val={vdd / 2} {sense}=1 td={start}p "
+        f"meas tran {name}_delay trig v({pin}) val={vdd / 2} {edge.input_direction}=1 td={start}p "
         f"targ v(z) val={vdd / 2} {sense}=1 td={start}p",
         f"meas tran {name}_slew trig v(z) val={first * vdd} {sense}=1 td={start}p "
         f"targ v(z) val={second * vdd} {sense}=1 td={start}p",

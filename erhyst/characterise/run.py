@@ -92,12 +92,13 @@ def characterise_pin(cell, corner, pin, candidates, folder, netlist):
     grid = cell.grid
     slew, load = grid.nominal
 
-    # search the side states at the nominal point and keep the slowest
+    # search the side states at the nominal point and keep the slowest in the direction they differ
     search = {}
-    if len(candidates) > 1:
+    direction = arcs_module.search_direction(candidates)
+    if direction:
         for index, arc in enumerate(candidates):
             points = measure_arc(cell, corner, arc, [slew], [load], folder / f"search_{pin}_{index}", netlist)
-            search[arc] = next(point["delay_ns"] for point in points if point["direction"] == "rise")
+            search[arc] = next(point["delay_ns"] for point in points if point["direction"] == direction)
         chosen = arcs_module.slowest(search)
     else:
         chosen = candidates[0]
@@ -105,8 +106,12 @@ def characterise_pin(cell, corner, pin, candidates, folder, netlist):
     points = measure_arc(cell, corner, chosen, list(grid.slews_ns), list(grid.loads_pf), folder / f"arc_{pin}", netlist)
     return {
         "pin": pin,
-        "side": {name: value for name, value in chosen.side},
-        "search": [{"side": {n: v for n, v in arc.side}, "delay_ns": delay} for arc, delay in search.items()],
+        "sense": chosen.sense,
+        "side": dict(chosen.sides["rise"]),
+        "fall_side": dict(chosen.sides["fall"]),
+        "search_direction": direction,
+        "search": [{"side": dict(arc.sides["rise"]), "fall_side": dict(arc.sides["fall"]), "delay_ns": delay}
+                   for arc, delay in search.items()],
         "points": points,
     }
 
@@ -114,6 +119,7 @@ def characterise_pin(cell, corner, pin, candidates, folder, netlist):
 # leakage in every reachable state
 
 def leakage_states(gate):
+    """Reachable states as (pins high, Z): every state with RST low, then every data vector under RST."""
     states = []
     for bits in itertools.product((0, 1), repeat=len(gate.inputs)):
         high = [pin for pin, bit in zip(gate.inputs, bits) if bit]
@@ -123,40 +129,67 @@ def leakage_states(gate):
             states.append((high, 0))
         if high:
             states.append((high, 1))
+    if gate.reset:
+        forced = arcs_module.forced_value(gate)
+        for bits in itertools.product((0, 1), repeat=len(gate.inputs)):
+            states.append(([pin for pin, bit in zip(gate.inputs, bits) if bit] + [catalog.RESET_PIN], forced))
     return states
 
 
-def measure_leakage(cell, corner, folder, netlist):
-    gate = cell.gate
-    vdd = corner["vdd"]
+def leakage_timeline(gate, states):
+    """Input waveforms that reach each state by edges, the time each is read, and the stop time.
+
+    A gate with a reset starts with RST asserted, and RST changes only between states, at NULL.
+    """
     waves = {pin: [(0, 0)] for pin in gate.inputs}
-    lines, states = [], leakage_states(gate)
+    if gate.reset:
+        waves[catalog.RESET_PIN] = [(0, 1)]
+    asserted = bool(gate.reset)
     clock = arcs_module.LEAD_PS
     edge = arcs_module.SIDE_EDGE_PS
+    reads = []
 
     def move(pin, value):
         waves[pin].append((clock, 1 - value))
         waves[pin].append((clock + edge, value))
 
-    for index, (high, z) in enumerate(states):
+    for high, z in states:
+        # set RST at NULL
+        if gate.reset and (catalog.RESET_PIN in high) != asserted:
+            asserted = not asserted
+            move(catalog.RESET_PIN, int(asserted))
+            clock += arcs_module.SIDE_HOLD_PS
+        data = [pin for pin in high if pin in gate.inputs]
+
         # reach Z=1 through DATA, then lower the inputs that are not part of the state
-        rise = gate.inputs if z else high
+        rise = gate.inputs if z and not asserted else data
         for pin in rise:
             move(pin, 1)
             clock += arcs_module.SIDE_HOLD_PS
         for pin in gate.inputs:
-            if pin in rise and pin not in high:
+            if pin in rise and pin not in data:
                 move(pin, 0)
                 clock += arcs_module.SIDE_HOLD_PS
         clock += LEAKAGE_HOLD_PS
-        lines.append(f"meas tran s{index}_leak find i(vvdd) at={clock}p")
-        for pin in gate.inputs:
-            lines.append(f"meas tran s{index}_{pin.lower()} find i(v{pin.lower()}) at={clock}p")
-        lines.append(f"meas tran s{index}_z find v(z) at={clock}p")
+        reads.append(clock)
         clock += arcs_module.QUIET_PS
-        for pin in high:
+        for pin in data:
             move(pin, 0)
         clock += arcs_module.SIDE_HOLD_PS
+    return waves, reads, clock
+
+
+def measure_leakage(cell, corner, folder, netlist):
+    gate = cell.gate
+    vdd = corner["vdd"]
+    states = leakage_states(gate)
+    waves, reads, clock = leakage_timeline(gate, states)
+    lines = []
+    for index, read in enumerate(reads):
+        lines.append(f"meas tran s{index}_leak find i(vvdd) at={read}p")
+        for pin in gate.pins:
+            lines.append(f"meas tran s{index}_{pin.lower()} find i(v{pin.lower()}) at={read}p")
+        lines.append(f"meas tran s{index}_z find v(z) at={read}p")
 
     where = f"{cell.name} at {corner['name']}, leakage"
     loads = [cell.grid.loads_pf[0]]
@@ -180,16 +213,28 @@ def measure_leakage(cell, corner, folder, netlist):
 
 
 def when_text(gate, high, z):
-    terms = [pin if pin in high else f"!{pin}" for pin in gate.inputs]
+    terms = [pin if pin in high else f"!{pin}" for pin in gate.pins]
     terms.append(catalog.OUTPUT_PIN if z else f"!{catalog.OUTPUT_PIN}")
     return "&".join(terms)
+
+
+def states_after(gate, arc):
+    """When text of the state after the rise and the fall of Z in an arc record."""
+    rise = [name for name, value in arc["side"].items() if value]
+    fall = [name for name, value in arc["fall_side"].items() if value]
+    if arc["pin"] != catalog.RESET_PIN:
+        rise.append(arc["pin"])
+    elif arcs_module.forced_value(gate):
+        rise.append(catalog.RESET_PIN)
+    else:
+        fall.append(catalog.RESET_PIN)
+    return {"rise": when_text(gate, rise, 1), "fall": when_text(gate, fall, 0)}
 
 
 def add_energy(gate, vdd, arc, leakage):
     """Internal energy of each edge: supply energy less leakage and, on a rise, the load's C V^2."""
     power = {state["when"]: state["power_pw"] for state in leakage}
-    high = [name for name, value in arc["side"].items() if value] + [arc["pin"]]
-    after = {"rise": when_text(gate, high, 1), "fall": when_text(gate, [], 0)}
+    after = states_after(gate, arc)
     for point in arc["points"]:
         state = after[point["direction"]]
         if state not in power:

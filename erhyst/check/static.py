@@ -6,8 +6,11 @@ import itertools
 import pathlib
 import sys
 
+from erhyst import catalog
+
 RAILS = {"VDD": 1, "VSS": 0}
 OUTPUT = "Z"
+RESET = catalog.RESET_PIN
 REPORT_LIMIT = 20
 
 
@@ -74,6 +77,7 @@ class CellResult:
     vectors: int
     states: int
     failures: list
+    reset_rail: str = ""
 
     @property
     def passed(self):
@@ -83,7 +87,9 @@ class CellResult:
         verdict = "PASS" if self.passed else "FAIL"
         lines = [
             f"{self.path}: {self.name}: {self.vectors} vectors, {self.states} states, "
-            f"state node {', '.join(self.state_nodes)}: {verdict}"
+            f"state node {', '.join(self.state_nodes)}"
+            + (f", {RESET}=1 needs {self.reset_rail}" if self.reset_rail else "")
+            + f": {verdict}"
         ]
         lines += ["  " + failure.text() for failure in self.failures[:limit]]
         if len(self.failures) > limit:
@@ -360,8 +366,25 @@ def _roles(subcircuit):
     return inputs, states
 
 
+def _reset_rail(subcircuit):
+    """Rail that RST = 1 must hold the state node at, or None for a cell without RST."""
+    if RESET not in (port.upper() for port in subcircuit.ports):
+        return None
+    where = f"{subcircuit.path}:{subcircuit.line}: {subcircuit.name}"
+    try:
+        cell = catalog.cell(subcircuit.name.lower())
+    except catalog.CatalogError:
+        raise NetlistError(f"{where}: has a {RESET} port but is no cell of the catalog, so its reset value is unknown") from None
+    if not cell.gate.reset:
+        raise NetlistError(f"{where}: has a {RESET} port but {cell.gate.name} has no reset")
+
+    # Z low needs the inverter input high
+    return "VDD" if cell.gate.reset == "n" else "VSS"
+
+
 def check_cell(subcircuit):
     inputs, state_nodes = _roles(subcircuit)
+    reset_rail = _reset_rail(subcircuit)
     transistors = subcircuit.transistors
 
     # build the channel graph
@@ -420,6 +443,8 @@ def check_cell(subcircuit):
                     failures.append(Failure(label, z, name, "driven by port", ports))
                 elif not sure:
                     failures.append(Failure(label, z, name, "floating", "reaches neither rail"))
+                elif reset_rail and fixed[RESET] and sure != {reset_rail}:
+                    failures.append(Failure(label, z, name, "not reset", f"reaches {sure.pop()}, {RESET} needs {reset_rail}"))
 
             # report gates left open elsewhere
             for net in internal:
@@ -431,6 +456,7 @@ def check_cell(subcircuit):
     return CellResult(
         subcircuit.name, subcircuit.path, [subcircuit.net(key) for key in inputs],
         [subcircuit.net(key) for key in state_nodes], len(vectors), 2 * len(vectors), failures,
+        reset_rail or "",
     )
 
 

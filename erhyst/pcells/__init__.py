@@ -3,7 +3,8 @@
 import klayout.db as db
 
 from erhyst.pcells import (
-    th22_composite, th22_separate, th23_composite, th23_separate, th23w2_composite, th23w2_separate,
+    th22_composite, th22_separate, th22n_composite, th22n_separate, th23_composite, th23_separate,
+    th23w2_composite, th23w2_separate,
 )
 
 LIBRARY_NAME = "Erhyst"
@@ -12,6 +13,8 @@ LIBRARY_NAME = "Erhyst"
 PCELLS = {
     "th22_separate": (th22_separate.TH22Separate, "erhyst_th22_separate"),
     "th22_composite": (th22_composite.TH22Composite, "erhyst_th22_composite"),
+    "th22n_separate": (th22n_separate.TH22NSeparate, "erhyst_th22n_separate"),
+    "th22n_composite": (th22n_composite.TH22NComposite, "erhyst_th22n_composite"),
     "th23_separate": (th23_separate.TH23Separate, "erhyst_th23_separate"),
     "th23_composite": (th23_composite.TH23Composite, "erhyst_th23_composite"),
     "th23w2_separate": (th23w2_separate.TH23W2Separate, "erhyst_th23w2_separate"),

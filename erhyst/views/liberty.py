@@ -11,7 +11,7 @@ import sys
 from erhyst import catalog
 from erhyst.catalog import OUTPUT_PIN
 from erhyst.characterise.run import corners, drawn_cells
-from erhyst.characterise.arcs import CharacteriseError
+from erhyst.characterise.arcs import CharacteriseError, forced_value, timing_sense
 from erhyst.model import set_value
 
 GENERATOR = "python3 -m erhyst.views.liberty"
@@ -152,8 +152,8 @@ def nominal_delays(library, cell, path):
             except (KeyError, ValueError, IndexError) as error:
                 raise LibertyError(f"{where}: arc {pin} {kind} has no value at the nominal point ({error})") from None
         delays[pin] = tuple(pair)
-    if sorted(delays) != sorted(cell.gate.inputs):
-        raise LibertyError(f"{where}: arcs from {sorted(delays)}, inputs are {list(cell.gate.inputs)}")
+    if sorted(delays) != sorted(cell.gate.pins):
+        raise LibertyError(f"{where}: arcs from {sorted(delays)}, pins are {list(cell.gate.pins)}")
     return delays
 
 
@@ -226,12 +226,16 @@ def table_lines(kind, template, grid, rows, indent):
 
 
 def statetable_lines(gate):
+    """Statetable over the data inputs, with RST low in each row and one row of RST high."""
     rows = []
     for bits in itertools.product((0, 1), repeat=len(gate.inputs)):
         values = dict(zip(gate.inputs, bits))
         next_state = "H" if set_value(gate, values) else ("N" if any(bits) else "L")
-        rows.append(f"{' '.join('H' if bit else 'L' for bit in bits)} : - : {next_state}")
-    lines = [f'    statetable ("{" ".join(gate.inputs)}", "{STATE}") {{']
+        levels = ["H" if bit else "L" for bit in bits] + (["L"] if gate.reset else [])
+        rows.append(f"{' '.join(levels)} : - : {next_state}")
+    if gate.reset:
+        rows.append(f"{' '.join(['-'] * len(gate.inputs))} H : - : {'H' if forced_value(gate) else 'L'}")
+    lines = [f'    statetable ("{" ".join(gate.pins)}", "{STATE}") {{']
     for index, row in enumerate(rows):
         head = '      table : "' if index == 0 else "               "
         tail = ' ,\\' if index < len(rows) - 1 else '";'
@@ -245,8 +249,8 @@ def cell_lines(record, area):
     gate, grid = cell.gate, cell.grid
     where = f"{cell.name} at {record['corner']['name']}"
     arcs = {arc["pin"]: arc for arc in record["arcs"]}
-    if sorted(arcs) != sorted(gate.inputs):
-        raise LibertyError(f"{where}: arcs of {sorted(arcs)}, inputs are {list(gate.inputs)}")
+    if sorted(arcs) != sorted(gate.pins):
+        raise LibertyError(f"{where}: arcs of {sorted(arcs)}, pins are {list(gate.pins)}")
     leakage = record["leakage"]
     if len(leakage) < 3:
         raise LibertyError(f"{where}: leakage in {len(leakage)} states, at least 3 are needed")
@@ -264,14 +268,14 @@ def cell_lines(record, area):
               f"      min_capacitance : {number(grid.loads_pf[0])};",
               f"      max_capacitance : {number(grid.loads_pf[-1])};"]
     template = f"erhyst_delay_x{cell.drive}"
-    for pin in gate.inputs:
+    for pin in gate.pins:
         points = arcs[pin]["points"]
-        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_sense : positive_unate;",
-                  "        timing_type : combinational;"]
+        lines += ["      timing () {", f'        related_pin : "{pin}";',
+                  f"        timing_sense : {timing_sense(gate, pin)};", "        timing_type : combinational;"]
         for kind, direction, key in TABLES:
             lines += table_lines(kind, template, grid, table(points, direction, key, grid, where), 8)
         lines.append("      }")
-    for pin in gate.inputs:
+    for pin in gate.pins:
         points = arcs[pin]["points"]
         lines += ["      internal_power () {", f'        related_pin : "{pin}";']
         for kind, direction in (("rise_power", "rise"), ("fall_power", "fall")):
@@ -282,9 +286,11 @@ def cell_lines(record, area):
 
     # input pins: capacitance at the nominal point
     slew, load = grid.nominal
-    for pin in gate.inputs:
-        at = {point["direction"]: point["capacitance_pf"] for point in arcs[pin]["points"]
-              if point["slew"] == slew and point["load"] == load}
+    for pin in gate.pins:
+        # Read a negative-unate pin's rise at the Z fall, since points are keyed by the Z direction.
+        flip = {"rise": "fall", "fall": "rise"} if timing_sense(gate, pin) == "negative_unate" else {}
+        at = {flip.get(point["direction"], point["direction"]): point["capacitance_pf"]
+              for point in arcs[pin]["points"] if point["slew"] == slew and point["load"] == load}
         if set(at) != {"rise", "fall"}:
             raise LibertyError(f"{where}: no input charge of {pin} at the nominal point")
         lines += [f"    pin ({pin}) {{", '      direction : "input";',

@@ -118,7 +118,7 @@ def module_text(cell, delays=None):
     ]
     if delays:
         lines += ["", "  specify"]
-        for pin in cell.gate.inputs:
+        for pin in cell.gate.pins:
             rise, fall = delays[pin]
             lines.append(f"    ({pin} => {OUTPUT_PIN}) = ({rise:.4f}, {fall:.4f});")
         lines.append("  endspecify")

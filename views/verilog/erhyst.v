@@ -561,6 +561,12 @@ module erhyst_th22n_separate_1 (A, B, RST, Z);
 
   erhyst_th22n_udp state (IQ, A, B, RST);
   buf output_buffer (Z, IQ);
+
+  specify
+    (A => Z) = (0.2281, 0.2016);
+    (B => Z) = (0.2362, 0.2096);
+    (RST => Z) = (0.2887, 0.3307);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -583,6 +589,12 @@ module erhyst_th22n_composite_1 (A, B, RST, Z);
 
   erhyst_th22n_udp state (IQ, A, B, RST);
   buf output_buffer (Z, IQ);
+
+  specify
+    (A => Z) = (0.2268, 0.1999);
+    (B => Z) = (0.2376, 0.2036);
+    (RST => Z) = (0.2928, 0.3340);
+  endspecify
 endmodule
 `endcelldefine
 

@@ -2,18 +2,20 @@
 
 Erhyst is a library of static NULL Convention Logic threshold gates with hysteresis for IHP SG13G2. Each gate is drawn by the project's own PCells in klayout.db, sits in the kit's 3.78 um rows on the 0.48 um CoreSite, and abuts the kit's sg13g2_stdcell cells. Every gate comes in the two static styles of the reference paper (CMOS Implementation of Static Threshold Gates with Hysteresis: A New Approach, Sections III and IV): separate set, reset, hold1 and hold0 networks, or one composite pull-down and its dual.
 
-The central cells TH22, TH23 and TH23w2 are drawn in both styles at drive X1.
+The central cells TH22, TH23, TH23w2 and TH22n are drawn in both styles at drive X1.
 
 | Cell | Function | Width | Area | Transistors | Kit composition | Its width and area |
 |---|---|---|---|---|---|---|
 | erhyst_th22_separate_1 | Z = AB + Z(A + B) | 4.80 um | 18.144 um2 | 12 | sg13g2_o21ai_1, 2 x sg13g2_nand2_1 | 6.24 um, 23.587 um2 |
 | erhyst_th22_composite_1 | Z = AB + Z(A + B) | 4.80 um | 18.144 um2 | 12 | | |
+| erhyst_th22n_separate_1 | Z = RST'(AB + Z(A + B)) | 5.76 um | 21.773 um2 | 16 | sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_a21oi_1 | 6.72 um, 25.402 um2 |
+| erhyst_th22n_composite_1 | Z = RST'(AB + Z(A + B)) | 5.76 um | 21.773 um2 | 16 | | |
 | erhyst_th23_separate_1 | Z = AB + AC + BC + Z(A + B + C) | 6.72 um | 25.402 um2 | 20 | 2 x sg13g2_nor2_1, sg13g2_a22oi_1, sg13g2_o21ai_1 | 9.12 um, 34.436 um2 |
 | erhyst_th23_composite_1 | Z = AB + AC + BC + Z(A + B + C) | 6.24 um | 23.587 um2 | 18 | | |
 | erhyst_th23w2_separate_1 | Z = A + BC + Z(A + B + C) | 5.76 um | 21.773 um2 | 16 | sg13g2_o21ai_1, sg13g2_a21oi_1, sg13g2_nand2_1 | 6.72 um, 25.402 um2 |
 | erhyst_th23w2_composite_1 | Z = A + BC + Z(A + B + C) | 4.80 um | 18.144 um2 | 14 | | |
 
-Widths and areas of the cells are the figures `CELL.area_um2` of `signoff run signoff/erhyst.toml` on 2026-12-22, and the transistor counts are those of the schematics in cells/. A kit composition computes the gate's next state from the inputs and Z with sg13g2_stdcell cells, and its output is wired back to its Z input. Yosys and ABC mapped each next-state function onto the kit's typical Liberty for least area. For TH22 and TH23w2 their result is the one in the table. For TH23 ABC gave sg13g2_and2_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nor3_1 and sg13g2_o21ai_1 (41.731 um2), and the table gives a smaller composition factored by hand as (A + B)(C + Z) + AB + CZ. `make compositions` proves each composition of doc/kit/compositions.v equal to its function with Yosys and prints the areas above. Every Erhyst cell is smaller than its kit composition, by 23 % (TH22), 26 % and 32 % (TH23) and 14 % and 29 % (TH23w2).
+Widths and areas of the cells are the figures `CELL.area_um2` of `signoff run signoff/erhyst.toml` on 2026-12-22, and the transistor counts are those of the schematics in cells/. A kit composition computes the gate's next state from the inputs and Z with sg13g2_stdcell cells, and its output is wired back to its Z input. Yosys and ABC mapped each next-state function onto the kit's typical Liberty for least area. For TH22 and TH23w2 their result is the one in the table. For TH22n ABC gave sg13g2_a21oi_1, sg13g2_nor2_1 and sg13g2_nor3_1 of the same area, and the table gives the TH22 composition with an a21oi as its last gate, which RST clears. For TH23 ABC gave sg13g2_and2_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nor3_1 and sg13g2_o21ai_1 (41.731 um2), and the table gives a smaller composition factored by hand as (A + B)(C + Z) + AB + CZ. `make compositions` proves each composition of doc/kit/compositions.v equal to its function with Yosys and prints the areas above. Every Erhyst cell is smaller than its kit composition, by 23 % (TH22), 14 % (TH22n), 26 % and 32 % (TH23) and 14 % and 29 % (TH23w2).
 
 ## Commands
 
@@ -25,8 +27,8 @@ You need the tools that the project calls: `signoff` (the sign-off command of th
 | `make test` | runs pytest, the reference model and UDP tests, the static check on the schematics and the extracted netlists, `signoff run signoff/erhyst.toml` whole, and prints signoff/pending |
 | `make views` | copies the LEF and Liberty just built over views/lef/ and views/lib/, then writes the Verilog from the new typical Liberty into views/verilog/erhyst.v |
 | `make benchmark` | times the characterisation of the drawn cells on this machine and extrapolates it to the whole library |
-| `make static` | runs the switch-level static check on every schematic and every extracted netlist |
-| `make bench` | measures the set and reset delay and the cycle energy of the extracted TH22 cells at tt |
+| `make static` | runs the switch-level static check on every schematic and every extracted netlist, then on each planted case of tests/cases/static/, each of which must fail |
+| `make bench` | measures the set and reset delay and the cycle energy of the extracted TH22 cells, and the supply current of the extracted TH22n cells with RST high, at tt |
 | `make compositions` | proves each kit composition of doc/kit/compositions.v equal to its gate's next-state function with Yosys, and prints its area |
 | `make phases` | rewrites tests/cases/phases/GATE.txt from the catalog |
 | `make pwl` | writes the PWL sources of every phase file to build/pwl/GATE.sp |
@@ -61,7 +63,7 @@ The reference model (erhyst/model.py) gives the next Z from the inputs, RST and 
 
 ### Verilog
 
-views/verilog/erhyst.v holds one sequential UDP per gate and one module per cell, written by `python3 -m erhyst.views.verilog` from the catalog. Each table row gives the next state IQ, and Z is a buffer of IQ. Rows with an unknown input are written wherever the catalog decides the output anyway (for example A=0, B=x and IQ=0 stays 0 in TH22). The specify block of each characterised cell gives the rise and fall delay of each input at the nominal point of the typical Liberty (0.0966 ns input slew and 0.0234 pF load for X1). signoff's logic check simulates the six drawn cells against these modules.
+views/verilog/erhyst.v holds one sequential UDP per gate and one module per cell, written by `python3 -m erhyst.views.verilog` from the catalog. Each table row gives the next state IQ, and Z is a buffer of IQ. Rows with an unknown input are written wherever the catalog decides the output anyway (for example A=0, B=x and IQ=0 stays 0 in TH22). The specify block of each characterised cell gives the rise and fall delay of each input at the nominal point of the typical Liberty (0.0966 ns input slew and 0.0234 pF load for X1). signoff's logic check simulates the eight drawn cells against these modules.
 
 ### Phase sequences
 
@@ -81,30 +83,43 @@ The UDP test (tests/udp/, run by tests/test_udp.py) drives all 40 cell modules i
 
 `python3 -m erhyst.characterise` simulates each drawn cell in ngspice on the netlist that `signoff extract` writes, at every corner of the specification. Every run has its own folder under build/characterise/CORNER/CELL/ with its own .spiceinit, which loads the OSDI models from `$PDK_ROOT/ihp-sg13g2` and sets one ngspice thread. The runs share as many workers as the process may use cores (`os.sched_getaffinity`).
 
-Each input has a positive-unate arc. A run starts at NULL, raises the side inputs, raises the input (Z rises), lowers the side inputs, and lowers the input (Z falls), once for each of the five input slews in one transient. The five loads run as five transients in the same ngspice process, so the models load once. Where several side states let an input switch Z, each is simulated at the nominal point and the slowest is kept for the whole table. Delays are taken from 50 % of the input to 50 % of Z, and slews from 20 % to 80 %, as in the kit's Liberty. The input edge is a straight ramp whose 20 % to 80 % time is the table's slew. Runs use Gear integration with reltol=1e-4, which stays within 0.8 % of a run at a 2 ps step on the TH22 tables.
+Each data input has a positive-unate arc. A run starts at NULL, raises the side inputs, raises the input (Z rises), lowers the side inputs, and lowers the input (Z falls), once for each of the five input slews in one transient. RST stays low in these runs. The RST arc of TH22n is negative-unate and that of TH22d positive-unate. Its run starts with RST asserted, raises the data inputs of a state where releasing RST moves Z, releases RST, moves the data inputs to a state where Z holds, asserts RST and lowers the data inputs. Both sets of states come from the reference model: for TH22n Z rises only from A B = 11 and falls from 11, 10 or 01, and for TH22d Z falls only from 00 and rises from 00, 10 or 01. The five loads run as five transients in the same ngspice process, so the models load once. Where several side states let an input switch Z, each is simulated at the nominal point and the slowest is kept for the whole table, by the delay of the edge whose side states differ (the Z fall for TH22n's RST). Delays are taken from 50 % of the input to 50 % of Z, and slews from 20 % to 80 %, as in the kit's Liberty. The input edge is a straight ramp whose 20 % to 80 % time is the table's slew. Runs use Gear integration with reltol=1e-4, which stays within 0.8 % of a run at a 2 ps step on the TH22 tables.
 
-Internal energy is the supply energy of each edge, less leakage and, on a rising Z, the load's C V^2. Pin capacitance is the charge drawn by the input during the edge over VDD, at the nominal point. Leakage is read after each reachable state has been held for 10 us, from all sources, in every state of the inputs and Z.
+Internal energy is the supply energy of each edge, less leakage and, on a rising Z, the load's C V^2. Pin capacitance is the charge drawn by the input during the edge over VDD, at the nominal point. Leakage is read after each reachable state has been held for 10 us, from all sources, in every state of the inputs and Z, and for a gate with a reset also in every data vector with RST high, reached from a start with RST asserted.
 
-The Liberty cell uses a statetable over the data inputs with the internal node IQ, and Z has `state_function : "IQ"`. A run that fails, prints no measurement, or prints one that cannot be parsed stops the characterisation with the cell, the arc and the log named.
+The Liberty cell uses a statetable over the data inputs with the internal node IQ, and Z has `state_function : "IQ"`. The statetable of a gate with a reset adds RST, low in every row of the data inputs, and one row in which RST high gives L (TH22n) or H (TH22d). A run that fails, prints no measurement, or prints one that cannot be parsed stops the characterisation with the cell, the arc and the log named.
 
-The six cells at the nominal point (0.0966 ns input slew, 0.0234 pF load), rise and fall delay of each input to Z, from views/lib as written by `make views` on 2026-12-22:
+The cells at the nominal point (0.0966 ns input slew, 0.0234 pF load), rise and fall delay of each input to Z, from views/lib as written by `make views` on 2026-12-22:
 
 | Cell | Corner | A to Z | B to Z | C to Z | Input capacitance (A, B, C) | Leakage |
 |---|---|---|---|---|---|---|
 | erhyst_th22_separate_1 | typ_1p20V_25C | 190.2 / 199.0 ps | 190.9 / 198.4 ps | | 4.74, 4.18 fF | 133 pW |
 | erhyst_th22_composite_1 | typ_1p20V_25C | 184.2 / 184.2 ps | 188.4 / 192.8 ps | | 2.95, 4.04 fF | 134 pW |
+| erhyst_th22n_separate_1 | typ_1p20V_25C | 228.1 / 201.6 ps | 236.2 / 209.6 ps | | 3.87, 5.41 fF | 157 pW |
+| erhyst_th22n_composite_1 | typ_1p20V_25C | 226.8 / 199.9 ps | 237.6 / 203.6 ps | | 3.09, 4.52 fF | 159 pW |
 | erhyst_th23_separate_1 | typ_1p20V_25C | 216.1 / 235.0 ps | 230.8 / 258.1 ps | 230.6 / 257.2 ps | 4.83, 6.40, 6.71 fF | 168 pW |
 | erhyst_th23_composite_1 | typ_1p20V_25C | 232.9 / 297.7 ps | 224.8 / 288.8 ps | 216.4 / 278.5 ps | 5.97, 4.63, 4.04 fF | 164 pW |
 | erhyst_th23w2_separate_1 | typ_1p20V_25C | 174.6 / 241.4 ps | 208.9 / 254.4 ps | 217.6 / 246.6 ps | 4.69, 3.81, 4.05 fF | 146 pW |
 | erhyst_th23w2_composite_1 | typ_1p20V_25C | 166.9 / 227.3 ps | 196.5 / 249.7 ps | 203.1 / 252.9 ps | 2.96, 2.66, 4.12 fF | 143 pW |
 | erhyst_th22_separate_1 | slow_1p08V_125C | 289.9 / 307.0 ps | 287.0 / 301.6 ps | | 4.60, 4.04 fF | 657 pW |
 | erhyst_th22_composite_1 | slow_1p08V_125C | 275.1 / 278.7 ps | 285.4 / 296.1 ps | | 2.85, 3.91 fF | 635 pW |
+| erhyst_th22n_separate_1 | slow_1p08V_125C | 354.9 / 310.9 ps | 366.4 / 320.2 ps | | 3.73, 5.27 fF | 704 pW |
+| erhyst_th22n_composite_1 | slow_1p08V_125C | 348.0 / 303.0 ps | 367.7 / 313.1 ps | | 2.98, 4.39 fF | 690 pW |
 | erhyst_th23_separate_1 | slow_1p08V_125C | 330.8 / 362.9 ps | 352.3 / 401.9 ps | 355.5 / 404.0 ps | 4.68, 6.18, 6.51 fF | 662 pW |
 | erhyst_th23_composite_1 | slow_1p08V_125C | 356.6 / 465.2 ps | 344.2 / 452.1 ps | 328.9 / 430.9 ps | 5.81, 4.45, 3.88 fF | 734 pW |
 | erhyst_th23w2_separate_1 | slow_1p08V_125C | 255.8 / 373.0 ps | 316.8 / 399.2 ps | 333.4 / 383.9 ps | 4.54, 3.67, 3.91 fF | 648 pW |
 | erhyst_th23w2_composite_1 | slow_1p08V_125C | 243.5 / 348.0 ps | 295.2 / 386.1 ps | 308.9 / 393.0 ps | 2.85, 2.56, 3.98 fF | 634 pW |
 
-Leakage is the Liberty's cell_leakage_power, the mean over the reachable states. The TH22 composite cell is the fastest of the six, and its A input carries the least load, because A drives one transistor of each network there. The TH23 composite cell falls about 40 ps slower than the separate one at tt, although both raise ZB through three PMOS in series. Its ZB runs the length of the cell on P_MID and carries 2.66 fF of wiring against 2.24 fF in the separate cell (extracted netlists), which explains only part of the difference, and the rest was not studied further. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes all six cells at both corners (338 items).
+Leakage is the Liberty's cell_leakage_power, the mean over the reachable states. The TH22 composite cell is the fastest of the six, and its A input carries the least load, because A drives one transistor of each network there. The TH23 composite cell falls about 40 ps slower than the separate one at tt, although both raise ZB through three PMOS in series. Its ZB runs the length of the cell on P_MID and carries 2.66 fF of wiring against 2.24 fF in the separate cell (extracted netlists), which explains only part of the difference, and the rest was not studied further. TH22n rises about 40 ps later than TH22 in both styles, because its set path runs through the reset cut as a third NMOS in series, and it falls at about the same time. Its RST arc, with the slowest hold state for the Z fall (A B = 10 in the separate cell and 01 in the composite one, at both corners):
+
+| Cell | Corner | RST falling to Z rising | RST rising to Z falling | RST capacitance |
+|---|---|---|---|---|
+| erhyst_th22n_separate_1 | typ_1p20V_25C | 288.7 ps | 330.7 ps | 1.59 fF |
+| erhyst_th22n_composite_1 | typ_1p20V_25C | 292.8 ps | 334.0 ps | 1.52 fF |
+| erhyst_th22n_separate_1 | slow_1p08V_125C | 448.1 ps | 522.5 ps | 1.55 fF |
+| erhyst_th22n_composite_1 | slow_1p08V_125C | 451.8 ps | 524.1 ps | 1.48 fF |
+
+The reset is slow on purpose: the reset pull-up and the RST inverter are 0.30 um wide, since they move only with RST, and a wider pull-up would load ZB on every data edge. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes all eight cells at both corners (436 items).
 
 `make benchmark` on 2026-12-22, before the hold transistors were narrowed, characterised the two TH22 cells at both corners in 4.5 s on 8 cores (27.9 s of ngspice jobs: 3.09 s an arc job of 25 points, 0.13 s a leakage state). Extrapolated from these rates to all 40 cells of the catalog at two corners, with a one-point search run counted as a tenth of an arc job, it would take 9.1 minutes on 2 cores, against the budget of 15.
 
@@ -116,14 +131,37 @@ Both styles drive an internal node ZB and invert it to Z with an output stage of
 |---|---|---|---|---|
 | TH22 | separate | AB in parallel with (A + B) in series with Z | A'B' in parallel with (A' + B') in series with Z' | 12 |
 | TH22 | composite | A(B + Z) + BZ, the majority of A, B and Z | (A' + B'Z')(B' + Z') | 12 |
+| TH22n | separate | as TH22, cut from VSS by RSTB | as TH22, and RSTB' to VDD | 16 |
+| TH22n | composite | as TH22, cut from VSS by RSTB | as TH22, and RSTB' to VDD | 16 |
 | TH23 | separate | A(B + C) + BC in parallel with (A + B + C) in series with Z | A'B'C' in parallel with Z' in series with A'(B' + C') + B'C' | 20 |
 | TH23 | composite | (C + Z + AB)(A + B + CZ), two of A, B, C and Z | A'B'(C' + Z') + C'Z'(A' + B') | 18 |
 | TH23w2 | separate | A + BC in parallel with (A + B + C) in series with Z | A'B'C' in parallel with Z' in series with A'(B' + C') | 16 |
 | TH23w2 | composite | A + B(C + Z) + CZ | A'(B' + C'Z')(C' + Z') | 14 |
 
-The derivation of the composite networks of all three gates is in doc/composite_networks.rst.
+The derivation of the composite networks of TH22, TH23 and TH23w2, and the reset of TH22n in both styles, are in doc/composite_networks.rst.
 
-Every gate is static. For every input vector and both values of Z, ZB conducts to exactly one rail. `python3 -m erhyst.check.static NETLIST...` proves this at switch level, and `make static` runs it on each schematic and on each netlist that `signoff extract` writes. Its planted cases fail as they must: tests/cases/static/th22_no_hold1.cdl is TH22 with the A-gated hold1 transistor left out (ZB floats at A=1, B=0, Z=1), and tests/cases/static/th23w2_no_weight2.cdl is TH23w2 with the weight-2 input A left out of the set network (ZB floats at A=1 and Z=0 whenever B and C are not both high).
+Every gate is static. For every input vector and both values of Z, ZB conducts to exactly one rail, and for a gate with RST, for both values of RST too, with RST = 1 holding ZB at VDD alone for TH22n. `python3 -m erhyst.check.static NETLIST...` proves this at switch level, and `make static` runs it on each schematic and on each netlist that `signoff extract` writes. Its planted cases fail as they must: tests/cases/static/th22_no_hold1.cdl is TH22 with the A-gated hold1 transistor left out (ZB floats at A=1, B=0, Z=1), tests/cases/static/th23w2_no_weight2.cdl is TH23w2 with the weight-2 input A left out of the set network (ZB floats at A=1 and Z=0 whenever B and C are not both high), and tests/cases/static/th22n_no_reset_cut.cdl is TH22n separate without the series reset transistor in the pull-down (ZB is short at RST=1 wherever the set or hold1 network conducts). A netlist with an RST port must name a cell of the catalog with a reset, or the check stops with an error, since it takes the rail from the catalog.
+
+### Reset
+
+TH22n resets without a fight. RSTB, made from RST by a 0.30 um inverter, cuts the whole pull-down from VSS with a 0.64 um NMOS at its foot and pulls ZB to VDD with a 0.30 um PMOS, so RST high leaves no path from VDD to VSS for any A, B and Z. doc/composite_networks.rst gives the circuit and the column order of both layouts.
+
+`make bench` also runs benches/th22n_reset_current.spice through `python3 -m erhyst.bench.reset_current` on each extracted TH22n netlist at tt, 1.2 V and 25 C. It holds each of the four A B vectors with RST high for 10 us, once with Z at 0 before RST rose (RST high from the start) and once with Z at 1 (RST released, Z set through DATA, RST asserted again, then the inputs moved), and averages the current from VDD over the last microsecond of each hold. Z must read within 2 % of 0 at the end of each hold and within 2 % of VDD before each reset.
+
+| Cell | Largest current from VDD with RST high | At | Smallest |
+|---|---|---|---|
+| erhyst_th22n_separate_1 | 0.123 nA | A B = 00, Z was 1 | 0.098 nA |
+| erhyst_th22n_composite_1 | 0.122 nA | A B = 00, Z was 0 | 0.103 nA |
+
+The figures are from `make bench` on 2026-12-22. They are leakage only, where a reset by a sized fight drew 50 to 240 uA (design review, row R2).
+
+A hand estimate of the largest state, A B = 00 with RST high, from the currents of 1 um unit transistors that the same deck measures at VDD (off NMOS 23.9 pA, off PMOS 42.0 pA, gate current of an on PMOS with its channel at VDD 15.6 pA, of an on NMOS with its gate at VDD 29.4 pA):
+
+- Off transistors with VDD across them: the output PMOS (1.12 um) and the RST inverter PMOS (0.30 um), 1.42 um x 42.0 pA = 59.7 pA. The off NMOS of the pull-down stand three in series between ZB and VSS and are left out.
+- Gate current of the on PMOS whose gate is low: every pull-up transistor (hold0, reset, Z feedback) and the reset pull-up, 3.32 um in both styles, x 15.6 pA = 51.8 pA.
+- Gate current of the output NMOS, whose gate ZB is held at VDD: 0.74 um x 29.4 pA = 21.8 pA.
+
+The sum, 133 pA, is 8 % above the 123 pA and 122 pA simulated. The off transistors alone give 60 pA, so gate current carries more than half of the supply current in this state.
 
 ### Narrow hold transistors
 
