@@ -5,17 +5,14 @@ import dataclasses
 import pathlib
 import sys
 
-from erhyst import catalog
-from erhyst.bench.set_reset import TYPICAL, BenchError, subcircuits
+from erhyst.bench.deck import TYPICAL, BenchError, execute, fill, gate_cell, measures
 from erhyst.characterise import ngspice
-from erhyst.characterise.arcs import CharacteriseError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "th22n_reset_current.spice"
 GATE = "TH22n"
 PORTS = ("A", "B", "RST", "Z", "VDD", "VSS")
 INPUTS = ("A", "B")
-FIELDS = ("corner", "options", "netlist", "instance", "sources", "measures", "stop")
 TIMEOUT_S = 300
 
 # block plan, in ns from the start of each block
@@ -134,27 +131,14 @@ def measure_lines():
 
 def th22n_cell(netlist):
     """The TH22n cell that netlist defines and its ports, checked against the catalog."""
-    path = pathlib.Path(netlist)
-    if not path.is_file():
-        raise BenchError(f"{path}: netlist not found (run signoff extract)")
-    found = subcircuits(path.read_text())
-    if len(found) != 1:
-        raise BenchError(f"{path}: a flat netlist with one subcircuit is expected, found {len(found)}")
-    name, ports = found[0]
-    cell = catalog.CELLS.get(name.lower())
-    if cell is None or cell.gate.name != GATE:
-        raise BenchError(f"{path}: subcircuit {name} is not a {GATE} cell of the catalog")
+    name, ports = gate_cell(netlist, GATE)
     if sorted(port.upper() for port in ports) != sorted(PORTS):
-        raise BenchError(f"{path}: {name} has ports {' '.join(ports)}, the bench needs {' '.join(PORTS)}")
-    return cell.name, ports
+        raise BenchError(f"{netlist}: {name} has ports {' '.join(ports)}, the bench needs {' '.join(PORTS)}")
+    return name, ports
 
 
 def deck_text(netlist, cell, ports, template=DECK):
-    template = pathlib.Path(template)
-    if not template.is_file():
-        raise BenchError(f"{template}: deck not found")
-    text = template.read_text()
-    values = {
+    return fill(template, {
         "corner": "\n".join(ngspice.corner_lines(TYPICAL)),
         "options": "\n".join(ngspice.OPTIONS),
         "netlist": str(pathlib.Path(netlist).resolve()),
@@ -162,44 +146,30 @@ def deck_text(netlist, cell, ports, template=DECK):
         "sources": "\n".join(source_lines(waves())),
         "measures": "\n".join(measure_lines()),
         "stop": f"{len(BLOCKS) * BLOCK_NS}n",
-    }
-    for name in FIELDS:
-        token = f"@{name}@"
-        if token not in text:
-            raise BenchError(f"{template}: the deck has no {token}")
-        text = text.replace(token, values[name])
-    return text
+    })
 
 
 def run(netlist, folder):
     cell, ports = th22n_cell(netlist)
-    try:
-        text, log = ngspice.execute(folder, deck_text(netlist, cell, ports), cell, timeout=TIMEOUT_S, home=True)
-    except CharacteriseError as error:
-        message = str(error)
-        raise BenchError(message if message.startswith(f"{cell}:") else f"{cell}: {message}") from None
+    text, log = execute(folder, deck_text(netlist, cell, ports), cell, TIMEOUT_S)
     return parse(text, cell, log)
 
 
 # measurements
 
+def measured_names():
+    names = list(UNITS)
+    for block in BLOCKS:
+        names += [f"i{block.index}", f"z{block.index}"] + ([f"set{block.index}"] if block.z_before else [])
+    return names
+
+
 def parse(text, cell, log):
-    values = {}
-    for name, value in ngspice.MEASURE.findall(text):
-        if not ngspice.NUMBER.fullmatch(value):
-            raise BenchError(f"{cell}: measurement {name} cannot be parsed ({value!r}, log {log})")
-        values[name] = float(value)
-    if "run_complete = 1" not in text:
-        raise BenchError(f"{cell}: ngspice stopped before the end of the run (log {log})")
+    values = measures(text, cell, log, measured_names())
 
     vdd = TYPICAL["vdd"]
     currents = {}
     for block in BLOCKS:
-        names = [f"i{block.index}", f"z{block.index}"] + ([f"set{block.index}"] if block.z_before else [])
-        for name in names:
-            if name not in values:
-                raise BenchError(f"{cell}: ngspice printed no measurement {name} (log {log})")
-
         # check that Z was set before the reset and is reset now
         if block.z_before and values[f"set{block.index}"] < (1 - SETTLED) * vdd:
             raise BenchError(f"{cell}: Z is {values[f'set{block.index}']:.3f} V after DATA in block {block.index}, "
@@ -218,8 +188,6 @@ def parse(text, cell, log):
     # check the unit devices
     units = {}
     for name in UNITS:
-        if name not in values:
-            raise BenchError(f"{cell}: ngspice printed no measurement {name} (log {log})")
         units[name] = -values[name]
         if units[name] <= 0:
             raise BenchError(f"{cell}: {name} takes in {values[name]:.4g} A instead of delivering it (log {log})")

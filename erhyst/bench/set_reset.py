@@ -5,16 +5,13 @@ import dataclasses
 import pathlib
 import sys
 
-from erhyst import catalog
+from erhyst.bench.deck import TYPICAL, BenchError, execute, fill, gate_cell, measures
 from erhyst.characterise import ngspice
-from erhyst.characterise.arcs import CharacteriseError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "th22_set_reset.spice"
-TYPICAL = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
 GATE = "TH22"
 PORTS = ("A", "B", "Z", "VDD", "VSS")
-FIELDS = ("corner", "options", "netlist", "cell")
 TIMEOUT_S = 120
 
 # Z level before each edge of the deck, as a fraction of VDD
@@ -31,10 +28,6 @@ DELAY_LIMIT_S = 2e-9
 MEASURED = (*DELAYS, "energy", *LEVELS)
 
 
-class BenchError(Exception):
-    pass
-
-
 @dataclasses.dataclass
 class Figures:
     cell: str
@@ -46,87 +39,35 @@ class Figures:
         return f"{self.cell}: set {self.set_ps:.1f} ps, reset {self.reset_ps:.1f} ps, energy {self.energy_fj:.1f} fJ"
 
 
-# netlist
-
-def subcircuits(text):
-    """Name and ports of every .subckt in a SPICE netlist."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found = []
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1:
-            found.append((words[1], [word for word in words[2:] if "=" not in word]))
-    return found
-
+# netlist and deck
 
 def th22_cell(netlist):
     """The TH22 cell that netlist defines, checked against the catalog and the bench's port order."""
-    path = pathlib.Path(netlist)
-    if not path.is_file():
-        raise BenchError(f"{path}: netlist not found (run signoff extract)")
-    found = subcircuits(path.read_text())
-    if len(found) != 1:
-        raise BenchError(f"{path}: a flat netlist with one subcircuit is expected, found {len(found)}")
-    name, ports = found[0]
-    cell = catalog.CELLS.get(name.lower())
-    if cell is None or cell.gate.name != GATE:
-        raise BenchError(f"{path}: subcircuit {name} is not a {GATE} cell of the catalog")
+    name, ports = gate_cell(netlist, GATE)
     if tuple(port.upper() for port in ports) != PORTS:
-        raise BenchError(f"{path}: {name} has ports {' '.join(ports)}, the bench needs {' '.join(PORTS)}")
-    return cell.name
+        raise BenchError(f"{netlist}: {name} has ports {' '.join(ports)}, the bench needs {' '.join(PORTS)}")
+    return name
 
-
-# deck and run
 
 def deck_text(netlist, cell, template=DECK):
-    template = pathlib.Path(template)
-    if not template.is_file():
-        raise BenchError(f"{template}: deck not found")
-    text = template.read_text()
-    values = {
+    return fill(template, {
         "corner": "\n".join(ngspice.corner_lines(TYPICAL)),
         "options": "\n".join(ngspice.OPTIONS),
         "netlist": str(pathlib.Path(netlist).resolve()),
         "cell": cell,
-    }
-    for name in FIELDS:
-        token = f"@{name}@"
-        if token not in text:
-            raise BenchError(f"{template}: the deck has no {token}")
-        text = text.replace(token, values[name])
-    return text
+    })
 
 
 def run(netlist, cell, folder):
     """Run the deck on one cell in its own folder, with the folder as HOME, and return its figures."""
-    try:
-        text, log = ngspice.execute(folder, deck_text(netlist, cell), cell, timeout=TIMEOUT_S, home=True)
-    except CharacteriseError as error:
-        message = str(error)
-        raise BenchError(message if message.startswith(f"{cell}:") else f"{cell}: {message}") from None
+    text, log = execute(folder, deck_text(netlist, cell), cell, TIMEOUT_S)
     return parse(text, cell, log)
 
 
 # measurements
 
 def parse(text, cell, log):
-    values = {}
-    for name, value in ngspice.MEASURE.findall(text):
-        if name not in MEASURED:
-            continue
-        if not ngspice.NUMBER.fullmatch(value):
-            raise BenchError(f"{cell}: measurement {name} cannot be parsed ({value!r}, log {log})")
-        values[name] = float(value)
-    if "run_complete = 1" not in text:
-        raise BenchError(f"{cell}: ngspice stopped before the end of the run (log {log})")
-    for name in MEASURED:
-        if name not in values:
-            raise BenchError(f"{cell}: ngspice printed no measurement {name} (log {log})")
+    values = measures(text, cell, log, MEASURED)
 
     # check Z before each edge
     vdd = TYPICAL["vdd"]

@@ -173,6 +173,14 @@ def ramp_ps(slew_ns):
     return round(slew_ns * 1000 / (SLEW_HIGH - SLEW_LOW))
 
 
+def _mover(waves):
+    """A function that adds an edge of one input to waves: name, new value, start and ramp in ps."""
+    def move(name, value, start, ramp):
+        waves[name].append((start, 1 - value))
+        waves[name].append((start + ramp, value))
+    return move
+
+
 def timeline(arc, slews_ns, settle_ps):
     """Input waveforms and measured edges of one run: a NULL-DATA-NULL cycle per slew.
 
@@ -183,12 +191,9 @@ def timeline(arc, slews_ns, settle_ps):
         return reset_timeline(arc, slews_ns, settle_ps)
     side = [name for name, value in arc.side if value]
     waves = {arc.pin: [(0, 0)], **{name: [(0, 0)] for name, _ in arc.side}}
+    move = _mover(waves)
     edges = []
     time = LEAD_PS
-
-    def move(name, value, start, ramp):
-        waves[name].append((start, 1 - value))
-        waves[name].append((start + ramp, value))
 
     for index, slew in enumerate(slews_ns):
         ramp = ramp_ps(slew)
@@ -218,12 +223,9 @@ def reset_timeline(arc, slews_ns, settle_ps):
     released, asserted = ("rise", "fall") if arc.reset == "n" else ("fall", "rise")
     release, hold = dict(arc.sides[released]), dict(arc.sides[asserted])
     waves = {arc.pin: [(0, 1)], **{name: [(0, 0)] for name in release}}
+    move = _mover(waves)
     edges = []
     time = LEAD_PS
-
-    def move(name, value, start, ramp):
-        waves[name].append((start, 1 - value))
-        waves[name].append((start + ramp, value))
 
     for index, slew in enumerate(slews_ns):
         ramp = ramp_ps(slew)
