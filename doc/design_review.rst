@@ -41,7 +41,7 @@ The table keeps each failing case of the design review of the architecture and o
      - Characterisation at one transient per point does not fit its budget.
      - Serious
      - Several edges per transient, side states searched at one point, fixed grid.
-     - The characteriser runs the five slews of an arc in one transient and its five loads in one ngspice process, and searches side states at the nominal point only. ``make benchmark`` on 2026-12-22 extrapolates the two TH22 cells to 9.1 minutes for 40 cells at two corners on 2 cores. The whole library is not built yet: scope:study:budget
+     - The characteriser runs the five slews of an arc in one transient and its five loads in one ngspice process, and searches side states at the nominal point only. ``make benchmark`` on 2026-12-22, on 2 cores with the eight drawn cells, extrapolates to 12.0 minutes for 40 cells at two corners, and about 18 minutes at three. The whole library is not built yet: scope:study:budget
    * - R7
      - TH22 with a hold1 branch left out of schematic and layout holds Z on charge and passes every transient and LVS.
      - Serious
@@ -56,7 +56,7 @@ The table keeps each failing case of the design review of the architecture and o
      - A bench that starts in a bistable side state starts at random between corners and samples.
      - Serious
      - Every run starts at NULL or with RST asserted and reaches side states by input edges.
-     - Every phase file in tests/cases/phases/ starts at NULL or with RST asserted, and the phase reader refuses one that does not (tests/test_phases.py). Every characterisation run starts at NULL and reaches its side state by input edges (erhyst/characterise/arcs.py, tested in tests/test_characterise.py). The benches are not built yet: scope:study:phase_walk
+     - Every phase file in tests/cases/phases/ starts at NULL or with RST asserted, and the phase reader refuses one that does not (tests/test_phases.py). Every characterisation run starts at NULL, or with RST asserted for the RST arc and the leakage of TH22n, and reaches its side state by input edges (erhyst/characterise/arcs.py, tested in tests/test_characterise.py). The phase-walk bench starts every cell at NULL, or with RST asserted for TH22n, from the phase files (erhyst/bench/phase_walk.py).
    * - R10
      - The flow never reads ADDITIONAL_LIBS, and the resizer can swap one style or drive for another.
      - Minor
@@ -76,7 +76,7 @@ The table keeps each failing case of the design review of the architecture and o
      - A phase-walk limit in volts lets Z droop at one corner and leaves no margin at another.
      - Minor
      - The decks print Z over VDD.
-     - Not built yet: scope:study:phase_walk
+     - The phase-walk bench prints the largest excursion of Z in a partial phase as a share of VDD, and one [[spec]] row of 0.1 holds at both corners for every drawn central cell (``signoff run`` on 2026-12-22, pass).
    * - S1
      - The CI budget counts two corners and 15 minutes of characterisation, while the plan's own rates give 1,320 runs of 1.05 s a corner (6,600 points at five slews a run), 11.6 minutes a corner on 2 cores, 35 minutes for three corners and about 77 minutes of CI against the limit of 60. Monte Carlo is budgeted for 20 cells of 40.
      - Serious

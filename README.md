@@ -29,6 +29,7 @@ You need the tools that the project calls: `signoff` (the sign-off command of th
 | `make benchmark` | times the characterisation of the drawn cells on this machine and extrapolates it to the whole library |
 | `make static` | runs the switch-level static check on every schematic and every extracted netlist, then on each planted case of tests/cases/static/, each of which must fail |
 | `make bench` | measures the set and reset delay and the cycle energy of the extracted TH22 cells, and the supply current of the extracted TH22n cells with RST high, at tt |
+| `signoff run signoff/erhyst.toml --only spec` | runs the phase walk of every drawn cell at both corners and judges its [[spec]] rows |
 | `make compositions` | proves each kit composition of doc/kit/compositions.v equal to its gate's next-state function with Yosys, and prints its area |
 | `make phases` | rewrites tests/cases/phases/GATE.txt from the catalog |
 | `make pwl` | writes the PWL sources of every phase file to build/pwl/GATE.sp |
@@ -121,7 +122,7 @@ Leakage is the Liberty's cell_leakage_power, the mean over the reachable states.
 
 The reset is slow on purpose: the reset pull-up and the RST inverter are 0.30 um wide, since they move only with RST, and a wider pull-up would load ZB on every data edge. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes all eight cells at both corners (436 items).
 
-`make benchmark` on 2026-12-22, before the hold transistors were narrowed, characterised the two TH22 cells at both corners in 4.5 s on 8 cores (27.9 s of ngspice jobs: 3.09 s an arc job of 25 points, 0.13 s a leakage state). Extrapolated from these rates to all 40 cells of the catalog at two corners, with a one-point search run counted as a tenth of an arc job, it would take 9.1 minutes on 2 cores, against the budget of 15.
+`make benchmark` on 2026-12-22, run on 2 cores (`taskset -c 0,1`), characterised the eight drawn cells at both corners in 101.8 s (202.3 s of ngspice jobs: 4.05 s an arc job of 25 points, 0.16 s a leakage state). Extrapolated from these rates to all 40 cells of the catalog at two corners, with a one-point search run counted as a tenth of an arc job and RST as one more arc, it would take 12.0 minutes on 2 cores, against the budget of 15, which leaves 3.0 minutes. A third corner would bring it to about 18 minutes. The earlier figure, 9.1 minutes, came from the two TH22 cells alone, whose arc jobs are shorter.
 
 ## Circuits
 
@@ -175,6 +176,48 @@ The sum, 133 pA, is 8 % above the 123 pA and 122 pA simulated. The off transisto
 | erhyst_th22_composite_1 | 0.30 um | 126.1 ps | 137.6 ps | 36.6 fJ |
 
 The 0.30 um rows are from `make bench` on 2026-12-22. The other rows are from the same command on the extracted netlists of the layout before the change (commit 1eb41d1). Every figure improved by 11 % to 18 %. The narrow feedback transistors take 1.1 um of gate off Z and the narrow hold transistors take drain area off ZB, while the set and reset paths keep their strength. A hand estimate of the energy (switched capacitance of Z and ZB from the extracted netlist, gate and junction capacitance from the model, plus the 10 fF load, times VDD squared) gave 37.2 fJ and 44.3 fJ for the layout before the change, against 39.0 fJ and 42.4 fJ simulated.
+
+### Phase walk
+
+Each drawn cell walks through its phase file after extraction, at typ_1p20V_25C and slow_1p08V_125C, as one [[bench]] of signoff/erhyst.toml for each cell. signoff runs `python3 -m erhyst.bench.phase_walk CELL` at each corner on its own extracted netlist. The command writes a deck with signoff's corner header and the PWL sources of tests/cases/phases/GATE.txt (`erhyst.phases`: one step every 2 ns, 50 ps edges, starting at NULL, or with RST asserted for TH22n), 10 fF on Z and a 5 ps step cap. It runs ngspice and reads Z and the inputs back from the waveform file. A step where the phase file keeps Z is a hold step, and a step where it changes Z is a threshold step. The command prints five figures, each judged by a [[spec]] row with the specification's limit:
+
+| Figure | Meaning | Limit |
+|---|---|---|
+| excursion | largest distance of Z from its held rail during a partial DATA or partial NULL hold step, over VDD | at most 0.1 |
+| hold_crossings | hold steps at which Z crosses VDD/2 | 0 |
+| threshold_misses | threshold steps at which Z does not cross VDD/2 in the expected direction within the step | 0 |
+| set_delay_ns | largest delay from the moving input at VDD/2 to Z rising through VDD/2, over the threshold steps | at most 1 ns |
+| reset_delay_ns | the same for Z falling | at most 1 ns |
+
+A threshold step of TH22n can be moved by RST: the walk asserts RST in partial NULL before the data inputs reach NULL, so every fall of its Z comes from RST, and its reset delay is RST rising to Z falling. Each run also writes steps.txt into its folder, one line a step. A garbled waveform file, a missing or garbled phase file, an unknown cell, a netlist of another cell, and a threshold step with two inputs moving each stop the command with the file and line named.
+
+Every cell meets every row at both corners (`signoff run signoff/erhyst.toml` on 2026-12-22: spec check, 40 items, 7 s alone with `--only spec` and 15 s within the whole run, where the checks share the cores): no hold step crosses VDD/2 and no threshold step misses.
+
+| Cell | Corner | Set delay | Reset delay | Largest excursion (Z over VDD) |
+|---|---|---|---|---|
+| erhyst_th22_separate_1 | typ_1p20V_25C | 127.3 ps | 143.5 ps | 0.0055 |
+| erhyst_th22_composite_1 | typ_1p20V_25C | 126.1 ps | 137.7 ps | 0.0099 |
+| erhyst_th22n_separate_1 | typ_1p20V_25C | 215.8 ps | 259.7 ps | 0.0126 |
+| erhyst_th22n_composite_1 | typ_1p20V_25C | 221.3 ps | 265.8 ps | 0.0119 |
+| erhyst_th23_separate_1 | typ_1p20V_25C | 164.9 ps | 202.5 ps | 0.0043 |
+| erhyst_th23_composite_1 | typ_1p20V_25C | 162.1 ps | 241.6 ps | 0.0186 |
+| erhyst_th23w2_separate_1 | typ_1p20V_25C | 152.8 ps | 199.1 ps | 0.0088 |
+| erhyst_th23w2_composite_1 | typ_1p20V_25C | 138.9 ps | 196.1 ps | 0.0121 |
+| erhyst_th22_separate_1 | slow_1p08V_125C | 202.2 ps | 226.1 ps | 0.0072 |
+| erhyst_th22_composite_1 | slow_1p08V_125C | 198.2 ps | 215.6 ps | 0.0134 |
+| erhyst_th22n_separate_1 | slow_1p08V_125C | 349.1 ps | 420.8 ps | 0.0164 |
+| erhyst_th22n_composite_1 | slow_1p08V_125C | 355.1 ps | 426.0 ps | 0.0158 |
+| erhyst_th23_separate_1 | slow_1p08V_125C | 263.9 ps | 320.5 ps | 0.0060 |
+| erhyst_th23_composite_1 | slow_1p08V_125C | 258.3 ps | 382.1 ps | 0.0246 |
+| erhyst_th23w2_separate_1 | slow_1p08V_125C | 243.1 ps | 314.9 ps | 0.0125 |
+| erhyst_th23w2_composite_1 | slow_1p08V_125C | 219.0 ps | 308.0 ps | 0.0151 |
+
+The largest excursion, 0.0246 of VDD (TH23 composite at the slow corner), leaves a factor of four to the limit. These delays are shorter than the Liberty's at the nominal point, because the walk drives 10 fF with 50 ps edges, against 23.4 fF and a 0.0966 ns slew there.
+
+Two figures were checked by other means:
+
+- Delay. The walk's set delay of erhyst_th22_separate_1 at tt, 127.3 ps, is A rising with B high (line 11 of th22.txt). benches/th22_set_reset.spice times the same edge when its instance line is changed to `xdut b a z vdd vss`. Run directly in ngspice on build/extracted/erhyst_th22_separate_1.spice, it gives 127.30 ps for the set and 143.54 ps for the reset, against 127.31 ps and 143.54 ps from the walk.
+- Excursion. The walk's 0.0055 of VDD for the same cell at tt comes in step 3, where A falls with B high and Z held at VDD. Z dips by 6.5 mV and recovers within about 50 ps of the edge. A hand estimate from capacitive coupling: the extracted A-to-Z wiring capacitance is 0.057 fF. Z carries about 13.4 fF: the 10 fF load, 1.09 fF of extracted wiring, and about 2.3 fF of output-stage drain junctions and feedback-transistor gates. 1.2 V x 0.057 / 13.4 gives 5.1 mV (0.0043 of VDD), 78 % of the simulated dip. The estimate leaves out the coupling of the hold0 node p2, which falls to ZB when the A-gated hold0 transistor turns on and couples 0.11 fF of wiring onto Z. Leakage moves a held Z by microvolts only: about 60 pA through an output transistor of several kilohms.
 
 ## Row template
 
