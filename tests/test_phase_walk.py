@@ -128,6 +128,16 @@ def test_bump_just_past_half_vdd_is_a_crossing(peak, crossings):
     assert found["excursion"] == pytest.approx(peak, abs=0.002)
 
 
+def test_z_stuck_on_the_wrong_side_counts():
+    walk = sequence()
+    waves = synthetic(walk)
+    step = round(STEP_S / POINT_S)
+    waves["v(z)"] = [VDD] * step + waves["v(z)"][step:]
+    found = figures(walk, waves)
+    assert found["hold_crossings"] == 1
+    assert found["threshold_misses"] == 0
+
+
 def test_excursion_counts_partial_phases_only():
     walk = sequence()
     assert walk.steps[0].phase == "null" and walk.steps[1].phase == "partial_data"

@@ -38,7 +38,7 @@ class StepResult:
     def text(self):
         fields = [f"step {self.index:>2} (line {self.line:>2}) {self.phase:<12} {self.kind:<9} Z={self.z}"]
         if self.kind == "hold":
-            fields.append(f"excursion {self.peak:.4f}" + (", crossed VDD/2" if self.crossed else ""))
+            fields.append(f"excursion {self.peak:.4f}" + (", on the wrong side of VDD/2" if self.crossed else ""))
         elif self.delay_s is None:
             fields.append(f"{self.pin}: no crossing within the step")
         else:
@@ -149,8 +149,12 @@ def analyse(sequence, waves, vdd):
         previous = sequence.steps[index - 1] if index else None
         if previous is None or previous.z == step.z:
             held = step.z * vdd
-            peak = max(abs(value - held) for value in window(times, z, start, stop)) / vdd
-            crossed = crossing(times, z, half, start, stop, "any") is not None
+            values = window(times, z, start, stop)
+            peak = max(abs(value - held) for value in values) / vdd
+
+            # Count a Z that starts on the wrong side too: it never crosses within the step.
+            wrong = any((value > half) != bool(step.z) for value in values)
+            crossed = wrong or crossing(times, z, half, start, stop, "any") is not None
             results.append(StepResult(index, step.line, step.phase, "hold", step.z, peak=peak, crossed=crossed))
             continue
 
@@ -195,7 +199,7 @@ def figures(sequence, results):
 def figure_lines(found):
     lines = []
     for name, value in found.items():
-        text = str(value) if isinstance(value, int) else f"{value:.4f}" if name == "excursion" else f"{value:.5f}"
+        text = str(value) if isinstance(value, int) else f"{value:.6f}"
         lines.append(f"{name} = {text}")
     return lines
 

@@ -184,7 +184,7 @@ Each drawn cell walks through its phase file after extraction, at typ_1p20V_25C 
 | Figure | Meaning | Limit |
 |---|---|---|
 | excursion | largest distance of Z from its held rail during a partial DATA or partial NULL hold step, over VDD | at most 0.1 |
-| hold_crossings | hold steps at which Z crosses VDD/2 | 0 |
+| hold_crossings | hold steps at which Z crosses VDD/2 or lies on the wrong side of it (a Z that starts wrong never crosses) | 0 |
 | threshold_misses | threshold steps at which Z does not cross VDD/2 in the expected direction within the step | 0 |
 | set_delay_ns | largest delay from the moving input at VDD/2 to Z rising through VDD/2, over the threshold steps | at most 1 ns |
 | reset_delay_ns | the same for Z falling | at most 1 ns |
