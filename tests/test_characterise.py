@@ -358,15 +358,15 @@ def test_extrapolation_needs_both_kinds():
 
 
 
-def fake_measures(tmp_path, monkeypatch, **rise):
-    """A fake ngspice that prints one plausible rise and fall, with the rise's values changed as given."""
+def fake_measures(tmp_path, monkeypatch, edge="r0", base=None, **changed):
+    """A fake ngspice that prints one plausible rise and fall: base changes both edges, changed one of them."""
     lines = ["load_index = 0"]
-    for edge in ("r0", "f0"):
+    for name in ("r0", "f0"):
         values = {"delay": "1e-10", "slew": "5e-11", "supply": "-1e-14", "input": "-7e-15",
-                  "z": "1.2" if edge == "r0" else "0"}
-        if edge == "r0":
-            values.update(rise)
-        lines += [f"{edge}_{kind} = {value}" for kind, value in values.items()]
+                  "z": "1.2" if name == "r0" else "0", **(base or {})}
+        if name == edge:
+            values.update(changed)
+        lines += [f"{name}_{kind} = {value}" for kind, value in values.items()]
     lines.append("run_complete = 1")
     fake_ngspice(tmp_path, monkeypatch, "".join(f"echo '{line}'\n" for line in lines))
 
@@ -399,16 +399,8 @@ def test_unsettled_output_fails(tmp_path, monkeypatch, level, fails):
 
 
 def fake_rst_measures(tmp_path, monkeypatch, **fall):
-    """A fake ngspice for the TH22n RST arc: a plausible Z rise and fall, with the fall's values changed as given."""
-    lines = ["load_index = 0"]
-    for edge in ("r0", "f0"):
-        values = {"delay": "1.5e-10", "slew": "5e-11", "supply": "-1e-14", "input": "-2e-15",
-                  "z": "1.2" if edge == "r0" else "0"}
-        if edge == "f0":
-            values.update(fall)
-        lines += [f"{edge}_{kind} = {value}" for kind, value in values.items()]
-    lines.append("run_complete = 1")
-    fake_ngspice(tmp_path, monkeypatch, "".join(f"echo '{line}'\n" for line in lines))
+    """A fake ngspice for the TH22n RST arc, with the values of the Z fall changed as given."""
+    fake_measures(tmp_path, monkeypatch, edge="f0", base={"delay": "1.5e-10", "input": "-2e-15"}, **fall)
 
 
 def measure_rst(tmp_path):

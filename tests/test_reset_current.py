@@ -159,7 +159,8 @@ def test_ports_in_any_order(tmp_path):
 # one real run
 
 def test_run_on_the_schematic(tmp_path):
-    figures = reset_current.run(ROOT / "tests" / "cases" / "characterise" / f"{CELL}.spice", tmp_path / "run")
+    figures = reset_current.run(ROOT / "tests" / "cases" / "characterise" / f"{CELL}.spice", tmp_path)
     print("\n".join(figures.lines()))
     assert len(figures.currents) == 8
     assert 1e-11 < figures.currents[figures.largest()] < 1e-8
+    assert (tmp_path / f"{CELL}_reset_current" / "run.log").is_file()

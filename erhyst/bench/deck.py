@@ -29,8 +29,11 @@ def subcircuits(text):
     return found
 
 
-def gate_cell(netlist, gate):
-    """The cell of gate that a flat netlist defines, and its ports in the netlist's order."""
+def gate_cell(netlist, gate, ports_needed=None):
+    """The cell of gate that a flat netlist defines, and its ports in the netlist's order.
+
+    ports_needed, where given, must be the netlist's ports in any order.
+    """
     path = pathlib.Path(netlist)
     if not path.is_file():
         raise BenchError(f"{path}: netlist not found (run signoff extract)")
@@ -41,6 +44,8 @@ def gate_cell(netlist, gate):
     cell = catalog.CELLS.get(name.lower())
     if cell is None or cell.gate.name != gate:
         raise BenchError(f"{path}: subcircuit {name} is not a {gate} cell of the catalog")
+    if ports_needed and sorted(port.upper() for port in ports) != sorted(ports_needed):
+        raise BenchError(f"{path}: {name} has ports {' '.join(ports)}, the bench needs {' '.join(ports_needed)}")
     return cell.name, ports
 
 

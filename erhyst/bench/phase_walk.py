@@ -209,12 +209,9 @@ def figure_lines(found):
 def walk(cell_name, netlist, folder, header_lines, vdd, phase_folder=phases.DEFAULT_FOLDER):
     cell = catalog.cell(cell_name)
     sequence = phases.read(pathlib.Path(phase_folder) / f"{cell.gate.key}.txt")
-    name, ports = gate_cell(netlist, cell.gate.name)
+    name, ports = gate_cell(netlist, cell.gate.name, [*cell.gate.pins, OUTPUT_PIN, "VDD", "VSS"])
     if name != cell.name:
         raise BenchError(f"{netlist}: holds {name}, not {cell.name}")
-    expected = sorted([*cell.gate.pins, OUTPUT_PIN, "VDD", "VSS"])
-    if sorted(port.upper() for port in ports) != expected:
-        raise BenchError(f"{netlist}: {name} has ports {' '.join(ports)}, the bench needs {' '.join(expected)}")
 
     folder = pathlib.Path(folder)
     deck = deck_text(sequence, cell.name, ports, pathlib.Path(netlist).resolve(), header_lines)

@@ -131,10 +131,7 @@ def measure_lines():
 
 def th22n_cell(netlist):
     """The TH22n cell that netlist defines and its ports, checked against the catalog."""
-    name, ports = gate_cell(netlist, GATE)
-    if sorted(port.upper() for port in ports) != sorted(PORTS):
-        raise BenchError(f"{netlist}: {name} has ports {' '.join(ports)}, the bench needs {' '.join(PORTS)}")
-    return name, ports
+    return gate_cell(netlist, GATE, PORTS)
 
 
 def deck_text(netlist, cell, ports, template=DECK):
@@ -149,9 +146,11 @@ def deck_text(netlist, cell, ports, template=DECK):
     })
 
 
-def run(netlist, folder):
+def run(netlist, parent):
+    """Run the deck on one cell in its own folder under parent and return its figures."""
     cell, ports = th22n_cell(netlist)
-    text, log = execute(folder, deck_text(netlist, cell, ports), cell, TIMEOUT_S)
+    text, log = execute(pathlib.Path(parent) / f"{cell}_reset_current", deck_text(netlist, cell, ports), cell,
+                        TIMEOUT_S)
     return parse(text, cell, log)
 
 
@@ -209,8 +208,7 @@ def main(argv=None):
     errors = 0
     for netlist in arguments.netlists:
         try:
-            cell, _ = th22n_cell(netlist)
-            figures = run(netlist, pathlib.Path(arguments.out) / f"{cell}_reset_current")
+            figures = run(netlist, arguments.out)
         except BenchError as error:
             print(f"bench: error: {error}", file=sys.stderr, flush=True)
             errors += 1
