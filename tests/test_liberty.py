@@ -58,6 +58,26 @@ def test_written_library_reads_back():
     assert "RST" not in text
 
 
+def test_footprint_keeps_gate_and_style_apart():
+    cells = [catalog.cell(name) for name in ("erhyst_th22_separate_1", "erhyst_th22_separate_2",
+                                             "erhyst_th22_composite_1", "erhyst_th23w2_separate_1")]
+    text = liberty.library_text(CORNER, [record(cell) for cell in cells], {cell.name: 18.144 for cell in cells})
+    library = liberty.parse(text)
+    footprints = {cell.name: library.find("cell", cell.name)[0].attributes["cell_footprint"] for cell in cells}
+    assert footprints == {"erhyst_th22_separate_1": "th22_separate", "erhyst_th22_separate_2": "th22_separate",
+                          "erhyst_th22_composite_1": "th22_composite", "erhyst_th23w2_separate_1": "th23w2_separate"}
+
+
+def test_committed_liberty_has_a_footprint_per_cell():
+    for path in sorted((ROOT / "views" / "lib").glob("*.lib")):
+        library = liberty.read(path)
+        cells = library.find("cell")
+        assert cells, path
+        for cell in cells:
+            found = catalog.cell(cell.args[0])
+            assert cell.attributes.get("cell_footprint") == f"{found.gate.key}_{found.style}", (path, cell.args[0])
+
+
 RESET_CELLS = {"n": catalog.cell("erhyst_th22n_separate_1"), "d": catalog.cell("erhyst_th22d_composite_1")}
 
 

@@ -255,7 +255,9 @@ def cell_lines(record, area):
     if len(leakage) < 3:
         raise LibertyError(f"{where}: leakage in {len(leakage)} states, at least 3 are needed")
 
+    # A resizer may swap cells of one footprint: change the drive, never the style.
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)};",
+             f'    cell_footprint : "{gate.key}_{cell.style}";',
              f"    cell_leakage_power : {number(sum(s['power_pw'] for s in leakage) / len(leakage))};"]
     for state in leakage:
         lines += ["    leakage_power () {", f"      value : {number(state['power_pw'])};",
