@@ -5,6 +5,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/erhyst.toml
 TYPICAL = views/lib/erhyst_typ_1p20V_25C.lib
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK = blocks/adder_stage
+FLOW_RESULTS = build/flow/results/ihp-sg13g2/adder_stage/base
 CELLS := $(shell $(PYTHON) -c 'from erhyst.pcells.build import cell_names; print(" ".join(cell_names()))')
 SCHEMATICS = $(sort $(wildcard cells/*.cdl))
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
@@ -18,9 +21,9 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all gds lef verilog characterise liberty views phases pwl extract static bench compositions pytest models benchmark signoff pending test clean
+.PHONY: all gds lef verilog characterise liberty views phases pwl extract static bench compositions block blocksim pytest models benchmark signoff pending test clean
 
-all: gds lef verilog extract liberty
+all: gds lef verilog extract liberty block
 
 gds:
 	$(call stage,gds,$(PYTHON) -m erhyst.pcells.build --out build/gds)
@@ -72,6 +75,18 @@ bench: extract
 	$(call stage,bench,$(PYTHON) -m erhyst.bench.set_reset build/extracted/erhyst_th22_separate_1.spice build/extracted/erhyst_th22_composite_1.spice)
 	$(call stage,reset-current,$(PYTHON) -m erhyst.bench.reset_current build/extracted/erhyst_th22n_separate_1.spice build/extracted/erhyst_th22n_composite_1.spice)
 
+# Place and route the adder stage with one call of the flow, which prints its own stage times.
+block: gds
+	rm -rf build/flow build/block
+	mkdir -p build/flow build/block
+	$(call stage,flow,$(MAKE) --no-print-directory -C build/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(BLOCK)/config.mk > build/flow/flow.log 2>&1 || { tail -n 40 build/flow/flow.log; false; })
+	@sed -n '/^Log  *Elapsed/,/^Total/p' build/flow/flow.log
+	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef build/block/
+
+# the routed netlist and the source netlist through every input word, and the planted carry swap
+blocksim:
+	$(call stage,blocksim,$(PYTHON) -m pytest -q -s tests/test_block.py)
+
 # kit compositions of the central gates: equivalence with each function, and area
 compositions:
 	mkdir -p build/kit
@@ -79,7 +94,7 @@ compositions:
 	grep -h "Chip area" build/kit/*.stat
 
 pytest:
-	$(call stage,pytest,$(PYTHON) -m pytest -q tests --ignore=tests/test_model.py --ignore=tests/test_udp.py)
+	$(call stage,pytest,$(PYTHON) -m pytest -q tests --ignore=tests/test_model.py --ignore=tests/test_udp.py --ignore=tests/test_block.py)
 
 # reference model and UDP walks, with their counts printed
 models:
@@ -91,7 +106,7 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 
-test: pytest models static signoff pending
+test: pytest models static block blocksim signoff pending
 
 clean:
 	rm -rf build
