@@ -8,6 +8,7 @@ TYPICAL = views/lib/erhyst_typ_1p20V_25C.lib
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK = blocks/adder_stage
 FLOW_RESULTS = build/flow/results/ihp-sg13g2/adder_stage/base
+TIMING_REPORT ?= build/block/timing.md
 CELLS := $(shell $(PYTHON) -c 'from erhyst.pcells.build import cell_names; print(" ".join(cell_names()))')
 SCHEMATICS = $(sort $(wildcard cells/*.cdl))
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
@@ -21,7 +22,7 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all gds lef verilog characterise liberty views phases pwl extract static bench compositions block blocksim pytest models benchmark signoff pending test clean
+.PHONY: all gds lef verilog characterise liberty views phases pwl extract static bench compositions block blocksim timing pytest models benchmark signoff pending test clean
 
 all: gds lef verilog extract liberty block
 
@@ -87,6 +88,10 @@ block: gds
 blocksim:
 	$(call stage,blocksim,$(PYTHON) -m pytest -q -s tests/test_block.py)
 
+# OpenSTA on the routed block at both corners; make timing TIMING_REPORT=doc/adder_stage_timing.md renews the doc
+timing:
+	$(call stage,timing,$(PYTHON) blocks/adder_stage/timing.py --out $(TIMING_REPORT))
+
 # kit compositions of the central gates: equivalence with each function, and area
 compositions:
 	mkdir -p build/kit
@@ -106,7 +111,7 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 
-test: pytest models static block blocksim signoff pending
+test: pytest models static block blocksim timing signoff pending
 
 clean:
 	rm -rf build

@@ -125,6 +125,18 @@ def read(path):
     return parse(path.read_text(), path)
 
 
+def table_value(table, slew, load, where):
+    """Entry of a delay table at an index point of input slew and load."""
+    attributes = table.attributes
+    try:
+        slews = [float(text) for text in attributes["index_1"][0].split(",")]
+        loads = [float(text) for text in attributes["index_2"][0].split(",")]
+        rows = [[float(text) for text in row.split(",")] for row in attributes["values"]]
+        return rows[slews.index(slew)][loads.index(load)]
+    except (KeyError, ValueError, IndexError) as error:
+        raise LibertyError(f"{where}: no value at slew {slew} ns and load {load} pF ({error})") from None
+
+
 def nominal_delays(library, cell, path):
     """Rise and fall delay of each input's arc at the grid's nominal point, in ns."""
     where = f"{path}: {cell.name}"
@@ -143,18 +155,25 @@ def nominal_delays(library, cell, path):
             tables = timing.find(kind)
             if len(tables) != 1:
                 raise LibertyError(f"{where}: arc {pin} has {len(tables)} {kind} tables")
-            attributes = tables[0].attributes
-            try:
-                slews = [float(text) for text in attributes["index_1"][0].split(",")]
-                loads = [float(text) for text in attributes["index_2"][0].split(",")]
-                rows = [[float(text) for text in row.split(",")] for row in attributes["values"]]
-                pair.append(rows[slews.index(slew)][loads.index(load)])
-            except (KeyError, ValueError, IndexError) as error:
-                raise LibertyError(f"{where}: arc {pin} {kind} has no value at the nominal point ({error})") from None
+            pair.append(table_value(tables[0], slew, load, f"{where}: arc {pin} {kind}"))
         delays[pin] = tuple(pair)
     if sorted(delays) != sorted(cell.gate.pins):
         raise LibertyError(f"{where}: arcs from {sorted(delays)}, pins are {list(cell.gate.pins)}")
     return delays
+
+
+def cell_group(text, name, path="liberty"):
+    """The group of one cell, cut out of the Liberty text and parsed alone, because a kit's file is large."""
+    match = re.search(rf'\bcell\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text)
+    if not match:
+        raise LibertyError(f"{path}: no cell {name}")
+    depth, index = 1, match.end()
+    while depth:
+        if index >= len(text):
+            raise LibertyError(f"{path}: the group of cell {name} does not close")
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        index += 1
+    return parse(f"library (cut) {{\n{text[match.start():index]}\n}}\n", path).groups[0]
 
 
 # write a Liberty file
