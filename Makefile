@@ -81,7 +81,7 @@ block: gds
 	rm -rf build/flow build/block
 	mkdir -p build/flow build/block
 	$(call stage,flow,$(MAKE) --no-print-directory -C build/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(BLOCK)/config.mk > build/flow/flow.log 2>&1 || { tail -n 40 build/flow/flow.log; false; })
-	@sed -n '/^Log  *Elapsed/,/^Total/p' build/flow/flow.log
+	@awk '/^Log +Elapsed/ {header = $$0} /^1_1_yosys_canonicalize / {print header; shown = 1} shown {print} shown && /^Total +[0-9]/ {exit}' build/flow/flow.log
 	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef build/block/
 
 # the routed netlist and the source netlist through every input word, and the planted carry swap
