@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps each failing case of the design review of the architecture and of its second review, in the project's own words. A row whose part is not built yet names the row of signoff/pending that holds it.
+The table keeps each failing case of the design review of the architecture and of its later reviews, in the project's own words. A row whose part is not built yet names the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The table keeps each failing case of the design review of the architecture and o
      - The first routed block needs TH34w2, which is not drawn at that stage.
      - Serious
      - The first block uses the central cells only, with TH23w2 in a named role.
-     - Not built yet: scope:block:adder_stage
+     - blocks/adder_stage/adder_stage.v uses TH22, TH22n, TH23 and TH23w2 in both styles, with TH23w2 as the carry of bit 3 from generate, propagate and kill, and builds each sum from TH22 minterms and kit OR2 gates. ``make block`` routes it, and signoff's routed check passes on it with every drawn cell (``.ci/run`` on a fresh clone of commit 918d256 on 2026-12-23, SIGNOFF PASS). The TH34w2 sum waits for that gate: scope:block:adder_stage_sum
    * - R5
      - AB + CD has no weights and threshold, so a weighted catalog says Z=1 where the transistors hold 0.
      - Serious
@@ -61,7 +61,7 @@ The table keeps each failing case of the design review of the architecture and o
      - The flow never reads ADDITIONAL_LIBS, and the resizer can swap one style or drive for another.
      - Minor
      - ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and dont_touch on every Erhyst instance.
-     - Not built yet: scope:block:adder_stage
+     - blocks/adder_stage/config.mk gives the typical and slow Liberty as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS (no fast Liberty exists yet: scope:corner:fast_1p32V_m40C), and the flow log shows the typical one read at every step. blocks/adder_stage/post_synth.tcl connects the rails and then sets dont_touch on every instance, and every Liberty cell carries cell_footprint with its gate and style. ``make blocksim`` finds in 6_final.v of ``make block`` the 120 instances of the source netlist, each with its cell unchanged, and the cocotb walk passes all 512 words on it (2026-12-23).
    * - R11
      - Layout faults built with a full make stop in extraction or characterisation, which counts as no catch.
      - Minor
@@ -77,6 +77,26 @@ The table keeps each failing case of the design review of the architecture and o
      - Minor
      - The decks print Z over VDD.
      - The phase-walk bench prints the largest excursion of Z in a partial phase as a share of VDD, and one [[spec]] row of 0.1 holds at both corners for every drawn central cell (``signoff run`` on 2026-12-22, pass).
+   * - R14
+     - 200 samples of 20 cells with 19 to 49 DC steps each do not fit 17 minutes of Monte Carlo.
+     - Serious
+     - Per-cell budgets from step and device counts, a lean DC sweep, and the budget table redone to 58 minutes.
+     - Not built yet: scope:study:montecarlo, scope:study:budget
+   * - R15
+     - The place-and-route budget rested on a 21-instance trial, while the adder stage has about 120 cells and port buffers.
+     - Minor
+     - 3 minutes, scaled between the trial and the flow's gcd design, and timed once the block exists.
+     - The adder stage holds 120 instances and the flow adds no port buffers. Its flow stage took 66 s wall on 2 cores (``.ci/run`` under ``taskset -c 0,1`` on a fresh clone of commit 918d256, 2026-12-23), and the routed check 14 s alone on 2 cores and 34 s within the whole signoff run.
+   * - R16
+     - A spread bound from one device leaves the clean library no margin in its own mismatch fault.
+     - Minor
+     - The estimate is the root sum of squares of the devices that set the edge, with a factor from the 20-sample scatter.
+     - Not built yet: scope:study:montecarlo
+   * - R17
+     - A mismatch fault that only reads the main run's values sees the clean figures, and ``signoff sim`` empties the main report.
+     - Minor
+     - The fault command simulates its own 20 samples into build/study/mc.
+     - Not built yet: scope:fault:mismatch_removed
    * - S1
      - The CI budget counts two corners and 15 minutes of characterisation, while the plan's own rates give 1,320 runs of 1.05 s a corner (6,600 points at five slews a run), 11.6 minutes a corner on 2 cores, 35 minutes for three corners and about 77 minutes of CI against the limit of 60. Monte Carlo is budgeted for 20 cells of 40.
      - Serious

@@ -1,6 +1,7 @@
 # Adder stage walk in Icarus: routed and source netlists, planted carry swap
 
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -11,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 ROUTED = ROOT / "build" / "block" / "6_final.v"
 SOURCE = ROOT / "blocks" / "adder_stage" / "adder_stage.v"
 CARRY_SWAP = ROOT / "tests" / "cases" / "block" / "carry_swap.patch"
+INSTANCE = re.compile(r"^\s*((?:sg13g2|erhyst)_\w+)\s+(\S+)\s*\(", re.MULTILINE)
 
 
 def walk(tmp_path, netlist):
@@ -38,6 +40,19 @@ def test_routed_netlist_adds_every_word(tmp_path):
     assert done.returncode == 0
     assert "words done: 512 of 512, 0 wrong" in done.stdout
     assert "block: PASS" in done.stdout
+
+
+def cells_by_instance(path):
+    return {name: master for master, name in INSTANCE.findall(path.read_text())}
+
+
+def test_routed_netlist_keeps_every_instance_and_its_cell():
+    if not ROUTED.is_file():
+        pytest.fail(f"{ROUTED} not found: run make block first")
+    source, routed = cells_by_instance(SOURCE), cells_by_instance(ROUTED)
+    print(f"block: {len(source)} instances in the source netlist, {len(routed)} in the routed one")
+    assert len(source) == 120
+    assert routed == source
 
 
 def test_source_netlist_adds_every_word(tmp_path):

@@ -19,12 +19,15 @@ Widths and areas of the cells are the figures `CELL.area_um2` of `signoff run si
 
 ## Commands
 
-You need the tools that the project calls: `signoff` (the sign-off command of this machine, which runs the kit's KLayout DRC, Magic and netgen LVS, extraction and ngspice), KLayout's Python module, Magic, netgen, ngspice, Icarus Verilog and patch, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` checks for them, installs patch and Icarus from Debian where they are missing, and installs the Python environment (with cocotb) from requirements.txt.
+You need the tools that the project calls: `signoff` (the sign-off command of this machine, which runs the kit's KLayout DRC, Magic and netgen LVS, extraction and ngspice), KLayout's Python module, Magic, netgen, ngspice, Icarus Verilog, patch, OpenROAD with OpenSTA and Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` checks for them, installs patch, time and Icarus from Debian where they are missing, and installs the Python environment (with cocotb) from requirements.txt.
 
 | Command | What it does |
 |---|---|
-| `make` | writes build/gds/CELL.gds and build/gds/erhyst.gds from the PCells, build/lef/erhyst.lef from the GDS, build/extracted/CELL.spice through `signoff extract`, build/lib/erhyst_CORNER.lib from the characterisation of the extracted netlists, and build/verilog/erhyst.v from the catalog and the committed typical Liberty |
-| `make test` | runs pytest, the reference model and UDP tests, the static check on the schematics and the extracted netlists, `signoff run signoff/erhyst.toml` whole, and prints signoff/pending |
+| `make` | writes build/gds/CELL.gds and build/gds/erhyst.gds from the PCells, build/lef/erhyst.lef from the GDS, build/extracted/CELL.spice through `signoff extract`, build/lib/erhyst_CORNER.lib from the characterisation of the extracted netlists, build/verilog/erhyst.v from the catalog and the committed typical Liberty, and routes the adder stage into build/block/ |
+| `make test` | runs pytest, the reference model and UDP tests, the static check on the schematics and the extracted netlists, routes the adder stage, walks its routed and source netlists through every input word, times it in OpenSTA, runs `signoff run signoff/erhyst.toml` whole, and prints signoff/pending |
+| `make block` | places and routes the adder stage with one call of OpenROAD-flow-scripts in build/flow/, and copies 6_final.odb, .gds, .v and .spef to build/block/ |
+| `make blocksim` | walks the routed netlist and the source netlist of the adder stage through all 512 input words in Icarus, and the planted carry swap, which must fail |
+| `make timing` | times the routed adder stage in OpenSTA at both corners and writes build/block/timing.md (`make timing TIMING_REPORT=doc/adder_stage_timing.md` renews the committed report) |
 | `make views` | copies the LEF and Liberty just built over views/lef/ and views/lib/, then writes the Verilog from the new typical Liberty into views/verilog/erhyst.v |
 | `make benchmark` | times the characterisation of the drawn cells on this machine and extrapolates it to the whole library |
 | `make static` | runs the switch-level static check on every schematic and every extracted netlist, then on each planted case of tests/cases/static/, each of which must fail |
@@ -218,6 +221,50 @@ Two figures were checked by other means:
 
 - Delay. The walk's set delay of erhyst_th22_separate_1 at tt, 127.3 ps, is A rising with B high (line 11 of th22.txt). benches/th22_set_reset.spice times the same edge when its instance line is changed to `xdut b a z vdd vss`. Run directly in ngspice on build/extracted/erhyst_th22_separate_1.spice, it gives 127.30 ps for the set and 143.54 ps for the reset, against 127.31 ps and 143.54 ps from the walk.
 - Excursion. The walk's 0.0055 of VDD for the same cell at tt comes in step 3, where A falls with B high and Z held at VDD. Z dips by 6.5 mV and recovers within about 50 ps of the edge. A hand estimate from capacitive coupling: the extracted A-to-Z wiring capacitance is 0.057 fF. Z carries about 13.4 fF: the 10 fF load, 1.09 fF of extracted wiring, and about 2.3 fF of output-stage drain junctions and feedback-transistor gates. 1.2 V x 0.057 / 13.4 gives 5.1 mV (0.0043 of VDD), 78 % of the simulated dip. The estimate leaves out the coupling of the hold0 node p2, which falls to ZB when the A-gated hold0 transistor turns on and couples 0.11 fF of wiring onto Z. Leakage moves a held Z by microvolts only: about 60 pA through an output transistor of several kilohms.
+
+## Routed block
+
+blocks/adder_stage/ holds a 4-bit dual-rail NCL ripple-carry adder between an input register and an output register, placed and routed with the kit's cells by OpenROAD-flow-scripts on the ihp-sg13g2 platform. blocks/adder_stage/README.md gives its ports, the four-phase handshake, the full adder and why the TH23w2 carry of bit 3 is correct, and the flow settings. Its netlist, blocks/adder_stage/adder_stage.v, is written by blocks/adder_stage/generate.py and is the synthesis result of the flow. Every drawn cell has a role in it, and both styles of each gate take roles of equal weight.
+
+| Role | Cell | Instances |
+|---|---|---|
+| input register rails | erhyst_th22n_separate_1 (true rails), erhyst_th22n_composite_1 (false rails) | 9, 9 |
+| output register rails | erhyst_th22n_composite_1 (true rails), erhyst_th22n_separate_1 (false rails) | 5, 5 |
+| completion trees of both registers | erhyst_th22_separate_1, erhyst_th22_composite_1 | 6, 6 |
+| minterms of a and b | erhyst_th22_separate_1 (bits 0 and 2), erhyst_th22_composite_1 (bits 1 and 3) | 8, 8 |
+| minterms of propagate and carry (sum) | erhyst_th22_composite_1 (bits 0 and 2), erhyst_th22_separate_1 (bits 1 and 3) | 8, 8 |
+| carry of bits 0 to 2, majority | erhyst_th23_separate_1, erhyst_th23_composite_1 | 3, 3 |
+| carry of bit 3, from generate, propagate and kill | erhyst_th23w2_separate_1 (true rail), erhyst_th23w2_composite_1 (false rail) | 1, 1 |
+| rails of a bit in the completion trees | sg13g2_or2_1 | 14 |
+| minterms joined (TH1n) | sg13g2_or2_1 | 16 |
+| acknowledges | sg13g2_inv_1 (ko), sg13g2_inv_2 (ack_out) | 1, 1 |
+| reset tree | sg13g2_buf_4, sg13g2_buf_2 | 1, 4 |
+| acknowledge tree to the input register | sg13g2_buf_2 | 3 |
+
+`make block` runs the flow and `make test` runs it before `signoff run`, whose routed check takes build/block/6_final.odb and 6_final.gds. That check passes: the block uses every drawn cell as now drawn, and the merged GDS is clean in the kit's DRC and matches in LVS (1,336 devices). The flow's own results in the table below are from `make block` on 2026-12-23 at commit 368fc14, and CI's `.ci/run` on a fresh clone of commit 918d256 under `taskset -c 0,1` gave the same figures.
+
+| Figure | Value |
+|---|---|
+| Die and core | 150 um by 150 um, core 109.4 um by 105.8 um (11,583 um2) |
+| Instances | 120, with 1,958 um2 of cells, and 2,678 fill cells |
+| Utilisation | 17 % |
+| Wire length | 3,759 um after detailed routing, with no violation left |
+| Flow time, 2 cores | 66 s wall for the flow stage of `make test`, of which the flow's own log counts 37 s in its tools |
+| Routed check time, 2 cores | 14 s alone (`signoff run signoff/erhyst.toml --only routed`), 34 s within the whole signoff run |
+
+The specification budgets 3 minutes on 2 cores for place and route, so the flow stage uses about a third of it. The wall time exceeds the tools' time by the flow's make overhead between its 19 steps. The flow adds no port buffers, since the cell on every port is dont_touch (RSZ-0084 and RSZ-0085 are warnings only).
+
+doc/adder_stage_timing.md gives the OpenSTA paths with the flow's parasitics, written by `make timing TIMING_REPORT=doc/adder_stage_timing.md` on 2026-12-23 at commit 368fc14.
+
+| Path | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| Input register to output register (r1_a0_f to r2_s3_t, through the carry chain of bits 0 to 2 and the sum of bit 3) | 1.033 ns | 1.663 ns |
+| Output register completion to the acknowledge of the input register (r2_s2_t to r1_b0_t) | 0.693 ns | 1.115 ns |
+| Input register completion to ko (r1_a0_t to ko) | 0.673 ns | 1.094 ns |
+
+The handshake closes loops, which OpenSTA breaks at arcs of its own choosing, so blocks/adder_stage/timing.tcl times each path in a copy of the netlist cut at pins that the path does not pass. The data path at typ is 0.847 times the sum of the typical Liberty's nominal delays along it (1.219 ns), because its nets are lighter than the nominal 23.4 fF. `make test` runs the same command into build/block/timing.md and fails if the two part by more than 20 %.
+
+`make blocksim` runs tests/block/run.py, a cocotb test on Icarus, on build/block/6_final.v with views/verilog/erhyst.v and the kit's sg13g2_stdcell.v. After reset it drives all 512 words of a, b and the carry in, in counting order, each followed by NULL, through four-phase handshakes on both sides, and checks every sum and carry against a + b + cin. It prints the words done as it runs. The same test runs on the source netlist, so a routed netlist that drops or swaps an instance shows as a difference, and tests/test_block.py also finds every instance of the source netlist in the routed one with its cell unchanged. Both pass all 512 words. Its planted case, tests/cases/block/carry_swap.patch, swaps the rails of the carry out of bit 1 in a copy of the source netlist, and the test fails with 512 of 512 words wrong. A netlist with instance fa2_s1 dropped fails too, since an output stays unknown.
 
 ## Row template
 

@@ -31,24 +31,9 @@ The carry of bits 0 to 2 is TH23 on each rail, the majority of a, b and the carr
 
 The carry of bit 3 is TH23w2 on each rail, with cout_t = TH23w2(A = g, B = p_t, C = cin_t) and cout_f = TH23w2(A = k, B = p_t, C = cin_f). In every DATA wave exactly one of g, k and p_t is high, so the set function A + BC gives cout_t = g + p_t cin_t and cout_f = k + p_t cin_f, which is the carry: generated, killed or propagated from the carry in. At most one rail sets, because g and k exclude each other and only one carry-in rail is high. The rail may set from g or k before the carry in arrives. This early carry is safe, because the sum of the bit still waits for the carry in through its TH22 minterms, so the output register never sees a complete word before the carry chain has settled. hold1 (A + B + C) keeps the rail high until g or k, p_t and the carry in have all returned to NULL, so the NULL wave is complete too. The minterm gates g and k serve both the sum and this carry.
 
-## Cells by role
+## Cells
 
-Both styles of each gate take roles of equal weight: the true rails of the input register and the false rails of the output register are separate, the other rails composite, and the adder's two minterm levels and the two rails of each carry alternate between the styles from bit to bit.
-
-| Role | Cell | Instances |
-|---|---|---|
-| input register rails | erhyst_th22n_separate_1, erhyst_th22n_composite_1 | 9, 9 |
-| output register rails | erhyst_th22n_composite_1, erhyst_th22n_separate_1 | 5, 5 |
-| completion trees | erhyst_th22_separate_1, erhyst_th22_composite_1 | 6, 6 |
-| minterms of a and b | erhyst_th22_separate_1, erhyst_th22_composite_1 | 8, 8 |
-| minterms of propagate and carry | erhyst_th22_composite_1, erhyst_th22_separate_1 | 8, 8 |
-| carry, bits 0 to 2 | erhyst_th23_separate_1, erhyst_th23_composite_1 | 3, 3 |
-| carry, bit 3 | erhyst_th23w2_separate_1, erhyst_th23w2_composite_1 | 1, 1 |
-| rails of a bit in each completion tree | sg13g2_or2_1 | 14 |
-| minterms joined | sg13g2_or2_1 | 16 |
-| acknowledge | sg13g2_inv_1 (ko), sg13g2_inv_2 (ack_out) | 1, 1 |
-| reset tree | sg13g2_buf_4, sg13g2_buf_2 | 1, 4 |
-| acknowledge tree of the output register | sg13g2_buf_2 | 3 |
+Both styles of each gate take roles of equal weight: the true rails of the input register and the false rails of the output register are separate, the other rails composite, and the adder's two minterm levels and the two rails of each carry alternate between the styles from bit to bit. The section Routed block of the project README gives the cells by role.
 
 The netlist holds 120 instances. The reset tree and the acknowledge tree keep every kit driver within the kit Liberty's default_max_fanout of 8. Without them the resizer of timing-driven placement tried to buffer ack_out, whose 18 loads are dont_touch, and stopped the flow with RSZ-3006.
 
