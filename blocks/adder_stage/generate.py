@@ -85,7 +85,7 @@ def register(net, prefix, rails, ki, rst, true_style, role):
         pairs = (("t", data[0], out[0], true_style), ("f", data[1], out[1], other(true_style)))
         for offset, (rail, value, wire, style) in enumerate(pairs):
             net.add(erhyst("th22n", style), f"{prefix}_{name}_{rail}", f"{role}: register rail",
-                    A=value, B=ki[2 * index + offset], RST=rst.pop(0), Z=wire)
+                    A=value, B=ki[2 * index + offset], RST=next(rst), Z=wire)
 
 
 def full_adder(net, bit, a, b, carry, out_sum, out_carry, weighted):
@@ -136,7 +136,7 @@ def build():
     rails = 2 * (len(inputs) + len(outputs))
     root = net.wire("rst_root")
     net.add(ROOT_BUF, "rst_root_buf", "reset tree", A="rst", X=root)
-    rst = fan_out(net, root, rails, "rst_leaf", "reset tree")
+    rst = iter(fan_out(net, root, rails, "rst_leaf", "reset tree"))
     ack_out = net.wire("ack_out")
     acks = fan_out(net, ack_out, 2 * len(inputs), "ack_leaf", "output register: acknowledge tree")
 

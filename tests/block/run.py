@@ -5,10 +5,11 @@ import os
 import pathlib
 import sys
 
-from cocotb_tools.runner import get_runner
-from cocotb_tools.check_results import get_results
-
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tests"))
+
+from icarus import simulate  # noqa: E402
+
 TOP = "adder_stage"
 KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
 
@@ -31,30 +32,10 @@ def main(argv=None):
     print(f"block: {sources[0]} with {sources[1].name} and {kit.name}", flush=True)
 
     # build and run, with the logs kept in the run folder
-    os.environ.pop("PYTEST_CURRENT_TEST", None)
-    runner = get_runner("icarus")
-    build_log = out / "build.log"
-    try:
-        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=out / "sim", always=True,
-                     timescale=("1ns", "1ps"), log_file=build_log)
-    except (RuntimeError, SystemExit) as error:
-        print(build_log.read_text() if build_log.is_file() else "", flush=True)
-        print(f"block: error: Icarus could not build {sources[0]} ({error})", flush=True)
-        return 2
-
-    test_log = out / "test.log"
-    try:
-        results = runner.test(test_module="adder_walk", hdl_toplevel=TOP, build_dir=out / "sim", test_dir=out,
-                              extra_env={"PYTHONPATH": str(ROOT / "tests/block")}, seed=1, log_file=test_log)
-        tests, failed = get_results(results)
-    except (RuntimeError, SystemExit) as error:
-        tests, failed = 0, 1
-        print(f"block: error: the simulation stopped ({error})", flush=True)
-    print(test_log.read_text() if test_log.is_file() else "block: no test log", flush=True)
-
-    if tests == 0 or failed:
-        print(f"block: FAIL ({failed} of {tests} tests failed)", flush=True)
-        return 1
+    status = simulate("block", sources, TOP, "adder_walk", out, {"PYTHONPATH": str(ROOT / "tests/block")},
+                      timescale=("1ns", "1ps"))
+    if status:
+        return status
     print("block: PASS", flush=True)
     return 0
 

@@ -5,13 +5,12 @@ import os
 import pathlib
 import sys
 
-from cocotb_tools.runner import get_runner
-from cocotb_tools.check_results import get_results
-
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
 from erhyst import catalog  # noqa: E402
+from icarus import simulate  # noqa: E402
 
 TOP = "udp_top"
 
@@ -51,36 +50,15 @@ def main(argv=None):
     wrapper = out / f"{TOP}.v"
     wrapper.write_text(wrapper_text(arguments.cells))
 
-    # build and run, with the log kept in the run folder
-    os.environ.pop("PYTEST_CURRENT_TEST", None)
-    runner = get_runner("icarus")
-    build_log = out / "build.log"
-    try:
-        runner.build(sources=[verilog, wrapper], hdl_toplevel=TOP, build_dir=out / "sim", always=True,
-                     log_file=build_log)
-    except (RuntimeError, SystemExit) as error:
-        print(build_log.read_text() if build_log.is_file() else "", flush=True)
-        print(f"udp: error: Icarus could not build {verilog} ({error})", flush=True)
-        return 2
-
-    test_log = out / "test.log"
+    # build and run, with the logs kept in the run folder
     environment = {
         "PYTHONPATH": os.pathsep.join([str(ROOT), str(ROOT / "tests/udp")]),
         "ERHYST_PHASES": str(pathlib.Path(arguments.phases).resolve()),
         "ERHYST_CELLS": " ".join(arguments.cells),
     }
-    try:
-        results = runner.test(test_module="udp_walk", hdl_toplevel=TOP, build_dir=out / "sim", test_dir=out,
-                              extra_env=environment, seed=1, log_file=test_log)
-        tests, failed = get_results(results)
-    except (RuntimeError, SystemExit) as error:
-        tests, failed = 0, 1
-        print(f"udp: error: the simulation stopped ({error})", flush=True)
-    print(test_log.read_text() if test_log.is_file() else "udp: no test log", flush=True)
-
-    if tests == 0 or failed:
-        print(f"udp: FAIL ({failed} of {tests} tests failed)", flush=True)
-        return 1
+    status = simulate("udp", [verilog, wrapper], TOP, "udp_walk", out, environment)
+    if status:
+        return status
     print(f"udp: PASS ({len(arguments.cells)} cells)", flush=True)
     return 0
 
