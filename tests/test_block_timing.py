@@ -101,3 +101,14 @@ def test_nominal_sum_of_an_unknown_cell_fails(log):
     path.rows[2].cell = "nokit_or2_1"
     with pytest.raises(timing.TimingError, match="no Liberty for nokit_or2_1"):
         timing.nominal_sum(path)
+
+
+@pytest.mark.parametrize("scale, agrees", [(1 / 0.81, True), (1 / 0.79, False), (1 / 1.19, True), (1 / 1.21, False)])
+def test_agreement_just_inside_and_past_the_limit(log, scale, agrees):
+    paths = timing.parse_log(log)
+    data = paths["register_to_register"]
+    rows = [{"instance": "x", "cell": "c", "related": "A", "output": "Z", "edge": "fall", "slew": 0.1,
+             "load": 0.01, "sta": data.arrival, "liberty": data.arrival * scale}]
+    text, ratio, found = timing.report({corner: paths for corner in timing.CORNERS}, rows, "report.md")
+    assert found is agrees
+    assert ("within the 20 %" in text) is agrees
