@@ -37,7 +37,6 @@ class Netlist:
     def add(self, master, name, role, **pins):
         self.instances.append((master, name, pins))
         self.roles[(role, master)] += 1
-        return pins.get("Z") or pins.get("X") or pins.get("Y")
 
     def wire(self, *names):
         self.wires.extend(names)
@@ -95,7 +94,6 @@ def full_adder(net, bit, a, b, carry, out_sum, out_carry, weighted):
     c_t, c_f = carry
     first = "separate" if bit % 2 == 0 else "composite"
     second = other(first)
-    role = f"adder bit {bit}"
 
     # minterms of a and b: generate, kill, and the two halves of propagate
     g, k, m_tf, m_ft = net.wire(f"g{bit}", f"k{bit}", f"m{bit}_tf", f"m{bit}_ft")
