@@ -9,6 +9,9 @@ FLOW_HOME ?= /opt/orfs/flow
 BLOCK = blocks/adder_stage
 FLOW_RESULTS = build/flow/results/ihp-sg13g2/adder_stage/base
 TIMING_REPORT ?= build/block/timing.md
+MONTECARLO_TABLE ?= build/study/montecarlo_table.rst
+SPREAD_BENCH = hold_th22_separate
+SPREAD_RUN = build/study/mc
 CELLS := $(shell $(PYTHON) -c 'from erhyst.pcells.build import cell_names; print(" ".join(cell_names()))')
 SCHEMATICS = $(sort $(wildcard cells/*.cdl))
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
@@ -22,7 +25,7 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all gds lef verilog characterise liberty views phases pwl extract static bench compositions block blocksim timing pytest models benchmark signoff pending test clean
+.PHONY: all gds lef verilog characterise liberty views phases pwl extract static bench compositions block blocksim timing pytest models benchmark signoff montecarlo mismatch-spread pending test clean
 
 all: gds lef verilog extract liberty block
 
@@ -105,13 +108,30 @@ pytest:
 models:
 	$(call stage,models,$(PYTHON) -m pytest -q -s tests/test_model.py tests/test_udp.py)
 
+# The benches call python3. Put the directory of PYTHON first on PATH, so that python3 is the project's
+# interpreter and not a version manager's shim, which adds about 0.1 s to each of some 1,600 runs.
+PYTHON_PATH = $(abspath $(dir $(shell command -v $(PYTHON))))
+
 signoff: all
-	$(call stage,signoff,$(SIGNOFF) run $(CONFIG) | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0)
+	$(call stage,signoff,PATH="$(PYTHON_PATH):$$PATH" $(SIGNOFF) run $(CONFIG) | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0)
+
+# Monte Carlo report and spread check of the main run's 200 samples a cell;
+# make montecarlo MONTECARLO_TABLE=doc/montecarlo_table.rst renews the doc's table
+montecarlo:
+	$(call stage,montecarlo,$(PYTHON) -m erhyst.study.montecarlo build/signoff/erhyst --out $(MONTECARLO_TABLE))
+
+# 20 samples of one cell in a folder of their own, then the spread check on them. signoff sim exits 1
+# when every sample gave the same figures, which is the case the spread check must judge, so its exit
+# code is left to the check, which fails on a missing run, log or figure.
+mismatch-spread:
+	rm -rf $(SPREAD_RUN) && mkdir -p $(SPREAD_RUN)
+	-$(SIGNOFF) sim $(CONFIG) $(SPREAD_BENCH) --samples 20 --out $(SPREAD_RUN) > $(SPREAD_RUN).log 2>&1
+	$(PYTHON) -m erhyst.study.montecarlo $(SPREAD_RUN) --bench $(SPREAD_BENCH)
 
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 
-test: pytest models static block blocksim timing signoff pending
+test: pytest models static block blocksim timing signoff montecarlo pending
 
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ You need the tools that the project calls: `signoff` (the sign-off command of th
 | Command | What it does |
 |---|---|
 | `make` | writes build/gds/CELL.gds and build/gds/erhyst.gds from the PCells, build/lef/erhyst.lef from the GDS, build/extracted/CELL.spice through `signoff extract`, build/lib/erhyst_CORNER.lib from the characterisation of the extracted netlists, build/verilog/erhyst.v from the catalog and the committed typical Liberty, and routes the adder stage into build/block/ |
-| `make test` | runs pytest, the reference model and UDP tests, the static check on the schematics and the extracted netlists, routes the adder stage, walks its routed and source netlists through every input word, times it in OpenSTA, runs `signoff run signoff/erhyst.toml` whole, and prints signoff/pending |
+| `make test` | runs pytest, the reference model and UDP tests, the static check on the schematics and the extracted netlists, routes the adder stage, walks its routed and source netlists through every input word, times it in OpenSTA, runs `signoff run signoff/erhyst.toml` whole, reports its Monte Carlo samples, and prints signoff/pending |
 | `make block` | places and routes the adder stage with one call of OpenROAD-flow-scripts in build/flow/, and copies 6_final.odb, .gds, .v and .spef to build/block/ |
 | `make blocksim` | walks the routed netlist and the source netlist of the adder stage through all 512 input words in Icarus, and the planted carry swap, which must fail |
 | `make timing` | times the routed adder stage in OpenSTA at both corners and writes build/block/timing.md (`make timing TIMING_REPORT=doc/adder_stage_timing.md` renews the committed report) |
@@ -32,7 +32,9 @@ You need the tools that the project calls: `signoff` (the sign-off command of th
 | `make benchmark` | times the characterisation of the drawn cells on this machine and extrapolates it to the whole library |
 | `make static` | runs the switch-level static check on every schematic and every extracted netlist, then on each planted case of tests/cases/static/, each of which must fail |
 | `make bench` | measures the set and reset delay and the cycle energy of the extracted TH22 cells, and the supply current of the extracted TH22n cells with RST high, at tt |
-| `signoff run signoff/erhyst.toml --only spec` | runs the phase walk of every drawn cell at both corners and judges its [[spec]] rows |
+| `signoff run signoff/erhyst.toml --only spec` | runs the phase walk and the hold bench of every drawn cell at both corners, and the hold bench at 200 mismatch samples, and judges their [[spec]] rows |
+| `make montecarlo` | reports the 200 mismatch samples of each cell from the main run in build/signoff/erhyst, checks the spread of each threshold against its Pelgrom estimate, and writes build/study/montecarlo_table.rst (`make montecarlo MONTECARLO_TABLE=doc/montecarlo_table.rst` renews the committed table) |
+| `make mismatch-spread` | simulates 20 mismatch samples of erhyst_th22_separate_1 into build/study/mc with `signoff sim` and runs the spread check on them, the command of the mismatch_removed fault |
 | `make compositions` | proves each kit composition of doc/kit/compositions.v equal to its gate's next-state function with Yosys, and prints its area |
 | `make phases` | rewrites tests/cases/phases/GATE.txt from the catalog |
 | `make pwl` | writes the PWL sources of every phase file to build/pwl/GATE.sp |
@@ -222,6 +224,12 @@ Two figures were checked by other means:
 - Delay. The walk's set delay of erhyst_th22_separate_1 at tt, 127.3 ps, is A rising with B high (line 11 of th22.txt). benches/th22_set_reset.spice times the same edge when its instance line is changed to `xdut b a z vdd vss`. Run directly in ngspice on build/extracted/erhyst_th22_separate_1.spice, it gives 127.30 ps for the set and 143.54 ps for the reset, against 127.31 ps and 143.54 ps from the walk.
 - Excursion. The walk's 0.0055 of VDD for the same cell at tt comes in step 3, where A falls with B high and Z held at VDD. Z dips by 6.5 mV and recovers within about 50 ps of the edge. A hand estimate from capacitive coupling: the extracted A-to-Z wiring capacitance is 0.057 fF. Z carries about 13.4 fF: the 10 fF load, 1.09 fF of extracted wiring, and about 2.3 fF of output-stage drain junctions and feedback-transistor gates. 1.2 V x 0.057 / 13.4 gives 5.1 mV (0.0043 of VDD), 78 % of the simulated dip. The estimate leaves out the coupling of the hold0 node p2, which falls to ZB when the A-gated hold0 transistor turns on and couples 0.11 fF of wiring onto Z. Leakage moves a held Z by microvolts only: about 60 pA through an output transistor of several kilohms.
 
+### Hold bench and Monte Carlo
+
+The hold bench, `python3 -m erhyst.bench.hold CELL`, is the DC form of the phase walk and the bench of the Monte Carlo rows. One DC sweep of a control voltage drives every input through the cell's phase file by piecewise-linear sources, so each operating point starts from the last and the held state carries through every partial step. The bench then measures the switching threshold of the last set step and of the last reset step in 2 mV steps, and times one set and one reset edge in a short transient. signoff runs it as one [[bench]] per cell at both corners without mismatch, where every partial step must hold, and at 200 mismatch samples at typ_1p20V_25C, where every sample must hold, keep its thresholds inside the bench's window and switch within 1 ns.
+
+`make montecarlo` reports the samples of the main run and compares the sigma of each threshold with a Pelgrom estimate. The document Monte Carlo of the drawn cells in doc/ describes the bench, the estimate and the mismatch fault, and holds the table of the last run: no sample of any drawn cell lost its state, and the threshold sigmas lie between 7.9 mV and 13.0 mV.
+
 ## Routed block
 
 blocks/adder_stage/ holds a 4-bit dual-rail NCL ripple-carry adder between an input register and an output register, placed and routed with the kit's cells by OpenROAD-flow-scripts on the ihp-sg13g2 platform. blocks/adder_stage/README.md gives its ports, the four-phase handshake, the full adder and why the TH23w2 carry of bit 3 is correct, and the flow settings. Its netlist, blocks/adder_stage/adder_stage.v, is written by blocks/adder_stage/generate.py and is the synthesis result of the flow. Every drawn cell has a role in it, and both styles of each gate take roles of equal weight.
@@ -305,13 +313,14 @@ signoff's rebuilt check compares the committed LEF, Liberty and Verilog with the
 
 ## Planted faults
 
-signoff's faults check applies each patch of tests/faults/ to a copy of the project, rebuilds it with `make gds lef` only, and expects the named item to go from pass to fail. A full make would stop in extraction or characterisation, which would count as no catch.
+signoff's faults check applies each patch of tests/faults/ to a copy of the project. The layout faults rebuild the copy with `make gds lef` only and expect the named item to go from pass to fail, because a full make would stop in extraction or characterisation, which would count as no catch. The mismatch fault builds nothing and runs `make mismatch-spread`, which must pass on the clean copy and fail with `spread missing` on the faulted one.
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | hold1_contact_removed | removes the only contact of the hold1 transistor MN8 (gate A) of erhyst_th23_separate_1, on the strip it shares with the hold1 feedback transistor | lvs of erhyst_th23_separate_1 |
 | th23w2_weights_swapped | swaps the pin labels A and B in the PCell of erhyst_th23w2_separate_1, so the layout computes B + AC | lvs of erhyst_th23w2_separate_1 |
 | th23w2_weights_swapped_both | swaps A and B in the schematic and the PCell alike, so lvs passes and both compute B + AC | logic of erhyst_th23w2_separate_1 |
+| mismatch_removed | makes the hold bench turn off the mismatch model of every device (`mm_ok=0`), so every Monte Carlo sample is the same | the spread check of `make mismatch-spread` |
 
 `signoff run signoff/erhyst.toml` on 2026-12-22 caught all three.
 
