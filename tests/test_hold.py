@@ -1,15 +1,13 @@
 # DC hold bench: sweep plan, step analysis, thresholds and one real run against a second simulation
 
-import os
 import pathlib
-import subprocess
-import sys
 
 import pytest
 
+from bench_cli import run_bench
 from erhyst import phases
 from erhyst.bench import hold, phase_walk
-from erhyst.bench.deck import BenchError, execute
+from erhyst.bench.deck import BenchError, execute, gate_cell
 from erhyst.characterise import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -279,12 +277,7 @@ def test_edge_without_a_crossing_fails():
 # command line
 
 def run(*arguments):
-    command = [sys.executable, "-m", "erhyst.bench.hold", *map(str, arguments)]
-    variables = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    print("running", " ".join(command[3:]))
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=variables, timeout=300)
-    print(done.stdout + done.stderr)
-    return done
+    return run_bench("erhyst.bench.hold", *arguments)
 
 
 def test_without_signoff_or_corner_fails():
@@ -348,7 +341,7 @@ def test_thresholds_agree_with_a_slow_ramp(nominal, tmp_path):
 
 def test_delays_agree_with_the_phase_walk(nominal, tmp_path):
     walk = sequence()
-    _, ports = phase_walk.gate_cell(NETLIST, "TH22")
+    _, ports = gate_cell(NETLIST, "TH22")
     deck = phase_walk.deck_text(walk, CELL, ports, NETLIST, ngspice.corner_lines(TYPICAL))
     execute(tmp_path, deck, CELL, 300)
     results = phase_walk.analyse(walk, phase_walk.read_waves(tmp_path / phase_walk.WAVES, ["Z", "A", "B"]), VDD)

@@ -1,12 +1,10 @@
 # Phase-walk bench: waveform reader, step analysis and one real run
 
-import os
 import pathlib
-import subprocess
-import sys
 
 import pytest
 
+from bench_cli import run_bench
 from erhyst import phases
 from erhyst.bench import phase_walk
 from erhyst.bench.deck import BenchError
@@ -193,13 +191,8 @@ def test_short_waves_fail():
 
 # command line
 
-def run(*arguments, environment=None):
-    command = [sys.executable, "-m", "erhyst.bench.phase_walk", *map(str, arguments)]
-    variables = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env={**variables, **(environment or {})},
-                          timeout=300)
-    print(done.stdout + done.stderr)
-    return done
+def run(*arguments):
+    return run_bench("erhyst.bench.phase_walk", *arguments)
 
 
 def test_without_signoff_or_corner_fails():

@@ -1,8 +1,11 @@
 # Bench netlists, deck templates and runs
 
+import argparse
+import os
 import pathlib
+import sys
 
-from erhyst import catalog
+from erhyst import catalog, phases
 from erhyst.characterise import ngspice
 from erhyst.characterise.arcs import CharacteriseError
 
@@ -49,6 +52,46 @@ def gate_cell(netlist, gate, ports_needed=None):
     return cell.name, ports
 
 
+def bench_cell(cell_name, netlist, phase_folder):
+    """The catalog cell, its phase sequence, and its ports in the order of the netlist that must define it."""
+    cell = catalog.cell(cell_name)
+    sequence = phases.read(pathlib.Path(phase_folder) / f"{cell.gate.key}.txt")
+    name, ports = gate_cell(netlist, cell.gate.name, [*cell.gate.pins, catalog.OUTPUT_PIN, "VDD", "VSS"])
+    if name != cell.name:
+        raise BenchError(f"{netlist}: holds {name}, not {cell.name}")
+    return cell, sequence, ports
+
+
+def wrdata_columns(path, names, what, scale=None):
+    """Scale column and named columns of an ngspice wrdata file written with one scale column.
+
+    names are the vectors after the scale, whose name must be scale where given; returns the scale's
+    values and {vector: values}.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: {what} file not found")
+    rows = path.read_text().splitlines()
+    if not rows:
+        raise BenchError(f"{path}: empty {what} file")
+    header = rows[0].split()
+    if header[1:] != list(names) or (scale and header[0] != scale):
+        raise BenchError(f"{path}:1: columns {' '.join(header)}, expected {scale or 'a scale and'} {' '.join(names)}")
+    positions, columns = [], {name: [] for name in names}
+    for number, row in enumerate(rows[1:], start=2):
+        fields = row.split()
+        if len(fields) != len(header):
+            raise BenchError(f"{path}:{number}: {len(fields)} values, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: cannot read {row.strip()!r}") from None
+        positions.append(values[0])
+        for name, value in zip(names, values[1:]):
+            columns[name].append(value)
+    return positions, columns
+
+
 def fill(template, values):
     """The deck of template with each @field@ replaced by its value."""
     template = pathlib.Path(template)
@@ -87,3 +130,44 @@ def measures(text, cell, log, names):
         if name not in values:
             raise BenchError(f"{cell}: ngspice printed no measurement {name} (log {log})")
     return values
+
+
+def cell_command(prog, description, what, bench, lines, argv=None):
+    """Command line of a bench of one cell: under signoff, or at a corner of the limits file outside it.
+
+    bench(cell, netlist, folder, header_lines, vdd, phase_folder) returns the figures, lines(figures) their text.
+    """
+    parser = argparse.ArgumentParser(prog=prog, description=description + " Under signoff the corner, header, "
+                                     "netlist and folder come from its SIGNOFF_ variables.")
+    parser.add_argument("cell", metavar="CELL")
+    parser.add_argument("--netlist", help="default: $SIGNOFF_NETLIST")
+    parser.add_argument("--corner", help="corner of the limits file, for a run outside signoff")
+    parser.add_argument("--limits", default="signoff/erhyst.limits.toml")
+    parser.add_argument("--out", help="run folder; default: $SIGNOFF_DIR")
+    parser.add_argument("--phases", default=str(phases.DEFAULT_FOLDER), help="folder of the phase files")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.corner:
+            from erhyst.characterise.run import corners
+            corner = corners(arguments.limits, [arguments.corner])[0]
+            header, vdd = ngspice.corner_lines(corner), corner["vdd"]
+            netlist, out = arguments.netlist, arguments.out
+            if not netlist or not out:
+                raise BenchError("--corner needs --netlist and --out")
+        else:
+            missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_VDD") if not os.environ.get(name)]
+            if missing:
+                raise BenchError(f"{' and '.join(missing)} not set: run under signoff or give --corner")
+            header = [f".include {os.environ['SIGNOFF_HEADER']}"]
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
+            out = arguments.out or os.environ.get("SIGNOFF_DIR")
+            if not netlist or not out:
+                raise BenchError("SIGNOFF_NETLIST and SIGNOFF_DIR are needed without --netlist and --out")
+        found = bench(arguments.cell, netlist, out, header, vdd, arguments.phases)
+    except (BenchError, phases.PhaseError, catalog.CatalogError) as error:
+        print(f"{what}: error: {error}", file=sys.stderr, flush=True)
+        return 2
+    print("\n".join(lines(found)), flush=True)
+    return 0

@@ -1,17 +1,14 @@
 # DC hold bench of one cell after extraction
 
-import argparse
 import dataclasses
-import os
 import pathlib
 import sys
 
-from erhyst import catalog, phases
+from erhyst import phases
 from erhyst.bench import phase_walk
-from erhyst.bench.deck import BenchError, execute, fill, gate_cell
+from erhyst.bench.deck import BenchError, bench_cell, cell_command, execute, fill, wrdata_columns
 from erhyst.catalog import OUTPUT_PIN, RESET_PIN
 from erhyst.characterise import ngspice
-from erhyst.characterise.run import corners
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "hold.spice"
@@ -245,31 +242,13 @@ def deck_text(layout, edges, cell, ports, netlist, header_lines, vdd, template=D
 
 def read_sweep(path, pins, count):
     """Z and the inputs at every sweep point, checked against the plan's count of points."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: sweep file not found")
-    rows = path.read_text().splitlines()
-    if not rows:
-        raise BenchError(f"{path}: empty sweep file")
-    header = rows[0].split()
-    expected = [f"v({name.lower()})" for name in (OUTPUT_PIN, *pins)]
-    if header[1:] != expected:
-        raise BenchError(f"{path}:1: columns {' '.join(header)}, expected the sweep and {' '.join(expected)}")
-    columns = {name: [] for name in expected}
-    for number, row in enumerate(rows[1:], start=2):
-        fields = row.split()
-        if len(fields) != len(header):
-            raise BenchError(f"{path}:{number}: {len(fields)} values, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: cannot read {row.strip()!r}") from None
-        if round(values[0]) != number - 2:
-            raise BenchError(f"{path}:{number}: sweep position {values[0]:g}, expected {number - 2}")
-        for name, value in zip(expected, values[1:]):
-            columns[name].append(value)
-    if len(columns[expected[0]]) != count:
-        raise BenchError(f"{path}: {len(columns[expected[0]])} sweep points, expected {count}")
+    vectors = [f"v({name.lower()})" for name in (OUTPUT_PIN, *pins)]
+    positions, columns = wrdata_columns(path, vectors, "sweep")
+    for number, position in enumerate(positions, start=2):
+        if round(position) != number - 2:
+            raise BenchError(f"{path}:{number}: sweep position {position:g}, expected {number - 2}")
+    if len(positions) != count:
+        raise BenchError(f"{path}: {len(positions)} sweep points, expected {count}")
     return columns
 
 
@@ -349,11 +328,7 @@ def edge_delays(edges, waves, vdd, set_index):
 # run
 
 def run(cell_name, netlist, folder, header_lines, vdd, phase_folder=phases.DEFAULT_FOLDER):
-    cell = catalog.cell(cell_name)
-    sequence = phases.read(pathlib.Path(phase_folder) / f"{cell.gate.key}.txt")
-    name, ports = gate_cell(netlist, cell.gate.name, [*cell.gate.pins, OUTPUT_PIN, "VDD", "VSS"])
-    if name != cell.name:
-        raise BenchError(f"{netlist}: holds {name}, not {cell.name}")
+    cell, sequence, ports = bench_cell(cell_name, netlist, phase_folder)
 
     # write and run the deck
     layout = plan(sequence, vdd)
@@ -381,43 +356,9 @@ def figure_lines(found):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m erhyst.bench.hold",
-        description="DC hold bench of one cell after extraction: worst held Z in the partial steps, state losses, "
-                    "set and reset thresholds, and one set and one reset delay. Under signoff the corner, header, "
-                    "netlist and folder come from its SIGNOFF_ variables.",
-    )
-    parser.add_argument("cell", metavar="CELL")
-    parser.add_argument("--netlist", help="default: $SIGNOFF_NETLIST")
-    parser.add_argument("--corner", help="corner of the limits file, for a run outside signoff")
-    parser.add_argument("--limits", default="signoff/erhyst.limits.toml")
-    parser.add_argument("--out", help="run folder; default: $SIGNOFF_DIR")
-    parser.add_argument("--phases", default=str(phases.DEFAULT_FOLDER), help="folder of the phase files")
-    arguments = parser.parse_args(argv)
-
-    try:
-        if arguments.corner:
-            corner = corners(arguments.limits, [arguments.corner])[0]
-            header, vdd = ngspice.corner_lines(corner), corner["vdd"]
-            netlist, out = arguments.netlist, arguments.out
-            if not netlist or not out:
-                raise BenchError("--corner needs --netlist and --out")
-        else:
-            missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_VDD") if not os.environ.get(name)]
-            if missing:
-                raise BenchError(f"{' and '.join(missing)} not set: run under signoff or give --corner")
-            header = [f".include {os.environ['SIGNOFF_HEADER']}"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
-            out = arguments.out or os.environ.get("SIGNOFF_DIR")
-            if not netlist or not out:
-                raise BenchError("SIGNOFF_NETLIST and SIGNOFF_DIR are needed without --netlist and --out")
-        found = run(arguments.cell, netlist, out, header, vdd, arguments.phases)
-    except (BenchError, phases.PhaseError, catalog.CatalogError) as error:
-        print(f"hold bench: error: {error}", file=sys.stderr, flush=True)
-        return 2
-    print("\n".join(figure_lines(found)), flush=True)
-    return 0
+    description = ("DC hold bench of one cell after extraction: worst held Z in the partial steps, state losses, "
+                   "set and reset thresholds, and one set and one reset delay.")
+    return cell_command("python3 -m erhyst.bench.hold", description, "hold bench", run, figure_lines, argv)
 
 
 if __name__ == "__main__":

@@ -1,16 +1,13 @@
 # Phase walk of one cell after extraction
 
-import argparse
 import dataclasses
-import os
 import pathlib
 import sys
 
-from erhyst import catalog, phases
-from erhyst.bench.deck import BenchError, execute, gate_cell
+from erhyst import phases
+from erhyst.bench.deck import BenchError, bench_cell, cell_command, execute, wrdata_columns
 from erhyst.catalog import OUTPUT_PIN
 from erhyst.characterise import ngspice
-from erhyst.characterise.run import corners
 
 STEP_S = 2e-9
 EDGE_S = 50e-12
@@ -80,32 +77,14 @@ def deck_text(sequence, cell, ports, netlist, header_lines):
 
 def read_waves(path, names):
     """Columns of an ngspice wrdata file with one time column, by lower-case vector name."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: waveform file not found")
-    rows = path.read_text().splitlines()
-    if not rows:
-        raise BenchError(f"{path}: empty waveform file")
-    header = rows[0].split()
-    expected = ["time", *(f"v({name.lower()})" for name in names)]
-    if header != expected:
-        raise BenchError(f"{path}:1: columns {' '.join(header)}, expected {' '.join(expected)}")
-    columns = {name: [] for name in header}
-    for number, row in enumerate(rows[1:], start=2):
-        fields = row.split()
-        if len(fields) != len(header):
-            raise BenchError(f"{path}:{number}: {len(fields)} values, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: cannot read {row.strip()!r}") from None
-        if columns["time"] and values[0] < columns["time"][-1]:
+    vectors = [f"v({name.lower()})" for name in names]
+    times, columns = wrdata_columns(path, vectors, "waveform", "time")
+    for number, (before, after) in enumerate(zip(times, times[1:]), start=3):
+        if after < before:
             raise BenchError(f"{path}:{number}: time runs backwards")
-        for name, value in zip(header, values):
-            columns[name].append(value)
-    if len(columns["time"]) < 2:
+    if len(times) < 2:
         raise BenchError(f"{path}: fewer than two time points")
-    return columns
+    return {"time": times, **columns}
 
 
 def crossing(times, values, level, start, stop, direction):
@@ -207,11 +186,7 @@ def figure_lines(found):
 # run
 
 def walk(cell_name, netlist, folder, header_lines, vdd, phase_folder=phases.DEFAULT_FOLDER):
-    cell = catalog.cell(cell_name)
-    sequence = phases.read(pathlib.Path(phase_folder) / f"{cell.gate.key}.txt")
-    name, ports = gate_cell(netlist, cell.gate.name, [*cell.gate.pins, OUTPUT_PIN, "VDD", "VSS"])
-    if name != cell.name:
-        raise BenchError(f"{netlist}: holds {name}, not {cell.name}")
+    cell, sequence, ports = bench_cell(cell_name, netlist, phase_folder)
 
     folder = pathlib.Path(folder)
     deck = deck_text(sequence, cell.name, ports, pathlib.Path(netlist).resolve(), header_lines)
@@ -225,42 +200,9 @@ def walk(cell_name, netlist, folder, header_lines, vdd, phase_folder=phases.DEFA
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m erhyst.bench.phase_walk",
-        description="Walk one cell through its phase file after extraction and print the phase-walk figures. "
-                    "Under signoff the corner, header, netlist and folder come from its SIGNOFF_ variables.",
-    )
-    parser.add_argument("cell", metavar="CELL")
-    parser.add_argument("--netlist", help="default: $SIGNOFF_NETLIST")
-    parser.add_argument("--corner", help="corner of the limits file, for a run outside signoff")
-    parser.add_argument("--limits", default="signoff/erhyst.limits.toml")
-    parser.add_argument("--out", help="run folder; default: $SIGNOFF_DIR")
-    parser.add_argument("--phases", default=str(phases.DEFAULT_FOLDER), help="folder of the phase files")
-    arguments = parser.parse_args(argv)
-
-    try:
-        if arguments.corner:
-            corner = corners(arguments.limits, [arguments.corner])[0]
-            header, vdd = ngspice.corner_lines(corner), corner["vdd"]
-            netlist, out = arguments.netlist, arguments.out
-            if not netlist or not out:
-                raise BenchError("--corner needs --netlist and --out")
-        else:
-            missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_VDD") if not os.environ.get(name)]
-            if missing:
-                raise BenchError(f"{' and '.join(missing)} not set: run under signoff or give --corner")
-            header = [f".include {os.environ['SIGNOFF_HEADER']}"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
-            out = arguments.out or os.environ.get("SIGNOFF_DIR")
-            if not netlist or not out:
-                raise BenchError("SIGNOFF_NETLIST and SIGNOFF_DIR are needed without --netlist and --out")
-        found = walk(arguments.cell, netlist, out, header, vdd, arguments.phases)
-    except (BenchError, phases.PhaseError, catalog.CatalogError) as error:
-        print(f"phase walk: error: {error}", file=sys.stderr, flush=True)
-        return 2
-    print("\n".join(figure_lines(found)), flush=True)
-    return 0
+    return cell_command("python3 -m erhyst.bench.phase_walk",
+                        "Walk one cell through its phase file after extraction and print the phase-walk figures.",
+                        "phase walk", walk, figure_lines, argv)
 
 
 if __name__ == "__main__":
