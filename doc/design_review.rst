@@ -16,7 +16,7 @@ The table keeps each failing case of the design review of the architecture and o
      - With every Monte Carlo sample identical, signoff stops with an error, which its fault check does not count as a catch.
      - Serious
      - The mismatch fault is a command fault that runs the project's own spread check on 20 samples of one cell.
-     - tests/faults/mismatch_removed.patch makes the hold bench turn off the kit's mismatch model in every device, and its command ``make mismatch-spread`` fails on the faulted copy with ``spread missing`` and passes on the clean one. signoff's faults check caught it (@RUN@). tests/test_montecarlo.py runs the study on a folder of identical samples that the values file leaves out (fails as it must).
+     - tests/faults/mismatch_removed.patch makes the hold bench turn off the kit's mismatch model in every device, and its command ``make mismatch-spread`` fails on the faulted copy with ``spread missing`` and passes on the clean one. signoff's faults check caught it (``.ci/run`` on a fresh clone of commit 3bba856 with an empty HOME on 2 cores, 2026-12-23, SIGNOFF PASS). tests/test_montecarlo.py runs the study on a folder of identical samples that the values file leaves out (fails as it must).
    * - R2
      - A reset by a sized fight wins at one corner and loses at another, and draws a DC current while RST is high.
      - Serious
@@ -26,7 +26,7 @@ The table keeps each failing case of the design review of the architecture and o
      - A transient Monte Carlo of every arrival order runs for hours, and several large cells in one deck void the run.
      - Serious
      - DC hold bench, one deck per cell, budget from one timed extracted sample.
-     - erhyst/bench/hold.py writes one deck per cell and sample from benches/hold.spice: one DC sweep through the phase file and one transient of a set and a reset edge. The 200 samples of each of the eight drawn cells pass inside ``signoff run`` (@RUN@). Monte Carlo of the drawn cells (section Budget) gives the time of one sample of each cell on 2 cores.
+     - erhyst/bench/hold.py writes one deck per cell and sample from benches/hold.spice: one DC sweep through the phase file and one transient of a set and a reset edge. The 200 samples of each of the eight drawn cells pass inside ``signoff run`` (``.ci/run`` on a fresh clone of commit 3bba856 with an empty HOME on 2 cores, 2026-12-23, SIGNOFF PASS). Monte Carlo of the drawn cells (section Budget) gives the time of one sample of each cell on 2 cores.
    * - R4
      - The first routed block needs TH34w2, which is not drawn at that stage.
      - Serious
@@ -46,7 +46,7 @@ The table keeps each failing case of the design review of the architecture and o
      - TH22 with a hold1 branch left out of schematic and layout holds Z on charge and passes every transient and LVS.
      - Serious
      - Switch-level static check on each schematic and extracted netlist.
-     - ``make static`` on the eight schematics and extracted netlists of TH22, TH23, TH23w2 and TH22n (pass); tests/test_static.py on tests/cases/static/th22_no_hold1.cdl and tests/cases/static/th23w2_no_weight2.cdl (both fail as they must). The hold bench solves every partial step in DC, where a node held only on charge has no path to either rail: every step of the eight extracted cells holds at both corners (@RUN@), and on tests/cases/bench/th22_no_hold1.spice, TH22 with its A-gated hold1 NMOS left out, Z falls in the partial NULL step with A high and the bench fails (tests/test_hold.py, at both corners when run by hand).
+     - ``make static`` on the eight schematics and extracted netlists of TH22, TH23, TH23w2 and TH22n (pass); tests/test_static.py on tests/cases/static/th22_no_hold1.cdl and tests/cases/static/th23w2_no_weight2.cdl (both fail as they must). The hold bench solves every partial step in DC, where a node held only on charge has no path to either rail: every step of the eight extracted cells holds at both corners (``.ci/run`` on a fresh clone of commit 3bba856 with an empty HOME on 2 cores, 2026-12-23, SIGNOFF PASS), and on tests/cases/bench/th22_no_hold1.spice, TH22 with its A-gated hold1 NMOS left out, Z falls in the partial NULL step with A high and the bench fails (tests/test_hold.py, at both corners when run by hand).
    * - R8
      - ngspice with an empty HOME finds no models, the kit's spinit names another kit, and two threads on a busy machine crawl.
      - Serious
@@ -56,7 +56,7 @@ The table keeps each failing case of the design review of the architecture and o
      - A bench that starts in a bistable side state starts at random between corners and samples.
      - Serious
      - Every run starts at NULL or with RST asserted and reaches side states by input edges.
-     - Every phase file in tests/cases/phases/ starts at NULL or with RST asserted, and the phase reader refuses one that does not (tests/test_phases.py). Every characterisation run starts at NULL, or with RST asserted for the RST arc and the leakage of TH22n, and reaches its side state by input edges (erhyst/characterise/arcs.py, tested in tests/test_characterise.py). The phase-walk bench starts every cell at NULL, or with RST asserted for TH22n, from the phase files (erhyst/bench/phase_walk.py). The hold bench starts its sweep and its transient at step 0 of the phase file and reaches every side state by input steps, and no sample of the 1,600 in the Monte Carlo rows started on the wrong branch (@RUN@).
+     - Every phase file in tests/cases/phases/ starts at NULL or with RST asserted, and the phase reader refuses one that does not (tests/test_phases.py). Every characterisation run starts at NULL, or with RST asserted for the RST arc and the leakage of TH22n, and reaches its side state by input edges (erhyst/characterise/arcs.py, tested in tests/test_characterise.py). The phase-walk bench starts every cell at NULL, or with RST asserted for TH22n, from the phase files (erhyst/bench/phase_walk.py). The hold bench starts its sweep and its transient at step 0 of the phase file and reaches every side state by input steps, and no sample of the 1,600 in the Monte Carlo rows started on the wrong branch (``.ci/run`` on a fresh clone of commit 3bba856 with an empty HOME on 2 cores, 2026-12-23, SIGNOFF PASS).
    * - R10
      - The flow never reads ADDITIONAL_LIBS, and the resizer can swap one style or drive for another.
      - Minor
@@ -91,12 +91,12 @@ The table keeps each failing case of the design review of the architecture and o
      - A spread bound from one device leaves the clean library no margin in its own mismatch fault.
      - Minor
      - The estimate is the root sum of squares of the devices that set the edge, with a factor from the 20-sample scatter.
-     - erhyst/study/montecarlo.py estimates 8.76 mV for the TH22 set edge, as the hand calculation in Monte Carlo of the drawn cells (section Spread check) and tests/test_montecarlo.py do. In the 200-sample run every threshold sigma lies between 0.93 and 1.31 times its estimate, and the bound of 0.3 lies more than four 20-sample scatters below the smallest ratio (@RUN@). tests/test_montecarlo.py checks ratios just inside and just past 0.3 in both orders.
+     - erhyst/study/montecarlo.py estimates 8.76 mV for the TH22 set edge, as the hand calculation in Monte Carlo of the drawn cells (section Spread check) and tests/test_montecarlo.py do. In the 200-sample run every threshold sigma lies between 0.93 and 1.31 times its estimate, and the bound of 0.3 lies more than four 20-sample scatters below the smallest ratio (``.ci/run`` on a fresh clone of commit 3bba856 with an empty HOME on 2 cores, 2026-12-23, SIGNOFF PASS). tests/test_montecarlo.py checks ratios just inside and just past 0.3 in both orders.
    * - R17
      - A mismatch fault that only reads the main run's values sees the clean figures, and ``signoff sim`` empties the main report.
      - Minor
      - The fault command simulates its own 20 samples into build/study/mc.
-     - ``make mismatch-spread`` runs ``signoff sim`` with ``--samples 20 --out build/study/mc`` and the study on that folder only. The main run's build/signoff/erhyst and its values stay untouched (@RUN@).
+     - ``make mismatch-spread`` runs ``signoff sim`` with ``--samples 20 --out build/study/mc`` and the study on that folder only. The main run's build/signoff/erhyst and its values stay untouched (``.ci/run`` on a fresh clone of commit 3bba856 with an empty HOME on 2 cores, 2026-12-23, SIGNOFF PASS).
    * - S1
      - The CI budget counts two corners and 15 minutes of characterisation, while the plan's own rates give 1,320 runs of 1.05 s a corner (6,600 points at five slews a run), 11.6 minutes a corner on 2 cores, 35 minutes for three corners and about 77 minutes of CI against the limit of 60. Monte Carlo is budgeted for 20 cells of 40.
      - Serious

@@ -6,7 +6,7 @@ Every drawn cell keeps its state under device mismatch. In 200 mismatch samples 
 Hold bench
 ----------
 
-``python3 -m erhyst.bench.hold CELL`` is the DC form of the phase walk. signoff runs it as one [[bench]] per cell on its extracted netlist, with its own header of models, corner and seed. The command writes benches/hold.spice with the cell, 10 fF on Z, and one behavioural source per input. Each source is a piecewise-linear function of a control voltage, so that one DC sweep of that voltage walks the phase file tests/cases/phases/GATE.txt from NULL (or from RST asserted). Every operating point starts from the previous one, so the held state carries through each partial step exactly as the circuit holds it.
+``python3 -m erhyst.bench.hold CELL`` is the DC form of the phase walk. signoff runs it as one [[bench]] per cell on its extracted netlist, with its own header of models, corner and seed. The command fills benches/hold.spice with the cell, 10 fF on Z, and one behavioural source per input. Each source is a piecewise-linear function of a control voltage, so that one DC sweep of that voltage walks the phase file tests/cases/phases/GATE.txt from NULL (or from RST asserted). Every operating point starts from the previous one, so the held state carries through each partial step exactly as the circuit holds it.
 
 A moving input takes steps of 0.1 of VDD outside 0.35 to 0.62 of VDD and 30 mV inside. On the two measured steps it takes 2 mV steps inside that window. With 0.1 of VDD steps across mid-rail, sample 12 of erhyst_th22n_separate_1 jumped to the other held state when RST fell from 0.60 V to 0.48 V, and the same sample held with 30 mV steps. A threshold outside the window stops the bench with an error rather than a coarse reading.
 
@@ -59,7 +59,7 @@ Each hold bench has eight [[spec]] rows with samples = 200 in signoff/erhyst.tom
 
 .. include:: montecarlo_table.rst
 
-Delays and thresholds are given as mean ± sigma. The worst held Z is the highest Z over VDD where Z is held low and the lowest where it is held high, over every partial step of every sample. The hold_low_max values of about 7e-8 come from the bench's DC solution, where Z sits at a few tens of nanovolts.
+Delays and thresholds are given as mean ± sigma. The worst held Z is the highest Z over VDD where Z is held low and the lowest where it is held high, over every partial step of every sample. The hold_low_max values of about 7e-8 come from the bench's DC solution, where Z sits about 80 nV from its rail.
 
 Spread check
 ------------
@@ -84,7 +84,7 @@ The fault mismatch_removed (tests/faults/mismatch_removed.patch) is a command fa
 Budget
 ------
 
-Each sample is one run of about 0.2 s of model loading, a sweep and a transient, so the cost grows with the sweep points and the devices. The times below were taken on 2 cores (``taskset -c 0,1``) as the difference between ``signoff sim`` with 60 and with 20 samples of one cell, divided by 40, so they include signoff's own work for each run. For the cells not drawn yet, the time is a straight-line fit of the eight measured times against the work, (sweep points + 74 transient points per edge step) x devices / 1000, with the devices counted from each gate's networks as in the drawn separate cells and two fewer in the composite style.
+Each sample is one run of about 0.2 s of model loading, a sweep and a transient, so the cost grows with the sweep points and the devices. The times below were taken on 2 cores (``taskset -c 0,1``) as the difference between ``signoff sim`` with 60 and with 20 samples of one cell, divided by 40, so they include signoff's own work for each run. For the cells not drawn yet, the time is a straight-line fit of the eight measured times against the work, (sweep points + 74 transient points per edge step) x devices / 1000, with the devices counted from each gate's networks as in the drawn separate cells, and two fewer in the composite style of a gate with three or more inputs, as for TH23 and TH23w2.
 
 .. list-table::
    :header-rows: 1
@@ -147,4 +147,4 @@ Each sample is one run of about 0.2 s of model loading, a sweep and a transient,
 
 The fit is 0.189 s plus 0.0088 s per unit of work. One sample of all 20 cells takes 8.2 s on 2 cores, so 200 samples take 27.4 minutes against the 27 minutes that the plan's budget table gives these rows, and the plan's total becomes 58.4 of 60 minutes. The eight drawn cells take 8.8 minutes. The timing of single runs on this machine scatters by about 10 %, which is as large as the margin. The budget's next lever is the sweep's 30 mV steps across mid-rail, which hold about half of the points of a 4-input gate.
 
-The table above comes from @RUN@.
+The table above comes from the main signoff run of ``.ci/run`` on a fresh clone of commit 3bba856 with an empty HOME on 2 cores (``taskset -c 2,3``), 2026-12-23. Its spec check, with the phase walk and these 1,600 samples, took 546 s, and the whole of ``.ci/run`` 773 s.

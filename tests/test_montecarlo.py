@@ -280,3 +280,10 @@ def test_delay_just_past_its_bound_fails(delay, fails):
     rows = {"delay": montecarlo.Row("delay", BENCH, "set_delay_ns", None, 1)}
     values = {1: {"set_delay_ns": delay}}
     assert len(montecarlo.failing_samples(values, rows, BENCH, {1: 11})) == fails
+
+
+@pytest.mark.parametrize("level, fails", [(0.901, 0), (0.899, 1)])
+def test_held_high_just_past_its_bound_fails(level, fails):
+    rows = {"high": montecarlo.Row("high", BENCH, "hold_high_min", 0.9, None)}
+    values = {1: {"hold_high_min": level}}
+    assert len(montecarlo.failing_samples(values, rows, BENCH, {1: 11})) == fails

@@ -322,7 +322,7 @@ signoff's faults check applies each patch of tests/faults/ to a copy of the proj
 | th23w2_weights_swapped_both | swaps A and B in the schematic and the PCell alike, so lvs passes and both compute B + AC | logic of erhyst_th23w2_separate_1 |
 | mismatch_removed | makes the hold bench turn off the mismatch model of every device (`mm_ok=0`), so every Monte Carlo sample is the same | the spread check of `make mismatch-spread` |
 
-`signoff run signoff/erhyst.toml` on 2026-12-22 caught all three.
+The faults check of `.ci/run` on a fresh clone of commit 3bba856 on 2026-12-23 caught all four.
 
 ## Open items
 
