@@ -8,6 +8,7 @@ import sys
 from erhyst import catalog, phases
 from erhyst.characterise import ngspice
 from erhyst.characterise.arcs import CharacteriseError
+from erhyst.characterise.run import corners
 
 TYPICAL = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
 
@@ -149,7 +150,6 @@ def cell_command(prog, description, what, bench, lines, argv=None):
 
     try:
         if arguments.corner:
-            from erhyst.characterise.run import corners
             corner = corners(arguments.limits, [arguments.corner])[0]
             header, vdd = ngspice.corner_lines(corner), corner["vdd"]
             netlist, out = arguments.netlist, arguments.out

@@ -32,9 +32,9 @@ STATISTICS = ("set_delay_ns", "reset_delay_ns", "set_threshold_v", "reset_thresh
 SENSITIVITY = 0.5
 
 # The measured sigma must reach this share of the estimate. A 20-sample sigma scatters by about
-# 16 %, so the clean library stays above it by more than three of those.
+# 16 %, and the smallest ratio of the clean library (0.93 over 200 samples) lies more than four of
+# those above it.
 SPREAD_FACTOR = 0.3
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class StudyError(Exception):
@@ -180,12 +180,12 @@ def sample_values(folder, cells, rows):
     read for every sample and the values file must agree wherever it holds one.
     """
     listed = read_values(folder, rows)
-    values, corners, notes = {}, set(), []
+    values, runs, corners, notes = {}, {}, set(), []
     for bench in cells:
         figures = sorted({row.figure for row in rows.values() if row.bench == bench})
-        runs, corner = sample_runs(folder, bench)
+        runs[bench], corner = sample_runs(folder, bench)
         corners.add(corner)
-        values[bench] = {sample: read_log(run, figures) for sample, run in runs.items()}
+        values[bench] = {sample: read_log(run, figures) for sample, run in runs[bench].items()}
         for sample, found in listed.get(bench, {}).items():
             if sample not in values[bench]:
                 raise StudyError(f"{bench}: the values file holds sample {sample}, which has no kept run")
@@ -200,7 +200,7 @@ def sample_values(folder, cells, rows):
             notes.append(f"{bench}: the values file holds no sample of {' '.join(absent)}")
     if len(corners) != 1:
         raise StudyError(f"samples at {len(corners)} corners, expected one")
-    return values, corners.pop(), notes
+    return values, runs, corners.pop(), notes
 
 
 def check_complete(values):
@@ -215,13 +215,6 @@ def check_complete(values):
 
 
 # models that the decks loaded
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
-    if not match:
-        raise StudyError(f"cannot read the number {text!r}")
-    return float(match.group(1)) * SPICE_SCALE[match.group(2)]
-
 
 def deck_libraries(run_folder):
     """Seed and (model file, section) pairs of the deck that signoff kept in run_folder."""
@@ -275,16 +268,18 @@ def section_parameters(library, section):
             for text in included.read_text().splitlines():
                 match = re.match(r"\s*\.param\s+(sg13g2_lv_\w+_mm)\s*=\s*(\S+)", text, re.IGNORECASE)
                 if match:
-                    found[match.group(1).lower()] = (spice_number(match.group(2)), included)
+                    found[match.group(1).lower()] = (phases.spice_number(match.group(2), included), included)
     return found
 
 
-def models(folder, benches):
-    """The model file, section and mismatch parameters that every kept sample deck loaded, and the seeds."""
+def models(runs):
+    """The model file, section and mismatch parameters that every kept sample deck loaded, and the seeds.
+
+    runs holds the kept run folders by bench and sample.
+    """
     chosen, seeds = set(), {}
-    for bench in benches:
-        runs, _ = sample_runs(folder, bench)
-        for sample, run in runs.items():
+    for bench, kept in runs.items():
+        for sample, run in kept.items():
             seed, libraries = deck_libraries(run)
             if seed is None:
                 raise StudyError(f"{run}: the deck sets no seed")
@@ -335,7 +330,7 @@ def read_devices(netlist, cell):
         if "w" not in sizes or "l" not in sizes:
             raise StudyError(f"{path}: device {words[0]} has no w or l")
         devices.append(Device(words[0], words[1], words[2], words[3], kind,
-                              spice_number(sizes["w"]) * 1e6, spice_number(sizes["l"]) * 1e6))
+                              phases.spice_number(sizes["w"], path) * 1e6, phases.spice_number(sizes["l"], path) * 1e6))
     if not devices:
         raise StudyError(f"{path}: no MOS device in subcircuit {cell}")
     return devices
@@ -538,11 +533,11 @@ def study(folder, config=CONFIG, phase_folder=phases.DEFAULT_FOLDER, out=None, f
         cells = {bench: cells[bench] for bench in benches}
         rows = {name: row for name, row in rows.items() if row.bench in cells}
     print(f"montecarlo: {len(rows)} mismatch rows of {len(cells)} benches in {config}", flush=True)
-    values, corner, notes = sample_values(folder, cells, rows)
+    values, runs, corner, notes = sample_values(folder, cells, rows)
     count = check_complete(values)
     for note in notes:
         print(f"montecarlo: note: {note}", flush=True)
-    library, section, parameters, seeds = models(folder, cells)
+    library, section, parameters, seeds = models(runs)
     print(f"montecarlo: {count} samples a bench at {corner}; the decks loaded {library} section {section}", flush=True)
     for name in PARAMETERS:
         value, source = parameters[name]
@@ -550,7 +545,7 @@ def study(folder, config=CONFIG, phase_folder=phases.DEFAULT_FOLDER, out=None, f
 
     tables, failures, spreads = {}, {}, []
     for bench, cell in cells.items():
-        netlist = next(pathlib.Path(folder, "spec", bench).glob("*_sample_*")) / "cells.spice"
+        netlist = next(iter(runs[bench].values())) / "cells.spice"
         estimates = spread_estimates(cell, netlist, parameters, phase_folder)
         tables[bench] = summary(values[bench])
         failures[bench] = failing_samples(values[bench], rows, bench, seeds[bench])
