@@ -12,6 +12,9 @@ TIMING_REPORT ?= build/block/timing.md
 MONTECARLO_TABLE ?= build/study/montecarlo_table.rst
 SPREAD_BENCH = hold_th22_separate
 SPREAD_RUN = build/study/mc
+STUDY_GATES = TH22 TH22n TH23 TH23w2
+STUDY_LOAD = sg13g2_inv_1
+STYLE_TABLE ?= build/study/style_table.rst
 CELLS := $(shell $(PYTHON) -c 'from erhyst.pcells.build import cell_names; print(" ".join(cell_names()))')
 SCHEMATICS = $(sort $(wildcard cells/*.cdl))
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
@@ -25,7 +28,7 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all gds lef verilog characterise liberty views phases pwl extract static bench compositions block blocksim timing pytest models benchmark signoff montecarlo mismatch-spread pending test clean
+.PHONY: all gds lef verilog characterise liberty views phases pwl extract static bench compositions block blocksim timing pytest models benchmark signoff montecarlo mismatch-spread kit-extract styles style-checks pending test clean
 
 all: gds lef verilog extract liberty block
 
@@ -95,6 +98,20 @@ blocksim:
 timing:
 	$(call stage,timing,$(PYTHON) blocks/adder_stage/timing.py --out $(TIMING_REPORT))
 
+# kit cells of the compositions and the study's load inverter, extracted by signoff as the cells are
+kit-extract:
+	$(call stage,kit-extract,$(SIGNOFF) extract $(CONFIG) $(shell $(PYTHON) -m erhyst.study.kit $(STUDY_GATES)) $(STUDY_LOAD))
+
+# Style study of the drawn gates after extraction, about 6 min on 2 cores, so CI leaves it out;
+# make styles STYLE_TABLE=doc/style_study_table.rst renews the doc's tables
+styles: extract kit-extract
+	$(call stage,styles,$(PYTHON) -m erhyst.study.styles --gates $(STUDY_GATES) --table $(STYLE_TABLE) \
+	    --run-name "make styles at commit $$(git rev-parse --short HEAD) on $$(date +%Y-%m-%d)")
+
+# the study's figures of one TH22 order against the phase walk, the Liberty and a hand estimate
+style-checks: extract kit-extract
+	$(call stage,style-checks,$(PYTHON) -m erhyst.study.style_checks)
+
 # kit compositions of the central gates: equivalence with each function, and area
 compositions:
 	mkdir -p build/kit
@@ -131,7 +148,7 @@ mismatch-spread:
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 
-test: pytest models static block blocksim timing signoff montecarlo pending
+test: pytest models static style-checks block blocksim timing signoff montecarlo pending
 
 clean:
 	rm -rf build
