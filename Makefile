@@ -15,6 +15,8 @@ SPREAD_RUN = build/study/mc
 STUDY_GATES = TH22 TH22n TH23 TH23w2
 STUDY_LOAD = sg13g2_inv_1
 STYLE_TABLE ?= build/study/style_table.rst
+CAUSES_TABLE ?= build/study/causes_table.rst
+RUN_NAME = at commit $$(git rev-parse --short HEAD) on $$(date +%Y-%m-%d)
 CELLS := $(shell $(PYTHON) -c 'from erhyst.pcells.build import cell_names; print(" ".join(cell_names()))')
 SCHEMATICS = $(sort $(wildcard cells/*.cdl))
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
@@ -28,7 +30,7 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all gds lef verilog characterise liberty views phases pwl extract static bench compositions block blocksim timing pytest models benchmark signoff montecarlo mismatch-spread kit-extract styles style-checks pending test clean
+.PHONY: all gds lef verilog characterise liberty views phases pwl extract static bench compositions block blocksim timing pytest models benchmark signoff montecarlo mismatch-spread kit-extract styles causes style-checks pending test clean
 
 all: gds lef verilog extract liberty block
 
@@ -106,7 +108,12 @@ kit-extract:
 # make styles STYLE_TABLE=doc/style_study_table.rst renews the doc's tables
 styles: extract kit-extract
 	$(call stage,styles,$(PYTHON) -m erhyst.study.styles --gates $(STUDY_GATES) --table $(STYLE_TABLE) \
-	    --run-name "make styles at commit $$(git rev-parse --short HEAD) on $$(date +%Y-%m-%d)")
+	    --run-name "make styles $(RUN_NAME)")
+
+# the slow reset edges of the study, one netlist edit at a time;
+# make causes CAUSES_TABLE=doc/style_study_causes.rst renews the doc's table
+causes: extract kit-extract
+	$(call stage,causes,$(PYTHON) -m erhyst.study.causes --table $(CAUSES_TABLE) --run-name "make causes $(RUN_NAME)")
 
 # the study's figures of one TH22 order against the phase walk, the Liberty and a hand estimate
 style-checks: extract kit-extract
