@@ -319,3 +319,9 @@ def test_command_without_kit_netlists_fails(tmp_path, capsys):
     status = styles.main(["--gates", "TH22", "--extracted", str(tmp_path), "--out", str(tmp_path / "out")])
     assert status == 2
     assert "sg13g2_inv_1.spice: netlist not found" in capsys.readouterr().err
+
+
+def test_cycle_without_a_delay_fails():
+    results = [{"order": "one", "set_ps": None, "reset_ps": 90.0}, {"order": "two", "set_ps": 50.0, "reset_ps": 80.0}]
+    with pytest.raises(StudyError, match="one: no set_ps"):
+        styles.worst(results, "set_ps")

@@ -24,7 +24,7 @@ You need the tools that the project calls: `signoff` (the sign-off command of th
 | Command | What it does |
 |---|---|
 | `make` | writes build/gds/CELL.gds and build/gds/erhyst.gds from the PCells, build/lef/erhyst.lef from the GDS, build/extracted/CELL.spice through `signoff extract`, build/lib/erhyst_CORNER.lib from the characterisation of the extracted netlists, build/verilog/erhyst.v from the catalog and the committed typical Liberty, and routes the adder stage into build/block/ |
-| `make test` | runs pytest, the reference model and UDP tests, the static check on the schematics and the extracted netlists, routes the adder stage, walks its routed and source netlists through every input word, times it in OpenSTA, runs `signoff run signoff/erhyst.toml` whole, reports its Monte Carlo samples, and prints signoff/pending |
+| `make test` | runs pytest, the reference model and UDP tests, the static check on the schematics and the extracted netlists, the style study's checks, routes the adder stage, walks its routed and source netlists through every input word, times it in OpenSTA, runs `signoff run signoff/erhyst.toml` whole, reports its Monte Carlo samples, and prints signoff/pending |
 | `make block` | places and routes the adder stage with one call of OpenROAD-flow-scripts in build/flow/, and copies 6_final.odb, .gds, .v and .spef to build/block/ |
 | `make blocksim` | walks the routed netlist and the source netlist of the adder stage through all 512 input words in Icarus, and the planted carry swap, which must fail |
 | `make timing` | times the routed adder stage in OpenSTA at both corners and writes build/block/timing.md (`make timing TIMING_REPORT=doc/adder_stage_timing.md` renews the committed report) |
@@ -35,6 +35,9 @@ You need the tools that the project calls: `signoff` (the sign-off command of th
 | `signoff run signoff/erhyst.toml --only spec` | runs the phase walk and the hold bench of every drawn cell at both corners, and the hold bench at 200 mismatch samples, and judges their [[spec]] rows |
 | `make montecarlo` | reports the 200 mismatch samples of each cell from the main run in build/signoff/erhyst, checks the spread of each threshold against its Pelgrom estimate, and writes build/study/montecarlo_table.rst (`make montecarlo MONTECARLO_TABLE=doc/montecarlo_table.rst` renews the committed table) |
 | `make mismatch-spread` | simulates 20 mismatch samples of erhyst_th22_separate_1 into build/study/mc with `signoff sim` and runs the spread check on them, the command of the mismatch_removed fault |
+| `make styles` | runs the style study: both styles of each drawn gate and its kit composition after extraction, through every order of arrival and leaving, at both corners, into build/study/styles/ (`make styles STYLE_TABLE=doc/style_study_table.rst` renews the committed tables) |
+| `make style-checks` | compares the style study's figures for one TH22 order with the phase walk, the typical Liberty and a hand estimate of the cycle energy |
+| `make kit-extract` | runs `signoff extract` on the kit cells of the compositions and on sg13g2_inv_1, for the style study |
 | `make compositions` | proves each kit composition of doc/kit/compositions.v equal to its gate's next-state function with Yosys, and prints its area |
 | `make phases` | rewrites tests/cases/phases/GATE.txt from the catalog |
 | `make pwl` | writes the PWL sources of every phase file to build/pwl/GATE.sp |
@@ -116,7 +119,7 @@ The cells at the nominal point (0.0966 ns input slew, 0.0234 pF load), rise and 
 | erhyst_th23w2_separate_1 | slow_1p08V_125C | 255.8 / 373.0 ps | 316.8 / 399.2 ps | 333.4 / 383.9 ps | 4.54, 3.67, 3.91 fF | 648 pW |
 | erhyst_th23w2_composite_1 | slow_1p08V_125C | 243.5 / 348.0 ps | 295.2 / 386.1 ps | 308.9 / 393.0 ps | 2.85, 2.56, 3.98 fF | 634 pW |
 
-Leakage is the Liberty's cell_leakage_power, the mean over the reachable states. The TH22 composite cell is the fastest of the six, and its A input carries the least load, because A drives one transistor of each network there. The TH23 composite cell falls about 40 ps slower than the separate one at tt, although both raise ZB through three PMOS in series. Its ZB runs the length of the cell on P_MID and carries 2.66 fF of wiring against 2.24 fF in the separate cell (extracted netlists), which explains only part of the difference, and the rest was not studied further. TH22n rises about 40 ps later than TH22 in both styles, because its set path runs through the reset cut as a third NMOS in series, and it falls at about the same time. Its RST arc, with the slowest hold state for the Z fall (A B = 10 in the separate cell and 01 in the composite one, at both corners):
+Leakage is the Liberty's cell_leakage_power, the mean over the reachable states. The TH22 composite cell is the fastest of the six, and its A input carries the least load, because A drives one transistor of each network there. The TH23 composite cell falls about 40 ps slower than the separate one at tt, although both raise ZB through three PMOS in series. Its ZB runs the length of the cell on P_MID and carries 2.66 fF of wiring against 2.24 fF in the separate cell (extracted netlists). The style study (doc/style_study.rst, section Causes of the slow resets) finds the rest: the shared pull-down node m1 hangs on ZB through the Z-gated NMOS until Z falls, so the reset must charge it too, which costs 12.8 ps at tt in the worst order. TH22n rises about 40 ps later than TH22 in both styles, because its set path runs through the reset cut as a third NMOS in series, and it falls at about the same time. Its RST arc, with the slowest hold state for the Z fall (A B = 10 in the separate cell and 01 in the composite one, at both corners):
 
 | Cell | Corner | RST falling to Z rising | RST rising to Z falling | RST capacitance |
 |---|---|---|---|---|
@@ -223,6 +226,10 @@ Two figures were checked by other means:
 
 - Delay. The walk's set delay of erhyst_th22_separate_1 at tt, 127.3 ps, is A rising with B high (line 11 of th22.txt). benches/th22_set_reset.spice times the same edge when its instance line is changed to `xdut b a z vdd vss`. Run directly in ngspice on build/extracted/erhyst_th22_separate_1.spice, it gives 127.30 ps for the set and 143.54 ps for the reset, against 127.31 ps and 143.54 ps from the walk.
 - Excursion. The walk's 0.0055 of VDD for the same cell at tt comes in step 3, where A falls with B high and Z held at VDD. Z dips by 6.5 mV and recovers within about 50 ps of the edge. A hand estimate from capacitive coupling: the extracted A-to-Z wiring capacitance is 0.057 fF. Z carries about 13.4 fF: the 10 fF load, 1.09 fF of extracted wiring, and about 2.3 fF of output-stage drain junctions and feedback-transistor gates. 1.2 V x 0.057 / 13.4 gives 5.1 mV (0.0043 of VDD), 78 % of the simulated dip. The estimate leaves out the coupling of the hold0 node p2, which falls to ZB when the A-gated hold0 transistor turns on and couples 0.11 fF of wiring onto Z. Leakage moves a held Z by microvolts only: about 60 pA through an output transistor of several kilohms.
+
+### Choosing a style
+
+Both styles of a gate have the same function and pins. doc/style_study.rst compares them with the kit composition of the same gate after extraction, at both corners and for every order of arrival and leaving, and tells you which style to pick for each gate. At typ_1p20V_25C with 10 fF on Z (`make styles` at commit 877f8f0), every drawn cell draws 21 % to 43 % less energy per cycle than its kit composition, leaks 43 % to 56 % of its current and takes 14 % to 32 % less area. TH22 and TH22n switch their worst edge 11 % to 26 % sooner. TH23 separate ties with its composition on the worst edge, and TH23 composite (19 %) and TH23w2 (4 % and 6 %) are slower, because they raise ZB through three PMOS in series. Pick the composite TH22 and TH23w2 and the separate TH23. The two TH22n cells are within 2 % of each other on delay.
 
 ### Hold bench and Monte Carlo
 
