@@ -36,6 +36,7 @@ You need the tools that the project calls: `signoff` (the sign-off command of th
 | `make montecarlo` | reports the 200 mismatch samples of each cell from the main run in build/signoff/erhyst, checks the spread of each threshold against its Pelgrom estimate, and writes build/study/montecarlo_table.rst (`make montecarlo MONTECARLO_TABLE=doc/montecarlo_table.rst` renews the committed table) |
 | `make mismatch-spread` | simulates 20 mismatch samples of erhyst_th22_separate_1 into build/study/mc with `signoff sim` and runs the spread check on them, the command of the mismatch_removed fault |
 | `make styles` | runs the style study: both styles of each drawn gate and its kit composition after extraction, through every order of arrival and leaving, at both corners, into build/study/styles/ (`make styles STYLE_TABLE=doc/style_study_table.rst` renews the committed tables) |
+| `make causes` | runs the worst reset order of each slow TH23 and TH23w2 cell once as extracted and once with each of a fixed list of netlist edits, and reports the change of the reset delay (`make causes CAUSES_TABLE=doc/style_study_causes.rst` renews the committed table) |
 | `make style-checks` | compares the style study's figures for one TH22 order with the phase walk, the typical Liberty and a hand estimate of the cycle energy |
 | `make kit-extract` | runs `signoff extract` on the kit cells of the compositions and on sg13g2_inv_1, for the style study |
 | `make compositions` | proves each kit composition of doc/kit/compositions.v equal to its gate's next-state function with Yosys, and prints its area |
