@@ -4,19 +4,20 @@ import pathlib
 
 import pytest
 
-from erhyst.study import causes
+from erhyst.study import causes, netlist
 from erhyst.study.causes import CauseError, nmos, pmos
+from erhyst.study.netlist import NetlistError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SMALL = (ROOT / "tests" / "cases" / "causes" / "small.spice").read_text()
 
 
 def device_fields(text, name):
-    return next(line.fields for line in causes.parse(text) if line.kind == "device" and line.name == name)
+    return next(line.fields for line in netlist.parse(text) if line.kind == "device" and line.name == name)
 
 
 def capacitors(text):
-    return sorted(line.name for line in causes.parse(text) if line.kind == "capacitor")
+    return sorted(line.name for line in netlist.parse(text) if line.kind == "capacitor")
 
 
 def parameters(fields):
@@ -26,7 +27,7 @@ def parameters(fields):
 # reading
 
 def test_unedited_netlist_reads_back_as_it_was():
-    assert causes.render(causes.parse(SMALL)) == SMALL
+    assert netlist.render(netlist.parse(SMALL)) == SMALL
 
 
 @pytest.mark.parametrize("line, message", [
@@ -42,14 +43,14 @@ def test_unedited_netlist_reads_back_as_it_was():
 def test_garbled_line_fails(line, message):
     text = SMALL.replace(".ends small", f"{line}\n.ends small")
     print("garbled:", line)
-    with pytest.raises(CauseError, match=message) as error:
-        causes.parse(text)
+    with pytest.raises(NetlistError, match=message) as error:
+        netlist.parse(text)
     assert "line 14" in str(error.value)
 
 
 def test_two_subcircuits_fail():
-    with pytest.raises(CauseError, match="2 subcircuits"):
-        causes.parse(SMALL + SMALL)
+    with pytest.raises(NetlistError, match="2 subcircuits"):
+        netlist.parse(SMALL + SMALL)
 
 
 # edits

@@ -100,7 +100,7 @@ def test_switched_capacitance_by_hand():
 
 
 def test_garbled_device_fails():
-    with pytest.raises(CheckError, match="cannot read the device"):
+    with pytest.raises(CheckError, match="a transistor needs drain, gate, source, bulk"):
         style_checks.switched_capacitance_f(CASES / "garbled.spice", "hand_cell")
 
 
@@ -118,5 +118,12 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_netlist_without_the_cell_fails():
-    with pytest.raises(CheckError, match="no device in subcircuit other_cell"):
+    with pytest.raises(CheckError, match="holds subcircuits hand_cell, expected other_cell alone"):
         style_checks.switched_capacitance_f(CASES / "switched.spice", "other_cell")
+
+
+def test_device_of_another_model_fails(tmp_path):
+    path = tmp_path / "hv.spice"
+    path.write_text((CASES / "switched.spice").read_text().replace("sg13_lv_nmos", "sg13_hv_nmos"))
+    with pytest.raises(CheckError, match="model sg13_hv_nmos, which the estimate has no figures for"):
+        style_checks.switched_capacitance_f(path, "hand_cell")

@@ -185,7 +185,8 @@ def figure_lines(found):
 
 # run
 
-def walk(cell_name, netlist, folder, header_lines, vdd, phase_folder=phases.DEFAULT_FOLDER):
+def walk_steps(cell_name, netlist, folder, header_lines, vdd, phase_folder=phases.DEFAULT_FOLDER):
+    """The phase sequence of the cell and the result of each of its steps, also written to steps.txt."""
     cell, sequence, ports = bench_cell(cell_name, netlist, phase_folder)
 
     folder = pathlib.Path(folder)
@@ -196,7 +197,11 @@ def walk(cell_name, netlist, folder, header_lines, vdd, phase_folder=phases.DEFA
     waves = read_waves(folder / WAVES, [OUTPUT_PIN, *cell.gate.pins])
     results = analyse(sequence, waves, vdd)
     (folder / REPORT).write_text("\n".join(result.text() for result in results) + "\n")
-    return figures(sequence, results)
+    return sequence, results
+
+
+def walk(cell_name, netlist, folder, header_lines, vdd, phase_folder=phases.DEFAULT_FOLDER):
+    return figures(*walk_steps(cell_name, netlist, folder, header_lines, vdd, phase_folder))
 
 
 def main(argv=None):

@@ -1,12 +1,9 @@
 # Causes of the slow reset edges
 
 import argparse
-import concurrent.futures
 import dataclasses
 import functools
-import os
 import pathlib
-import re
 import sys
 import time
 
@@ -17,6 +14,7 @@ from erhyst.characterise import ngspice
 from erhyst.characterise import run as characterise_run
 from erhyst.characterise.arcs import CharacteriseError
 from erhyst.study import kit, styles
+from erhyst.study.netlist import VALUE, Line, NetlistError, model_kind, parse, render, same
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "study" / "causes"
@@ -27,29 +25,14 @@ PROBES = "probes.txt"
 PROBE_PREFIX = "vprobe_"
 DETACHED = "_detached"
 SCALED = ("w", "ad", "as", "pd", "ps")
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 TERMINALS = {"d": 1, "g": 2, "s": 3}
 
 
-class CauseError(Exception):
+class CauseError(NetlistError):
     pass
 
 
-# netlist lines
-
-@dataclasses.dataclass
-class Line:
-    text: str
-    kind: str
-    fields: list
-
-    @property
-    def name(self):
-        return self.fields[0]
-
-    def render(self):
-        return " ".join(self.fields) if self.fields and self.kind != "other" else self.text
-
+# devices by what they connect
 
 @dataclasses.dataclass(frozen=True)
 class Device:
@@ -68,59 +51,6 @@ class Device:
         if not same(line.fields[2], self.gate):
             return False
         return sorted(net.lower() for net in (line.fields[1], line.fields[3])) == sorted(net.lower() for net in self.ends)
-
-
-def same(first, second):
-    return first.lower() == second.lower()
-
-
-def model_kind(model):
-    for kind in ("nmos", "pmos"):
-        if kind in model.lower():
-            return kind
-    return None
-
-
-def parse(text):
-    """Every line of a flat extracted netlist, with the fields of its transistors, capacitors and sources.
-
-    A line that reads as none of these, or a continuation line, stops the edit.
-    """
-    lines, subcircuits = [], 0
-    for number, text_line in enumerate(text.splitlines(), 1):
-        fields = text_line.split()
-        head = fields[0].lower() if fields else "*"
-        where = f"line {number}: {text_line.strip()!r}"
-        if head.startswith("*"):
-            lines.append(Line(text_line, "other", []))
-            continue
-        if head in (".subckt", ".ends"):
-            subcircuits += head == ".subckt"
-            lines.append(Line(text_line, "other", []))
-            continue
-        if head.startswith("+"):
-            raise CauseError(f"{where}: continuation lines are not read, join them first")
-        if head[0] in "xm":
-            parameters = fields[6:]
-            if len(fields) < 6 or any("=" in field for field in fields[:6]) or not all("=" in field for field in parameters):
-                raise CauseError(f"{where}: a transistor needs drain, gate, source, bulk, model and key=value parameters")
-            if model_kind(fields[5]) is None:
-                raise CauseError(f"{where}: model {fields[5]} is neither an NMOS nor a PMOS")
-            kind = "device"
-        elif head[0] in "cv":
-            if len(fields) != 4 or not VALUE.match(fields[3]):
-                raise CauseError(f"{where}: a capacitor or source needs two nets and one value")
-            kind = "capacitor" if head[0] == "c" else "source"
-        else:
-            raise CauseError(f"{where}: not a transistor, capacitor, source or subcircuit line")
-        lines.append(Line(text_line, kind, fields))
-    if subcircuits != 1:
-        raise CauseError(f"the netlist holds {subcircuits} subcircuits, expected one")
-    return lines
-
-
-def render(lines):
-    return "\n".join(line.render() for line in lines) + "\n"
 
 
 def find(lines, device):
@@ -416,11 +346,11 @@ def simulate(subject, corner, folder, load_netlist, cycle, probes):
     step, steps, stop = reset_step(gate, cycle)
     vdd = corner["vdd"]
     where = f"{subject.cell} at {corner['name']}"
-    deck = styles.deck_text(subject, ngspice.corner_lines(corner), vdd, steps, stop, load_netlist)
 
     # save the probe currents of the 10 fF copy
     vectors = [f"i(v.x{LOAD}.{name})" for name in probes]
-    deck = deck.replace("echo run_complete = 1", f"wrdata {PROBES} {' '.join(vectors)}\necho run_complete = 1")
+    deck = styles.deck_text(subject, ngspice.corner_lines(corner), vdd, steps, stop, load_netlist,
+                            saved=(PROBES, vectors))
     try:
         text, log = execute(folder, deck, where, styles.TIMEOUT_S)
         if "run_complete = 1" not in text:
@@ -466,7 +396,7 @@ def prepare(chosen, extracted, out):
         for experiment in case.experiments:
             try:
                 edited = experiment.edit(text) if experiment.edit else text
-            except CauseError as error:
+            except NetlistError as error:
                 raise CauseError(f"{case.cell}, {experiment.name}: {error}") from None
             folder = pathlib.Path(out) / case.cell / experiment.name
             folder.mkdir(parents=True, exist_ok=True)
@@ -582,30 +512,21 @@ def main(argv=None):
         corner = characterise_run.corners(arguments.limits, [CORNER])[0]
         load_netlist = kit.kit_ports(styles.LOAD_CELL, arguments.extracted)[0]
         jobs = prepare(chosen, arguments.extracted, out)
-    except (CauseError, kit.KitError, CharacteriseError) as error:
+    except (NetlistError, kit.KitError, CharacteriseError) as error:
         print(f"causes: error: {error}", file=sys.stderr, flush=True)
         return 2
 
     # run one ngspice per worker
-    workers = len(os.sched_getaffinity(0))
-    print(f"causes: {len(jobs)} runs on {workers} workers, run folders in {out}", flush=True)
-    results, errors = {}, 0
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(job, case, experiment, corner, folder, load_netlist): (case, experiment)
-                   for case, experiment, folder in jobs}
-        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
-            case, experiment = futures[future]
-            try:
-                figures = future.result()
-            except CauseError as error:
-                print(f"causes: error: {case.cell}, {experiment.name}: {error}", file=sys.stderr, flush=True)
-                errors += 1
-                continue
-            results.setdefault(case.cell, {})[experiment.name] = figures
-            print(f"causes: [{done}/{len(jobs)}] {case.cell} {experiment.name}: reset {figures['reset_ps']:.1f} ps "
-                  f"({figures['seconds']:.1f} s)", flush=True)
-    if errors:
+    print(f"causes: run folders in {out}", flush=True)
+    calls = [((case.cell, experiment.name), f"{case.cell} {experiment.name}", job,
+              (case, experiment, corner, folder, load_netlist)) for case, experiment, folder in jobs]
+    found = styles.run_pool(calls, "causes", NetlistError,
+                            lambda figures: f"reset {figures['reset_ps']:.1f} ps ({figures['seconds']:.1f} s)")
+    if found is None:
         return 1
+    results = {}
+    for (cell, name), figures in found.items():
+        results.setdefault(cell, {})[name] = figures
 
     # write the tables
     report = text_report(chosen, results)

@@ -7,12 +7,13 @@ import sys
 
 from erhyst import catalog, phases
 from erhyst.bench import phase_walk
-from erhyst.bench.deck import BenchError, bench_cell, execute
+from erhyst.bench.deck import BenchError, subcircuits
 from erhyst.catalog import OUTPUT_PIN
 from erhyst.characterise import ngspice
 from erhyst.characterise.arcs import SLEW_HIGH, SLEW_LOW, CharacteriseError
 from erhyst.characterise.run import corners
 from erhyst.study import kit, styles
+from erhyst.study.netlist import NetlistError, parse
 from erhyst.views import liberty
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -141,37 +142,29 @@ def liberty_capacitance(path, cell, pin):
 
 # hand estimate of the cycle energy
 
-def netlist_elements(netlist, cell):
-    """MOS devices (name, nets, model, sizes) and capacitors (nets, farads) of the cell's subcircuit."""
-    path = pathlib.Path(netlist)
+def netlist_elements(path, cell):
+    """MOS devices (name, nets, model, sizes) and capacitors (nets, farads) of a flat netlist of cell."""
+    path = pathlib.Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: netlist not found")
-    devices, capacitors, inside = [], [], False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif keyword.startswith(".ends"):
-            inside = False
-        elif inside and keyword.startswith("x"):
-            if len(words) < 6 or words[5] not in OXIDE_M:
-                raise CheckError(f"{path}:{number}: cannot read the device {line.strip()!r}")
-            try:
+    text = path.read_text()
+    names = [name for name, _ in subcircuits(text)]
+    if names != [cell]:
+        raise CheckError(f"{path}: holds subcircuits {' '.join(names) or 'none'}, expected {cell} alone")
+    devices, capacitors = [], []
+    try:
+        for line in parse(text):
+            if line.kind == "device":
+                if line.fields[5] not in OXIDE_M:
+                    raise CheckError(f"{path}: device {line.name} has the model {line.fields[5]}, which the estimate "
+                                     "has no figures for")
                 sizes = {key: phases.spice_number(value, path) for key, value in
-                         (word.split("=", 1) for word in words[6:] if "=" in word)}
-            except phases.PhaseError as error:
-                raise CheckError(str(error)) from None
-            devices.append((words[0], words[1:5], words[5], sizes))
-        elif inside and keyword.startswith("c"):
-            if len(words) != 4:
-                raise CheckError(f"{path}:{number}: cannot read the capacitor {line.strip()!r}")
-            try:
-                capacitors.append((words[1:3], phases.spice_number(words[3], path)))
-            except phases.PhaseError as error:
-                raise CheckError(str(error)) from None
+                         (field.split("=", 1) for field in line.fields[6:])}
+                devices.append((line.name, line.fields[1:5], line.fields[5], sizes))
+            elif line.kind == "capacitor":
+                capacitors.append((line.fields[1:3], phases.spice_number(line.fields[3], path)))
+    except (NetlistError, phases.PhaseError) as error:
+        raise CheckError(f"{path}: {error}") from None
     if not devices:
         raise CheckError(f"{path}: no device in subcircuit {cell}")
     return devices, capacitors
@@ -202,12 +195,7 @@ def switched_capacitance_f(netlist, cell, nets=SWITCHED_NETS):
 def phase_walk_delays(netlist, folder, corner):
     """Set and reset delay of the phase walk's first cycle, and the pins that moved Z, in ps."""
     try:
-        cell, sequence, ports = bench_cell(CELL, netlist, phases.DEFAULT_FOLDER)
-        deck = phase_walk.deck_text(sequence, cell.name, ports, pathlib.Path(netlist).resolve(),
-                                    ngspice.corner_lines(corner))
-        text, log = execute(folder, deck, cell.name, phase_walk.TIMEOUT_S)
-        waves = phase_walk.read_waves(pathlib.Path(folder) / phase_walk.WAVES, [OUTPUT_PIN, *cell.gate.pins])
-        results = phase_walk.analyse(sequence, waves, corner["vdd"])
+        _, results = phase_walk.walk_steps(CELL, netlist, folder, ngspice.corner_lines(corner), corner["vdd"])
     except (BenchError, phases.PhaseError, CharacteriseError) as error:
         raise CheckError(str(error)) from None
     timed = [result for result in results if result.kind == "threshold"]

@@ -147,9 +147,12 @@ def subject_ports(subject):
     return needed
 
 
-def deck_text(subject, corner_lines, vdd, steps, stop_s, load_netlist, edge_s=EDGE_S, load_f=LOAD_F):
+def deck_text(subject, corner_lines, vdd, steps, stop_s, load_netlist, edge_s=EDGE_S, load_f=LOAD_F, saved=None):
     """Two copies of the subject on the same stimulus, one with load_f and one with the kit inverters,
-    each with its own supply and input sources."""
+    each with its own supply and input sources.
+
+    saved, where given, is a file name and the further vectors to write into it.
+    """
     gate = catalog.gate(subject.gate)
     ports = subject_ports(subject)
     lines = [f"* style study: {subject.label} ({subject.cell})", *corner_lines, *ngspice.OPTIONS,
@@ -171,6 +174,7 @@ def deck_text(subject, corner_lines, vdd, steps, stop_s, load_netlist, edge_s=ED
         "", ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran 1p {stop_s * 1e12:.0f}p 0 {MAX_STEP}",
         f"wrdata {WAVES} {' '.join(vectors)}",
+        *([f"wrdata {saved[0]} {' '.join(saved[1])}"] if saved else []),
         "echo run_complete = 1", "quit", ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -466,6 +470,37 @@ def orders_text(results):
     return "\n".join(lines) + "\n"
 
 
+# runs
+
+def run_pool(calls, prefix, failures, progress):
+    """Run each call (key, label, function, arguments) in a process pool as wide as the cores.
+
+    Returns the results by key, or None when any call raised one of failures, which are printed
+    with their labels. progress(result) gives the text printed as each call ends.
+    """
+    workers = len(os.sched_getaffinity(0))
+    print(f"{prefix}: {len(calls)} runs on {workers} workers", flush=True)
+    results, failed = {}, 0
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(function, *arguments): (key, label) for key, label, function, arguments in calls}
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            key, label = futures[future]
+            try:
+                results[key] = future.result()
+            except failures as error:
+                print(f"{prefix}: error: {label}: {error}", file=sys.stderr, flush=True)
+                failed += 1
+                continue
+            print(f"{prefix}: [{done}/{len(calls)}] {label}: {progress(results[key])}", flush=True)
+    return None if failed else results
+
+
+def progress(figures):
+    loaded = figures["cap"]
+    return (f"worst set {loaded['set_ps']:.1f} ps, worst reset {loaded['reset_ps']:.1f} ps, "
+            f"energy {loaded['energy_fj']:.2f} fJ at 10 fF ({figures['seconds']:.1f} s)")
+
+
 # command line
 
 def main(argv=None):
@@ -501,29 +536,18 @@ def main(argv=None):
         print(f"styles: error: {error}", file=sys.stderr, flush=True)
         return 2
 
-    workers = len(os.sched_getaffinity(0))
-    print(f"styles: {len(jobs)} runs on {workers} workers, run folders in {out}", flush=True)
-    results, errors = {}, 0
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {}
-        for subject, corner in jobs:
-            folder = out / corner["name"] / f"{subject.gate.lower()}_{subject.kind}"
-            futures[pool.submit(job, subject, corner, folder, load_netlist, subject.kind != KIT_WIRED)] = (subject, corner)
-        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
-            subject, corner = futures[future]
-            try:
-                figures = future.result()
-            except StudyError as error:
-                print(f"styles: error: {error}", file=sys.stderr, flush=True)
-                errors += 1
-                continue
-            results.setdefault(corner["name"], {}).setdefault(subject.gate, {})[subject.kind] = figures
-            loaded = figures["cap"]
-            print(f"styles: [{done}/{len(jobs)}] {subject.label} at {corner['name']}: worst set {loaded['set_ps']:.1f} ps, "
-                  f"worst reset {loaded['reset_ps']:.1f} ps, energy {loaded['energy_fj']:.2f} fJ at 10 fF "
-                  f"({figures['seconds']:.1f} s)", flush=True)
-    if errors:
+    calls = []
+    for subject, corner in jobs:
+        folder = out / corner["name"] / f"{subject.gate.lower()}_{subject.kind}"
+        calls.append(((corner["name"], subject.gate, subject.kind), f"{subject.label} at {corner['name']}",
+                      job, (subject, corner, folder, load_netlist, subject.kind != KIT_WIRED)))
+    print(f"styles: run folders in {out}", flush=True)
+    found = run_pool(calls, "styles", StudyError, progress)
+    if found is None:
         return 1
+    results = {}
+    for (corner_name, gate_name, kind), figures in found.items():
+        results.setdefault(corner_name, {}).setdefault(gate_name, {})[kind] = figures
 
     # order the results and take the wired composition's leakage from the bare one
     ordered = {}

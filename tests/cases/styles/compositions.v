@@ -1,12 +1,5 @@
 // Kit compositions for the style study's tests
 
-module th22_kit(input A, B, Z, output N);
-  wire either, both;
-  sg13g2_o21ai_1 u_either (.A1(A), .A2(B), .B1(Z), .Y(either));
-  sg13g2_nand2_1 u_both (.A(A), .B(B), .Y(both));
-  sg13g2_nand2_1 u_out (.A(either), .B(both), .Y(N));
-endmodule
-
 // a connection without its parentheses
 module th23_kit(input A, B, C, Z, output N);
   wire none_ab;
