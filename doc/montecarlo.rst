@@ -53,7 +53,7 @@ Two figures were checked by a second simulation on the schematic netlist of erhy
 Monte Carlo rows
 ----------------
 
-Each hold bench has eight [[spec]] rows with samples = 200 in signoff/erhyst.toml, and signoff runs them at typ_1p20V_25C only. signoff loads section mos_tt_mismatch of the kit's cornerMOSlv.lib, whose parameters come from sg13g2_moslv_mismatch.lib and act on each transistor instance in sg13g2_moslv_mod_mismatch.lib. It fixes each sample by ``.option seed`` in the header, and every sample is its own ngspice run.
+Each hold bench has eight [[spec]] rows with samples = 200 in the locked limits file signoff/erhyst.limits.toml, and signoff runs them at typ_1p20V_25C only. signoff loads section mos_tt_mismatch of the kit's cornerMOSlv.lib, whose parameters come from sg13g2_moslv_mismatch.lib and act on each transistor instance in sg13g2_moslv_mod_mismatch.lib. It fixes each sample by ``.option seed`` in the header, and every sample is its own ngspice run.
 
 ``make montecarlo`` runs ``python3 -m erhyst.study.montecarlo`` on the main run in build/signoff/erhyst. It reads each sample's figures from the log that signoff kept beside its deck, and checks them against spec/values.csv wherever that file holds them. signoff leaves a row out of that file when every sample gave the same figure. The study names the model file and section that each kept deck loaded through its header, and it fails if no section of cornerMOSlv.lib is found or if the section does not define all eight mismatch parameters (sg13g2_lv_nmos_delvto_mm, _factuo_mm, _dw_mm, _dl_mm and their PMOS twins). It then writes the table below, lists each failing sample by its seed, and runs the spread check.
 

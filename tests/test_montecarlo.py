@@ -175,6 +175,28 @@ def test_config_without_sample_rows_fails(tmp_path):
         montecarlo.sample_rows(config)
 
 
+def test_rows_of_an_included_file_count(tmp_path):
+    limits = tmp_path / "signoff" / "limits.toml"
+    limits.parent.mkdir()
+    limits.write_text('[[spec]]\nname = "hold_mc"\nfigure = "hold.state_losses"\nmax = 0\nsamples = 200\n')
+    config = tmp_path / "erhyst.toml"
+    config.write_text('include = "signoff/limits.toml"\n[[bench]]\nname = "hold"\ncommand = "true"\ncell = "x"\n')
+    cells, rows = montecarlo.sample_rows(config, root=tmp_path)
+    assert cells == {"hold": "x"} and list(rows) == ["hold_mc"]
+
+
+def test_missing_included_file_fails(tmp_path):
+    config = tmp_path / "erhyst.toml"
+    config.write_text('include = "signoff/nokit.toml"\n[[bench]]\nname = "hold"\ncommand = "true"\ncell = "x"\n')
+    with pytest.raises(StudyError, match="included file signoff/nokit.toml not found"):
+        montecarlo.sample_rows(config, root=tmp_path)
+
+
+def test_project_configuration_has_the_locked_rows():
+    cells, rows = montecarlo.sample_rows(ROOT / "signoff" / "erhyst.toml", root=ROOT)
+    assert len(rows) == 64 and len(cells) == 8
+
+
 # models that the decks loaded
 
 def test_deck_without_a_seed_fails(tmp_path):

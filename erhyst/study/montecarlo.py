@@ -79,8 +79,8 @@ class Spread:
 
 # configuration
 
-def sample_rows(config):
-    """Benches with mismatch rows and those rows, from the project's configuration."""
+def read_config(config, root=None):
+    """Tables of a configuration and of the files it includes, added up as signoff adds them."""
     path = pathlib.Path(config)
     if not path.is_file():
         raise StudyError(f"{path}: configuration not found")
@@ -88,6 +88,22 @@ def sample_rows(config):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise StudyError(f"{path}: cannot read the configuration ({error})") from None
+    included = data.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        # Include paths are relative to the project's root, as in signoff's configuration.
+        found = pathlib.Path(root or pathlib.Path.cwd()) / name
+        if not found.is_file():
+            raise StudyError(f"{path}: included file {name} not found")
+        for key, value in read_config(found, root).items():
+            if isinstance(value, list):
+                data[key] = data.get(key, []) + value
+    return data
+
+
+def sample_rows(config, root=None):
+    """Benches with mismatch rows and those rows, from the project's configuration."""
+    path = pathlib.Path(config)
+    data = read_config(path, root)
     benches = {bench["name"]: bench.get("cell") for bench in data.get("bench", [])}
     rows = {}
     for spec in data.get("spec", []):
