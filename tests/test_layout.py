@@ -104,3 +104,45 @@ def test_placer_refuses_bad_narrow_rows():
         Placement([Gap(), Gate("A", narrow="x"), Gap()])
     with pytest.raises(ValueError):
         Placement([Gap(), Gate("ZB", output=True, narrow="n"), Gap()])
+
+
+def open_row():
+    return Placement([
+        Gap(), Gate("A"), Gap(), Gate("B", rows="p"), Gap(), Gate("C", rows="p"), Gap(), Gate("A"), Gap(),
+    ])
+
+
+def test_gate_without_nmos_splits_the_nmos_row():
+    place = open_row()
+    runs = place.activ_runs("n")
+    print("NMOS runs", runs, "gates", place.g)
+    assert len(runs) == 2
+    for x in place.g[1:3]:
+        for x1, x2, _ in runs:
+            assert x2 <= x - 65 - 70 or x1 >= x + 65 + 70
+    assert len(place.activ_runs("p")) == 1
+
+
+def test_contact_beside_an_open_gate_keeps_activ_enclosure_and_poly_clearance():
+    place = open_row()
+    runs = place.activ_runs("n")
+    assert runs[0][1] == place.d[1] + 80 + 70
+    assert place.g[1] - 65 - runs[0][1] == 70
+    assert runs[1][0] == place.d[3] - 80 - 70
+    assert runs[1][0] - (place.g[2] + 65) == 70
+
+
+def test_no_nmos_between_two_open_gates():
+    place = open_row()
+    x = place.d[2]
+    assert not [box for box in place.activ_boxes("n") if box[0] <= x <= box[1]]
+    assert [box for box in place.activ_boxes("p") if box[0] <= x <= box[1]]
+
+
+def test_placer_refuses_bad_rows():
+    with pytest.raises(ValueError):
+        Placement([Gap(), Gate("A", rows="x"), Gap()])
+    with pytest.raises(ValueError):
+        Placement([Gap(), Gate("ZB", output=True, rows="p"), Gap()])
+    with pytest.raises(ValueError):
+        Placement([Gap(), Gate("A", rows="p", narrow="n"), Gap()])

@@ -17,17 +17,23 @@ GRID = 5
 # narrow gate's bare poly, so the contact moves this much further from that gate.
 TALL_EXTRA = POLY_TO_ACTIV + ACTIV_ENCL - CONT_TO_GATE
 
+# Beside a gate that has no device in a row, the Activ of that row ends Gat.d short of its poly.
+OPEN_CLEARANCE = POLY_TO_ACTIV + ACTIV_ENCL
+
 
 @dataclass
 class Gate:
     """One poly column.
 
     narrow names the rows ('n', 'p' or both) where the device only holds a state. Its Activ
-    there is the row's narrow strip next to the rail.
+    there is the row's narrow strip next to the rail. rows names the rows where the column has
+    a device at all; in the other row its poly crosses field oxide and the diffusion stops on
+    either side.
     """
     net: str
     output: bool = False      # output stage: its Activ runs take the output widths
     narrow: str = ""
+    rows: str = "np"
 
 
 @dataclass
@@ -57,6 +63,10 @@ def _narrow(gate, row):
     return gate is not None and row in gate.narrow
 
 
+def _open(gate):
+    return gate is not None and gate.rows != "np"
+
+
 class Placement:
     """x positions of gates and diffusion contacts, and the Activ runs of each row."""
 
@@ -77,6 +87,12 @@ class Placement:
                 raise ValueError(f"gate {gate.net}: narrow takes 'n' and 'p' only")
             if gate.output and gate.narrow:
                 raise ValueError(f"gate {gate.net}: an output device cannot be narrow")
+            if gate.rows not in ("np", "n", "p"):
+                raise ValueError(f"gate {gate.net}: rows takes 'np', 'n' or 'p'")
+            if gate.output and gate.rows != "np":
+                raise ValueError(f"gate {gate.net}: an output device needs both rows")
+            if set(gate.narrow) - set(gate.rows):
+                raise ValueError(f"gate {gate.net}: narrow names a row without a device")
         self._place()
 
     def _neighbours(self, index):
@@ -89,10 +105,11 @@ class Placement:
         gap = self.gaps[index]
         left, right = self._neighbours(index)
         gate = left if side == "left" else right
+        clearance = OPEN_CLEARANCE if _open(gate) else CONT_TO_GATE
         for row in "np":
             if gap.tall(row) and _narrow(gate, row):
-                return CONT_TO_GATE + TALL_EXTRA
-        return CONT_TO_GATE
+                clearance = max(clearance, CONT_TO_GATE + TALL_EXTRA)
+        return clearance
 
     def _place(self):
         # gate centres, from a provisional origin at the first Activ edge
@@ -150,18 +167,26 @@ class Placement:
         self.right_activ = self.d[-1] + CONT // 2 + ACTIV_ENCL
 
     def activ_runs(self, row):
-        """(x1, x2, output) of each Activ run of row 'n' or 'p'."""
+        """(x1, x2, output) of each Activ run of row 'n' or 'p'.
+
+        A run ends at a break and at a gate without a device in the row.
+        """
         runs = []
-        start = self.left_activ
+        start = None
         output = False
-        for index, gap in enumerate(self.gaps[1:-1], start=1):
-            output = output or self.gates[index - 1].output
-            if gap.cut(row):
-                runs.append((start, self.dl[index] + CONT // 2 + ACTIV_ENCL, output))
-                start = self.dr[index] - CONT // 2 - ACTIV_ENCL
+        for index, gate in enumerate(self.gates):
+            left, right = self.gaps[index], self.gaps[index + 1]
+            if row not in gate.rows:
+                continue
+            if start is None:
+                start = (self.dr[index] if left.cut(row) else self.d[index]) - CONT // 2 - ACTIV_ENCL
                 output = False
-        output = output or self.gates[-1].output
-        runs.append((start, self.right_activ, output))
+            output = output or gate.output
+            following = self.gates[index + 1] if index + 1 < len(self.gates) else None
+            if right.cut(row) or following is None or row not in following.rows:
+                end = self.dl[index + 1] if right.cut(row) else self.d[index + 1]
+                runs.append((start, end + CONT // 2 + ACTIV_ENCL, output))
+                start = None
         for x1, x2, _ in runs:
             kinds = {gate.output for x, gate in zip(self.g, self.gates) if x1 < x < x2}
             if len(kinds) > 1:
