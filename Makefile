@@ -16,6 +16,8 @@ STUDY_GATES = TH22 TH22n TH23 TH23w2
 STUDY_LOAD = sg13g2_inv_1
 STYLE_TABLE ?= build/study/style_table.rst
 CAUSES_TABLE ?= build/study/causes_table.rst
+STYLES_BEFORE = doc/style_study_before.json
+REDESIGN_TABLE ?= build/study/redesign_table.rst
 RUN_NAME = at commit $$(git rev-parse --short HEAD) on $$(date +%Y-%m-%d)
 CELLS := $(shell $(PYTHON) -c 'from erhyst.pcells.build import cell_names; print(" ".join(cell_names()))')
 SCHEMATICS = $(sort $(wildcard cells/*.cdl))
@@ -104,11 +106,15 @@ timing:
 kit-extract:
 	$(call stage,kit-extract,$(SIGNOFF) extract $(CONFIG) $(shell $(PYTHON) -m erhyst.study.kit $(STUDY_GATES)) $(STUDY_LOAD))
 
-# Style study of the drawn gates after extraction, about 6 min on 2 cores, so CI leaves it out;
-# make styles STYLE_TABLE=doc/style_study_table.rst renews the doc's tables
+# Style study of the drawn gates after extraction, about 6 min on 2 cores, so CI leaves it out, with its
+# figures beside those of the layouts before the redesign of the TH23 and TH23w2 networks;
+# make styles STYLE_TABLE=doc/style_study_table.rst REDESIGN_TABLE=doc/style_study_redesign.rst renews the doc's tables
 styles: extract kit-extract
 	$(call stage,styles,$(PYTHON) -m erhyst.study.styles --gates $(STUDY_GATES) --table $(STYLE_TABLE) \
 	    --run-name "make styles $(RUN_NAME)")
+	$(PYTHON) -m erhyst.study.redesign summary build/study/styles/results.json --run-name "make styles $(RUN_NAME)" \
+	    --out build/study/styles/summary.json
+	$(PYTHON) -m erhyst.study.redesign compare $(STYLES_BEFORE) build/study/styles/summary.json --out $(REDESIGN_TABLE)
 
 # the slow reset edges of the study, one netlist edit at a time;
 # make causes CAUSES_TABLE=doc/style_study_causes.rst renews the doc's table
