@@ -7,27 +7,32 @@
 *
 * Pull-down: set (A.B) in parallel with hold1 (A+B) in series with Z.
 * Pull-up: reset (A'.B') in parallel with hold0 (A'+B') in series with Z'.
+* The set network has two A.B branches, the second of NMOS-only columns with a narrow A.
+* Z sits next to ZB in hold1 and next to VDD in hold0.
 * Device order follows the diffusion order of the layout.
 
 .SUBCKT erhyst_th22_separate_1 A B Z VDD VSS
 *.PININFO A:I B:I Z:O VDD:B VSS:B
-* hold1
-MN1 ZB A n2 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
-MN2 n2 B ZB VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 * set
-MN3 ZB B n1 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
-MN4 n1 A VSS VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MN1 ZB B n1 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MN2 n1 A VSS VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+* hold1
+MN3 VSS A n2 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+MN4 n2 B VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+* set, second branch
+MN5 VSS B n3 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MN6 n3 A ZB VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 * hold1 feedback
-MN5 VSS Z n2 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
-* hold0
-MP1 ZB A p2 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
-MP2 p2 B ZB VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
+MN7 ZB Z n2 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 * reset
-MP3 ZB B p1 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
-MP4 p1 A VDD VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
+MP1 VDD B p1 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
+MP2 p1 A ZB VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
+* hold0
+MP3 ZB A p2 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
+MP4 p2 B ZB VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 * hold0 feedback
-MP5 VDD VSS p2 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
+MP5 p2 VSS VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 * output inverter
-MN6 Z ZB VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+MN8 Z ZB VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
 MP6 Z ZB VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
 .ENDS
