@@ -28,6 +28,9 @@ MP4 p1 C VDD VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
 MP5 VDD Z p1 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 * pull-up, B' in parallel with C'.Z'
 MP6 p1 B p2 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
+* pull-up, second B' and C' fingers
+MP8 p2 B p1 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
+MP9 p1 C VDD VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
 * output inverter
 MN7 Z ZB VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
 MP7 Z ZB VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
