@@ -17,6 +17,8 @@ MN5 ZB A n2 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 MN6 n2 Z VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 * set A
 MN7 VSS A ZB VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+* reset B, second finger
+MP9 p1 B VDD VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
 * hold0 B'+C'
 MP1 VDD C p4 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 MP2 p4 B VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
