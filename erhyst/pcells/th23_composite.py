@@ -1,19 +1,26 @@
 # TH23, composite networks: at least two of A, B, C and Z, and its dual
 
 from erhyst.layout.placer import Gap, Gate, Placement
-from erhyst.layout.primitives import CONT, WIRE, CellCanvas
+from erhyst.layout.primitives import CONT, CONT_ENDCAP, LANDING_LONG, LANDING_NARROW, WIRE, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
 from erhyst.pcells.cell import RowCell
 
-# A, B, Z, C, B, A, C, Z, then the output inverter. ZB crosses the gate band at the left
-# end and runs along P_MID to the inverter, so the end gap keeps the crossing clear of
-# the A gate contact.
+# A, B, Z, C, B, A, C, Z, the PMOS-only A and B of the second B'.A' chain, then the output
+# inverter. The end gap keeps the ZB crossing clear of the A gate contact.
 COLUMNS = [
     Gap(extra=85), Gate("A", narrow="p"), Gap(ptall=True), Gate("B", narrow="p"), Gap(),
     Gate("Z", narrow="np"), Gap(ntall=True), Gate("C", narrow="p"), Gap(), Gate("B"), Gap(), Gate("A"),
     Gap(ntall=True), Gate("C", narrow="n"), Gap(ptall=True), Gate("Z", narrow="np"),
+    Gap(), Gate("A", rows="p"), Gap(), Gate("B", rows="p"),
     Gap(nbreak=True, pbreak=True), Gate("ZB", output=True), Gap(extra=185),
 ]
+
+# Z feedback crosses the PMOS row as far below ZB on P_MID as the C wire allows, which keeps
+# the Miller coupling between them low. It steps up by RAISE to clear the C landing.
+FEEDBACK = P_IN - 30
+RAISE = 50
+C_TRACK = 7
+SPACE = 180  # M1.b
 
 
 def draw(layout, cell, drive=1):
@@ -25,16 +32,17 @@ def draw(layout, cell, drive=1):
     place.draw_devices(canvas)
     g, d, dl, dr = place.g, place.d, place.dl, place.dr
 
-    # ZB: A-B and C drains along N_IN, up at the left end and along P_MID to the inverter gate
+    # ZB: A-B and C drains along N_IN, up at the left end and along P_MID to the inverter gate,
+    # down beside the inverter source
     canvas.cont(d[0], N_IN)
     canvas.cont(d[3], N_IN)
     canvas.hwire(N_IN, d[0], d[3])
     canvas.vwire(d[0], N_IN, P_MID, ext1=0, ext2=0)
     canvas.cont(d[1], P_MID)
     canvas.cont(d[7], P_MID)
-    canvas.hwire(P_MID, d[0], dl[8], ext1=0, ext2=0)
-    canvas.vwire(dl[8], BAND2, P_MID, ext1=0, ext2=0)
-    canvas.hwire(BAND2, dl[8], g[8], ext1=-CONT // 2)
+    canvas.hwire(P_MID, d[0], dr[10], ext1=0, ext2=0)
+    canvas.vwire(dr[10], BAND2, P_MID, ext1=0, ext2=0)
+    canvas.hwire(BAND2, dr[10], g[10], ext1=-CONT // 2)
 
     # m1: block junction, under ZB and over VSS
     canvas.cont(d[2], N_OUT)
@@ -50,57 +58,77 @@ def draw(layout, cell, drive=1):
     canvas.cont(d[2], P_OUT)
     canvas.hwire(P_OUT, d[0], d[2])
 
-    # q4: A' drain to the C'/Z' sources, over ZB
+    # q4: both A' drains to the C'/Z' sources, over ZB
     canvas.cont(d[6], P_OUT)
-    canvas.cont(dl[8], P_OUT)
-    canvas.hwire(P_OUT, d[6], dl[8])
+    canvas.cont(d[8], P_OUT)
+    canvas.hwire(P_OUT, d[6], d[8])
 
-    # rails: B/A and C.Z sources, C'/B' sources, inverter sources
-    canvas.cont(d[5], N_OUT)
-    canvas.rail_strap(d[5], "n", N_OUT)
-    canvas.cont(dl[8], N_OUT)
-    canvas.rail_strap(dl[8], "n", N_OUT)
-    canvas.cont(d[4], P_OUT)
-    canvas.rail_strap(d[4], "p", P_OUT)
-    canvas.cont(dr[8], N_OUT)
-    canvas.cont(dr[8], N_IN)
-    canvas.rail_strap(dr[8], "n", N_IN)
-    canvas.cont(dr[8], P_IN)
-    canvas.cont(dr[8], P_MID)
-    canvas.cont(dr[8], P_OUT)
-    canvas.rail_strap(dr[8], "p", P_IN)
+    # rails: B/A and C.Z sources, both B' sources, inverter sources
+    for x in (d[5], d[8]):
+        canvas.cont(x, N_OUT)
+        canvas.rail_strap(x, "n", N_OUT)
+    for x in (d[4], dl[10]):
+        canvas.cont(x, P_OUT)
+        canvas.rail_strap(x, "p", P_OUT)
+    canvas.cont(dr[10], N_OUT)
+    canvas.cont(dr[10], N_IN)
+    canvas.rail_strap(dr[10], "n", N_IN)
+    # The inverter PMOS source takes one contact, at P_OUT, which leaves P_MID free for ZB on its
+    # way down to the inverter gate.
+    canvas.cont(dr[10], P_OUT)
+    canvas.rail_strap(dr[10], "p", P_OUT)
 
     # Z: inverter drains
     for level in (N_OUT, N_IN, P_IN, P_MID, P_OUT):
-        canvas.cont(d[9], level)
-    canvas.strap(d[9], N_OUT, P_OUT)
+        canvas.cont(d[11], level)
+    canvas.strap(d[11], N_OUT, P_OUT)
 
-    # gate contacts: Z on BAND1, C on BAND2, A and B on BAND3
-    levels = (BAND3, BAND3, BAND1, BAND2, BAND3, BAND3, BAND2, BAND1, BAND2)
+    # gate contacts: A on BAND2, B on BAND1, C and Z on BAND3, ZB on BAND2; the PMOS-only B
+    # takes its contact on field poly at N_IN
+    levels = (BAND2, BAND1, BAND3, BAND3, BAND1, BAND2, BAND3, BAND3, BAND2, N_IN, BAND2)
     for x, level in zip(g, levels):
         canvas.gate_pad(x, level)
         canvas.cont(x, level)
 
-    # A over the gate band along P_IN; B, C and Z feedback in the band
-    canvas.vwire(g[0], BAND3, P_IN, ext2=0)
-    canvas.hwire(P_IN, g[0], g[5], ext1=0, ext2=0)
+    # A along BAND2, ending in a vertical stub to keep clear of the ZB crossing
+    canvas.vwire(g[0], BAND2, BAND2)
+    canvas.hwire(BAND2, g[0], g[8], ext1=0)
 
-    # Draw the second A riser as wide as a contact pad: an endcap under its gate contact would
-    # come too close to the C wire. The riser also holds the A landing on the 3.36 um track.
-    riser = (g[5] - CONT // 2 - 50, BAND3 - CONT // 2, g[5] + CONT // 2 + 50, P_IN + WIRE // 2)
-    canvas.landing(*riser)
-    canvas.hwire(BAND3, g[1], g[4])
-    canvas.hwire(BAND2, g[3], g[6])
-    canvas.hwire(BAND1, g[2], d[9], ext2=0)
+    # B along BAND1, then down past m1 and along N_IN to the PMOS-only B
+    canvas.hwire(BAND1, g[1], d[7], ext2=0)
+    canvas.vwire(d[7], N_IN, BAND1, ext1=0, ext2=0)
+    canvas.hwire(N_IN, d[7], g[9], ext1=0)
+
+    # C along BAND3
+    canvas.hwire(BAND3, g[3], g[6])
+
+    # Z feedback over the PMOS row, stepping up over the C landing
+    canvas.contact_pad(g[2], BAND3)
+    canvas.vwire(g[2], BAND3, FEEDBACK, ext1=0, ext2=0)
+    canvas.vwire(g[7], BAND3, FEEDBACK, ext1=0, ext2=0)
+    pitch = canvas.template["pin_pitch"]
+    left = C_TRACK * pitch - LANDING_LONG // 2 - SPACE
+    right = C_TRACK * pitch + LANDING_LONG // 2 + SPACE
+    canvas.metal(g[2] - WIRE // 2, FEEDBACK - WIRE // 2, left, FEEDBACK + WIRE // 2)
+    canvas.metal(left - WIRE, FEEDBACK + RAISE - WIRE // 2, right + WIRE, FEEDBACK + RAISE + WIRE // 2)
+    canvas.metal(right, FEEDBACK - WIRE // 2, g[7] + WIRE // 2, FEEDBACK + WIRE // 2)
+
+    # Z along BAND3 past the second chain, down at the B' source and under ZB to the inverter drains
+    canvas.hwire(BAND3, g[7], dl[10], ext2=0)
+    canvas.vwire(dl[10], BAND1, BAND3, ext1=0, ext2=0)
+    canvas.hwire(BAND1, dl[10], d[11], ext1=0, ext2=0)
 
     # pins, each with a Via1 landing on a Metal2 track
-    canvas.pin("A", g[0] - WIRE // 2, P_IN - WIRE // 2, g[5] + WIRE // 2, P_IN + WIRE // 2)
-    canvas.pin_on_wire("B", BAND3, g[1], g[4])
-    canvas.wire_landing(3, BAND3, up=False)
-    canvas.pin_on_wire("C", BAND2, g[3], g[6])
-    canvas.wire_landing(8, BAND2, up=True)
-    canvas.pin_strap("Z", d[9], N_OUT, P_OUT)
-    canvas.strap_landing(12, N_OUT, N_IN)
+    canvas.pin("A", g[0] - CONT // 2, BAND2 - WIRE // 2, g[8] + CONT // 2 + CONT_ENDCAP, BAND2 + WIRE // 2)
+    # Run the A landing back to the stub, which would otherwise leave a notch beside it.
+    bottom = BAND2 - WIRE // 2
+    canvas.landing(g[0] - CONT // 2, bottom, 2 * pitch + LANDING_LONG // 2, bottom + LANDING_NARROW)
+    canvas.pin("B", d[7] - WIRE // 2, N_IN - WIRE // 2, g[9] + CONT // 2 + CONT_ENDCAP, N_IN + WIRE // 2)
+    canvas.wire_landing(10, N_IN, up=True)
+    canvas.pin_on_wire("C", BAND3, g[3], g[6])
+    canvas.wire_landing(C_TRACK, BAND3, up=True)
+    canvas.pin_strap("Z", d[11], N_OUT, P_OUT)
+    canvas.strap_landing(14, N_OUT, N_IN)
     return canvas
 
 
