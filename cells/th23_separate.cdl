@@ -27,14 +27,13 @@ MP3 p4 A p2 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 MP4 p2 C p5 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 MP5 p5 B VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 * reset
-MP6 VDD C p6 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
-MP7 p6 B p3 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
-MP8 VDD C p1 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
-MP9 p1 B p3 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
-MP10 p3 A ZB VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
+MP6 VDD C p1 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
+MP7 p1 C VDD VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
+MP8 p1 B p3 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
+MP9 p3 A ZB VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
 * hold0 feedback
-MP11 ZB Z p2 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
+MP10 ZB Z p2 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 * output inverter
 MN10 Z ZB VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
-MP12 Z ZB VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
+MP11 Z ZB VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
 .ENDS
