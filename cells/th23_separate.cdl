@@ -9,11 +9,11 @@
 .SUBCKT erhyst_th23_separate_1 A B C Z VDD VSS
 *.PININFO A:I B:I C:I Z:O VDD:B VSS:B
 * set
-MN1 n1 C ZB VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
-MN2 ZB B n1 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
-MN3 n1 A VSS VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
-MN4 VSS C n3 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
-MN5 n3 B ZB VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MN1 n1 C VSS VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MN2 VSS B n1 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MN3 n1 A ZB VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MN4 ZB B n3 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
+MN5 n3 C VSS VSS sg13_lv_nmos w=640.00n l=130.00n ng=1
 * hold1
 MN6 ZB C n2 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 MN7 n2 B ZB VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
@@ -24,8 +24,8 @@ MN9 n2 Z VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
 MP1 p4 C VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 MP2 VDD B p4 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 MP3 p4 A p2 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
-MP4 p2 C p5 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
-MP5 p5 B VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
+MP4 p2 B p5 VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
+MP5 p5 C VDD VDD sg13_lv_pmos w=300.00n l=130.00n ng=1
 * reset
 MP6 VDD C p1 VDD sg13_lv_pmos w=1.06u l=130.00n ng=1
 MP7 p1 C VDD VDD sg13_lv_pmos w=1.06u l=130.00n ng=1

@@ -5,7 +5,7 @@ from erhyst.layout.primitives import CONT, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
 from erhyst.pcells.cell import RowCell
 
-# Set C, B, A, C, B over hold0, a second reset C in PMOS only, hold1 C, B, A over reset C,
+# Set C, B, A, B, C over hold0, a second reset C in PMOS only, hold1 C, B, A over reset C,
 # B, A, hold Z and the output inverter.
 # The gap after the second set B holds no contact in either row, so it closes to poly
 # spacing. The two reset C devices share p1, and the PMOS breaks after the second one so
@@ -13,7 +13,7 @@ from erhyst.pcells.cell import RowCell
 # before Z is widened so that the ZB crossing clears both gate contacts.
 COLUMNS = [
     Gap(), Gate("C", narrow="p"), Gap(), Gate("B", narrow="p"), Gap(), Gate("A", narrow="p"), Gap(),
-    Gate("C", narrow="p"), Gap(extra=-115), Gate("B", narrow="p"), Gap(),
+    Gate("B", narrow="p"), Gap(extra=-115), Gate("C", narrow="p"), Gap(),
     Gate("C", rows="p"), Gap(), Gate("C", narrow="n"), Gap(pbreak=True),
     Gate("B", narrow="n"), Gap(ntall=True), Gate("A", narrow="n"), Gap(extra=270),
     Gate("Z", narrow="np"), Gap(nbreak=True, pbreak=True), Gate("ZB", output=True), Gap(extra=185),
@@ -29,16 +29,14 @@ def draw(layout, cell, drive=1):
     place.draw_devices(canvas)
     g, d, dl, dr = place.g, place.d, place.dl, place.dr
 
-    # n1: set C/B sources to the set A drain, under ZB
-    canvas.cont(d[0], N_OUT)
-    canvas.cont(d[2], N_OUT)
-    canvas.hwire(N_OUT, d[0], d[2])
+    # n1: set C/B drains to the set A source
+    canvas.cont(d[0], N_IN)
+    canvas.cont(d[2], N_IN)
+    canvas.hwire(N_IN, d[0], d[2])
 
-    # ZB: set drains and hold1 drains along N_IN, up to the reset drain and the inverter at d9
-    canvas.cont(d[1], N_IN)
-    canvas.hwire(N_IN, d[1], d[9], ext2=-CONT // 2)
-    canvas.cont(d[5], N_OUT)
-    canvas.vwire(d[5], N_OUT, N_IN, ext2=0)
+    # ZB: set A and B drains and hold1 drains along N_IN, up to the reset drain and the inverter at d9
+    canvas.cont(d[3], N_IN)
+    canvas.hwire(N_IN, d[3], d[9], ext2=-CONT // 2)
     canvas.cont(d[6], N_OUT)
     canvas.vwire(d[6], N_OUT, N_IN, ext2=0)
     canvas.cont(d[8], N_IN)
@@ -72,9 +70,11 @@ def draw(layout, cell, drive=1):
     canvas.cont(dr[7], P_IN)
     canvas.hwire(P_IN, d[6], dr[7])
 
-    # rails: set A/C, hold Z, hold0 C/B, hold0 B and both reset C, inverter sources
-    canvas.cont(d[3], N_OUT)
-    canvas.rail_strap(d[3], "n", N_OUT)
+    # rails: set B/C, hold Z, hold0 C/B, hold0 B and both reset C, inverter sources
+    canvas.cont(d[1], N_OUT)
+    canvas.rail_strap(d[1], "n", N_OUT)
+    canvas.cont(d[5], N_OUT)
+    canvas.rail_strap(d[5], "n", N_OUT)
     canvas.cont(dl[10], N_OUT)
     canvas.rail_strap(dl[10], "n", N_OUT)
     canvas.cont(d[1], P_OUT)
@@ -97,7 +97,7 @@ def draw(layout, cell, drive=1):
     canvas.strap(d[11], N_OUT, P_OUT)
 
     # gate contacts: C on BAND1, A on BAND2, B on BAND3
-    levels = (BAND1, BAND3, BAND2, BAND1, BAND3, BAND1, BAND1, BAND3, BAND2, BAND1, BAND2)
+    levels = (BAND1, BAND3, BAND2, BAND3, BAND1, BAND1, BAND1, BAND3, BAND2, BAND1, BAND2)
     for x, level in zip(g, levels):
         canvas.gate_pad(x, level)
         canvas.cont(x, level)
