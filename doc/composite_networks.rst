@@ -5,6 +5,33 @@ The composite style merges the set and hold1 networks into one pull-down and the
 
 A device that conducts only while ZB already sits at the rail it connects to never carries switching current. In the pull-down that is every device in a branch that also holds a Z-gated NMOS, and in the pull-up every device in a branch that holds a Z-gated PMOS. These hold-only devices are 0.30 um wide, the rest keep the set and reset widths (0.64 um NMOS, 1.06 um PMOS).
 
+Second fingers
+--------------
+
+The row leaves no room for a set or reset transistor wider than 0.64 um (NMOS) or 1.06 um (PMOS), so where an edge was too slow the transistor gets a second finger of the same width in a column of its own. Such a column holds a transistor in one row only, and the other row's diffusion stops 0.07 um short of its poly. The fingers were chosen from netlist what-ifs on the extracted cells, each transistor duplicated in parallel, at typ_1p20V_25C with 10 fF on Z (section Causes of the slow resets of the style study):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Second fingers
+     - What-if, worst set and reset
+     - Rejected
+   * - erhyst_th22_composite_1
+     - A and B of the set path (NMOS)
+     - 99.7 ps, 142.4 ps
+     - the PMOS too, which put the input capacitance above the kit composition's
+   * - erhyst_th23_composite_1
+     - B' and A' at the VDD end of the reset stack
+     - 177.3 ps, 182.1 ps
+     - B' alone (reset 209.8 ps), all three (set 189.2 ps)
+   * - erhyst_th23w2_composite_1
+     - B' and C' (the 1.06 um C' at VDD)
+     - 141.7 ps, 151.7 ps
+     - B' alone (reset 180.2 ps)
+
+The separate cells got fingers in the same way, which README.md (section Circuits) lists. In the tables below a second finger shares both nodes of the first where the diffusion order allows it, and otherwise forms a parallel chain with a middle node of its own.
+
 TH22
 ----
 
@@ -33,16 +60,18 @@ It expands to A'B' + A'Z' + B'Z', the majority of the complements, which is the 
 Netlist
 ~~~~~~~
 
-cells/th22_composite.cdl holds the transistors in the diffusion order of the layout. Internal nets m1 and m2 are the NMOS nodes (m1 joins A to the B-Z pair at VSS, m2 lies inside the B-Z series pair), and q1 and q2 are the PMOS nodes.
+cells/th22_composite.cdl holds the transistors in the diffusion order of the layout. Internal nets m1 and m2 are the NMOS nodes (m1 joins A to the B-Z pair at VSS, m2 lies inside the B-Z series pair), and q1 and q2 are the PMOS nodes. MN3 and MN7 are the second fingers of B and A.
 
 =======  =====  =========  =========  ===========
 Device   Gate   Drain      Source     Width (um)
 =======  =====  =========  =========  ===========
-MN1      Z      VSS        m1         0.30
-MN2      B      m1         VSS        0.64
-MN3      Z      VSS        m2         0.30
-MN4      B      m2         ZB         0.30
-MN5      A      ZB         m1         0.64
+MN1      Z      m1         VSS        0.30
+MN2      B      VSS        m1         0.64
+MN3      B      m1         VSS        0.64
+MN4      Z      VSS        m2         0.30
+MN5      B      m2         ZB         0.30
+MN6      A      ZB         m1         0.64
+MN7      A      m1         ZB         0.64
 MP1      Z      q1         VDD        0.30
 MP2      B      VDD        q1         1.06
 MP3      Z      q1         q2         0.30
@@ -50,7 +79,7 @@ MP4      B      q2         ZB         0.30
 MP5      A      ZB         q1         1.06
 =======  =====  =========  =========  ===========
 
-The diffusion order Z, B, Z, B, A is an Euler path of both networks, so one poly column serves each NMOS and PMOS pair. The output inverter stands in its own diffusion at the left, because the NMOS path ends on m1 and the PMOS path on q1.
+The NMOS order Z, B, B, Z, B, A, A is an Euler path of the pull-down with both fingers, and the PMOS row takes Z, B, then breaks at the B finger and goes on Z, B, A, with q1 on both sides of the break. The output inverter stands in its own diffusion at the left. ZB runs from the inverter gate along the inner PMOS level to its drains, away from the Z feedback wire in the band.
 
 TH23
 ----
@@ -80,7 +109,7 @@ It conducts when at least three of the complements are high, which is the comple
 Netlist
 ~~~~~~~
 
-cells/th23_composite.cdl draws the block C + Z + AB next to ZB and A + B + CZ next to VSS, and the first pull-up branch as B' from VDD, then A', then C' + Z'. Internal nets m1 to m3 are NMOS nodes (m1 joins the two blocks), q1 to q4 are PMOS nodes.
+cells/th23_composite.cdl draws the block C + Z + AB next to ZB and A + B + CZ next to VSS, and the first pull-up branch as B' from VDD, then A', then C' + Z'. Its chain B'A' has a second copy in parallel (MP9, MP10), from VDD to q4 through a middle node q3b of its own. Internal nets m1 to m3 are NMOS nodes (m1 joins the two blocks), q1 to q4 and q3b are PMOS nodes.
 
 =======  =====  =========  =========  ===========
 Device   Gate   Drain      Source     Width (um)
@@ -101,9 +130,11 @@ MP5      B      VDD        q3         1.06
 MP6      A      q3         q4         1.06
 MP7      C      q4         ZB         1.06
 MP8      Z      ZB         q4         0.30
+MP9      A      q4         q3b        1.06
+MP10     B      q3b        VDD        1.06
 =======  =====  =========  =========  ===========
 
-The diffusion order A, B, Z, C, B, A, C, Z serves both rows, so the cell needs one break only, before the output inverter.
+The diffusion order A, B, Z, C, B, A, C, Z serves both rows, and the PMOS row goes on past Z' with the second chain A', B' in two PMOS-only columns, so the cell needs one break only, before the output inverter.
 
 TH23w2
 ------
@@ -129,7 +160,7 @@ With Z high it reduces to A'B'C', the reset network, and with Z low to A'(B' + C
 Netlist
 ~~~~~~~
 
-cells/th23w2_composite.cdl runs the pull-up from C' + Z' at VDD, through B' + C'Z', to A' at ZB, and draws the pull-down pair CZ with Z at ZB. Internal nets n1 and n2 are NMOS nodes, p1 to p3 PMOS nodes.
+cells/th23w2_composite.cdl runs the pull-up from C' + Z' at VDD, through B' + C'Z', to A' at ZB, and draws the pull-down pair CZ with Z at ZB. MP8 and MP9 are the second fingers of B' and of the wide C'. Internal nets n1 and n2 are NMOS nodes, p1 to p3 PMOS nodes.
 
 =======  =====  =========  =========  ===========
 Device   Gate   Drain      Source     Width (um)
@@ -146,7 +177,11 @@ MP3      Z      p3         p1         0.30
 MP4      C      p1         VDD        1.06
 MP5      Z      VDD        p1         0.30
 MP6      B      p1         p2         1.06
+MP8      B      p2         p1         1.06
+MP9      C      p1         VDD        1.06
 =======  =====  =========  =========  ===========
+
+The two PMOS-only columns of MP8 and MP9 stand between B and the output inverter, where the NMOS row has already ended.
 
 TH22n
 -----
@@ -174,7 +209,7 @@ MN7 is 0.64 um, as wide as the set transistors, because every set edge now runs 
 Layout
 ~~~~~~
 
-Both cells are 5.76 um wide, one site more than TH22 with its 4.80 um and two more transistor columns.
+Both cells are 5.76 um wide, two sites more than TH22 was before its second fingers.
 
 - Separate: RST inverter, reset cut with reset pull-up, set B, set A, hold Z, hold A, hold B, output inverter. The inverter sits at the left edge and shares its VSS contact with the cut and its VDD contact with the pull-up. RSTB runs along the inner contact levels of the rows, so RST has the band to itself at the edge. The NMOS row needs one break inside the networks: no column order gives it one diffusion run with the cut in it. The break lies between the cut's foot and the set B drain, and f reaches the set A and hold Z sources along the outer NMOS level.
 - Composite: output inverter, A, B, Z, Z, B, reset cut with reset pull-up, RST inverter. The network order A, B, Z, Z, B is the one order that keeps both rows in one run after the inverter's break with the cut at the foot. The cut shares f with the B drain and VSS with the RST inverter, and the pull-up shares the ZB drain of the B' hold transistor. The RST inverter at the right edge keeps its RSTB riser out of the band that the Z and ZB wires use.

@@ -397,8 +397,8 @@ module erhyst_th22_separate_1 (A, B, Z);
   buf output_buffer (Z, IQ);
 
   specify
-    (A => Z) = (0.1902, 0.1990);
-    (B => Z) = (0.1909, 0.1984);
+    (A => Z) = (0.1655, 0.2049);
+    (B => Z) = (0.1571, 0.2080);
   endspecify
 endmodule
 `endcelldefine
@@ -424,8 +424,8 @@ module erhyst_th22_composite_1 (A, B, Z);
   buf output_buffer (Z, IQ);
 
   specify
-    (A => Z) = (0.1842, 0.1842);
-    (B => Z) = (0.1884, 0.1928);
+    (A => Z) = (0.1561, 0.1906);
+    (B => Z) = (0.1597, 0.1939);
   endspecify
 endmodule
 `endcelldefine
@@ -451,9 +451,9 @@ module erhyst_th23_separate_1 (A, B, C, Z);
   buf output_buffer (Z, IQ);
 
   specify
-    (A => Z) = (0.2161, 0.2350);
-    (B => Z) = (0.2308, 0.2581);
-    (C => Z) = (0.2306, 0.2572);
+    (A => Z) = (0.2084, 0.2139);
+    (B => Z) = (0.2152, 0.2197);
+    (C => Z) = (0.2112, 0.2147);
   endspecify
 endmodule
 `endcelldefine
@@ -479,9 +479,9 @@ module erhyst_th23_composite_1 (A, B, C, Z);
   buf output_buffer (Z, IQ);
 
   specify
-    (A => Z) = (0.2329, 0.2977);
-    (B => Z) = (0.2248, 0.2888);
-    (C => Z) = (0.2164, 0.2785);
+    (A => Z) = (0.2438, 0.2341);
+    (B => Z) = (0.2393, 0.2384);
+    (C => Z) = (0.2236, 0.2288);
   endspecify
 endmodule
 `endcelldefine
@@ -507,9 +507,9 @@ module erhyst_th23w2_separate_1 (A, B, C, Z);
   buf output_buffer (Z, IQ);
 
   specify
-    (A => Z) = (0.1746, 0.2414);
-    (B => Z) = (0.2089, 0.2544);
-    (C => Z) = (0.2176, 0.2466);
+    (A => Z) = (0.1746, 0.2210);
+    (B => Z) = (0.2106, 0.2280);
+    (C => Z) = (0.2187, 0.2238);
   endspecify
 endmodule
 `endcelldefine
@@ -535,9 +535,9 @@ module erhyst_th23w2_composite_1 (A, B, C, Z);
   buf output_buffer (Z, IQ);
 
   specify
-    (A => Z) = (0.1669, 0.2273);
-    (B => Z) = (0.1965, 0.2497);
-    (C => Z) = (0.2031, 0.2529);
+    (A => Z) = (0.1662, 0.1919);
+    (B => Z) = (0.2044, 0.2032);
+    (C => Z) = (0.2056, 0.2083);
   endspecify
 endmodule
 `endcelldefine
