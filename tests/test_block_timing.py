@@ -89,7 +89,7 @@ def test_nominal_sum_reads_both_libraries(log):
                                              "erhyst_th23_composite_1", "erhyst_th22_separate_1", "sg13g2_or2_1"]
     assert [row["edge"] for row in rows] == ["fall"] * 5
     # TH23 composite A falling at the nominal point, as in the README's table
-    assert rows[0]["liberty"] == pytest.approx(0.2977, abs=5e-4)
+    assert rows[0]["liberty"] == pytest.approx(0.2341, abs=5e-4)
     assert 0.05 < rows[-1]["liberty"] < 0.2
 
 

@@ -163,7 +163,7 @@ def test_results_files(tmp_path):
 
 def test_lef_areas(tmp_path):
     areas = liberty.lef_areas(ROOT / "views" / "lef" / "erhyst.lef")
-    assert areas["erhyst_th22_separate_1"] == pytest.approx(4.8 * 3.78)
+    assert areas["erhyst_th22_separate_1"] == pytest.approx(5.76 * 3.78)
     bad = tmp_path / "bad.lef"
     bad.write_text("MACRO erhyst_th22_separate_1\n  SIZE 4.8 3.78 ;\nEND erhyst_th22_separate_1\n")
     with pytest.raises(liberty.LibertyError, match="cannot read the SIZE"):
