@@ -45,7 +45,7 @@ After the sweep, one transient walks the shortest input sequence from step 0 thr
 
 The measured steps are the last in the phase file where a data input moves Z. TH22n resets only by RST in its phase file, so its reset threshold and delay are those of RST rising. Each run writes steps.txt into its folder, one line a step.
 
-Two figures were checked by a second simulation on the schematic netlist of erhyst_th22_separate_1 at typ_1p20V_25C (tests/test_hold.py):
+Two figures were checked by a second simulation on a schematic netlist of erhyst_th22_separate_1 as drawn before its second set branch (tests/cases/characterise/erhyst_th22_separate_1.spice, a test input), at typ_1p20V_25C (tests/test_hold.py):
 
 - Thresholds. A transient that moves A by VDD in 10 us reads 530.3 mV for the set edge and 659.2 mV for the reset edge, against 529.0 mV and 661.0 mV from the sweep. The test allows 3 mV. A ramp over 1 us reads 535.5 mV and 655.3 mV, which shows how a faster ramp pulls both thresholds toward each other.
 - Delays. The phase walk times the same two steps, and the test allows 2 %. The set (A rising with B high) and reset delays differ by about 12 %, so a swapped edge fails the test.
@@ -66,13 +66,13 @@ Spread check
 
 The study compares the sigma of each threshold with a Pelgrom estimate. The devices that set an edge are those gated by the moving input that lie on a conducting path between a rail and a net that drives a gate (ZB, or RSTB for the RST edge), in the state before the step, with the moving input counted as on. Each device has a threshold sigma equal to the kit's coefficient divided by the square root of its gate area in square micrometres. Devices of one type pool their area, the two types add in quadrature, and each moves the threshold by half of its own shift, as in an inverter whose two devices have equal transconductance at the switching point.
 
-For the set edge of erhyst_th22_separate_1, A rises with B high and Z low. The set-stack NMOS gated by A (0.64 um by 0.13 um) and the hold0 PMOS gated by A (0.30 um by 0.13 um, in series with the Z-gated PMOS) set the edge:
+For the set edge of erhyst_th22_separate_1, A rises with B high and Z low. The NMOS gated by A in both set branches (0.64 um and 0.30 um by 0.13 um) and the hold0 PMOS gated by A (0.30 um by 0.13 um, in series with the Z-gated PMOS) set the edge. The hold1 NMOS gated by A stands in series with the Z-gated NMOS, which is off:
 
-- NMOS: 3.9 mV / sqrt(0.64 x 0.13) = 3.9 / 0.2884 = 13.52 mV
+- NMOS: 3.9 mV / sqrt(0.94 x 0.13) = 3.9 / 0.3496 = 11.16 mV
 - PMOS: 2.2 mV / sqrt(0.30 x 0.13) = 2.2 / 0.1975 = 11.14 mV
-- estimate: 0.5 x sqrt(13.52^2 + 11.14^2) = 0.5 x 17.52 = 8.76 mV
+- estimate: 0.5 x sqrt(11.16^2 + 11.14^2) = 0.5 x 15.77 = 7.88 mV
 
-The 200 samples give a sigma of 9.20 mV, 1.05 times the estimate. Over all eight cells the ratio lies between 0.93 (reset edge of erhyst_th22_separate_1) and 1.18 for the separate style and between 1.07 and 1.31 for the composite style.
+The study prints the same 7.88 mV from the same three devices, and the 200 samples give a sigma of 8.65 mV, 1.10 times the estimate. Over all eight cells the ratio lies between 0.95 (reset edge of erhyst_th22_separate_1) and 1.32 for the separate style and between 0.99 and 1.26 for the composite style.
 
 The check fails when a measured sigma falls below 0.3 of its estimate. A sigma from 20 samples scatters by about 16 % (one over the square root of 38), so 0.3 lies more than four of those scatters below the smallest ratio of the clean library, while a run in which every sample is the same gives a ratio of 0. The bound applies to each threshold of each cell, and the study prints the smallest ratio.
 

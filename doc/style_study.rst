@@ -1,19 +1,19 @@
 Style study of the drawn gates
 ==============================
 
-Every Erhyst gate comes in the separate style and the composite style, and the kit can build the same next-state function from its own cells. This study measures all three after extraction with one bench, so that you can choose a style from measured figures. Every figure below comes from ``make styles`` at commit 877f8f0 on 2026-12-23 (the run named in the tables), unless the text names another run.
+Every Erhyst gate comes in the separate style and the composite style, and the kit can build the same next-state function from its own cells. This study measures all three after extraction with one bench, so that you can choose a style from measured figures. Every figure below comes from ``make styles`` at commit 398d968 on 2026-12-23 (the run named in the tables), unless the text names another run. The sections Causes of the slow resets and Redesign of the TH23 and TH23w2 networks also give figures of the layouts before that redesign, from the runs they name.
 
-At typ_1p20V_25C with 10 fF on Z, both styles of TH22 and TH22n switch their worst edge 11 % to 26 % sooner than the kit composition. Every drawn cell draws 21 % to 43 % less energy per NULL-DATA-NULL cycle than its composition, leaks 43 % to 56 % of its current and takes 14 % to 32 % less area. TH23 and TH23w2 lose on their worst edge, which is the reset in both styles. TH23 separate ties with its composition (202.0 ps against 202.1 ps), TH23 composite is 19 % slower, and TH23w2 is 6 % slower (separate) and 4 % slower (composite). The section Causes of the slow resets below names what costs the time.
+At typ_1p20V_25C with 10 fF on Z, every drawn cell switches its worst edge 5 % to 26 % sooner than its kit composition, draws 18 % to 43 % less energy per NULL-DATA-NULL cycle, leaks 48 % to 56 % of its current and takes 7 % to 21 % less area. At slow_1p08V_125C the worst edge is 3 % to 25 % sooner. The redesign of the TH23 and TH23w2 networks, in its own section below, gave the reset stacks of those gates and the set of TH22 second fingers, and moved the TH23 separate set network. Its price is area and input capacitance: the largest input of both TH23 cells now carries more than the composition's (1.17 and 1.10 times).
 
 Choosing a style
 ----------------
 
 Both styles have the same function, pins and footprint class, so the choice is about figures only.
 
-- TH22: the composite cell is 4 % faster on its worst edge, and its A input carries 2.96 fF against 4.72 fF. Choose it unless you need the separate cell's lower energy, which is 1 fF less per cycle.
+- TH22: the composite cell is 10 % faster on its worst edge, and its inputs carry 4.19 fF and 4.76 fF against 5.60 fF and 5.57 fF. Choose it unless you need the separate cell's lower energy, which is 2.1 fJ less per cycle. Both are 5.76 um wide.
 - TH22n: the two styles are within 2 % of each other on delay, leakage and area. The separate cell draws 7 % less energy.
-- TH23: the separate cell resets 39 ps sooner than the composite one at typ and 61 ps sooner at slow, and draws 11 % less energy. The composite cell is 7 % smaller and puts less load on B and C. Choose the separate cell where the reset is on a critical path.
-- TH23w2: the composite cell sets 14 ps sooner, resets 3 ps sooner, and is 17 % smaller. Its B input carries 2.65 fF. It is the better cell on every figure except energy, where the two are within 1 %.
+- TH23: the separate cell is 12 % faster on its worst edge at typ and slow, and draws 19 % less energy. The composite cell is 6 % smaller and puts less load on C (4.13 fF against 7.54 fF), but more on A and B (7.07 fF and 7.06 fF). Choose the separate cell unless area decides.
+- TH23w2: the composite cell is 12 % faster on its worst edge and sets 11 ps sooner, at the same width of 6.24 um. The separate cell draws 4 % less energy and its largest input carries 5.37 fF against 5.76 fF. Choose the composite cell.
 
 Bench
 -----
@@ -40,7 +40,7 @@ Each deck holds two copies of the subject on the same stimulus. One drives 10 fF
    * - Area
      - LEF size of the cell, or the sum of the kit cells' sizes
 
-Z must lie within 2 % of VDD of its expected level at the end of every step, or the run stops with the subject, order and edge named. A composition whose output never switches therefore stops the study. One run folder serves one subject at one corner, each ngspice run has one thread, and the runs share a process pool as wide as the cores. The study takes 96 s on 8 cores, and its 32 runs take 752 s of processor time, so it would take about 6 minutes on 2 cores. It is not part of ``make test`` for that reason. ``make style-checks`` is, and takes 3 s.
+Z must lie within 2 % of VDD of its expected level at the end of every step, or the run stops with the subject, order and edge named. A composition whose output never switches therefore stops the study. One run folder serves one subject at one corner, each ngspice run has one thread, and the runs share a process pool as wide as the cores. The study takes 94 s on 8 cores, and its 32 runs take 678 s of processor time, so it would take about 6 minutes on 2 cores. It is not part of ``make test`` for that reason. ``make style-checks`` is, and takes 3 s.
 
 ``build/study/styles/orders.txt`` lists the delays and energy of every order.
 
@@ -83,7 +83,7 @@ The cells of a composition abut in one row, in the order of least wiring capacit
 
 The largest wire of any composition is 0.42 fF (the set net of TH23w2, 4.8 um along the row). The estimate leaves out vias and coupling to neighbouring wires. OpenROAD-flow-scripts prices Metal2 at 0.169 fF/um for this platform, correlated with extraction of routed designs, so a routed composition could carry about twice the estimate.
 
-The tables give each composition without wiring and with the estimate. The wiring adds 2.4 ps to 4.6 ps to each worst delay at typ, and 3.7 ps to 7.4 ps at slow. It changes one ranking: TH23 separate is 3.3 ps slower than the composition without wiring, and 0.1 ps faster with it. Every other ranking holds with 0 fF and with the estimate, and the margins of the slow cells (8 ps and more) would need about three times the estimate to close.
+The tables give each composition without wiring and with the estimate. The wiring adds 2.4 ps to 3.4 ps to each worst edge at typ, and 3.7 ps to 5.3 ps at slow. It changes no ranking: every drawn cell's worst edge is sooner than its composition's with 0 fF as well as with the estimate. The closest is TH23 composite at slow, 5.3 ps sooner than the composition without wiring and 10.6 ps sooner with it.
 
 Results
 -------
@@ -95,19 +95,19 @@ Each figure carries its ratio to the kit composition with its wiring estimate. T
 Which style wins
 ----------------
 
-**Energy.** Every Erhyst cell wins, by 21 % to 43 % at typ and by the same shares at slow. A composition switches three or four internal nets, each loaded by kit-sized gates (0.74 um and 1.12 um), and feeds Z back into a kit gate input. An Erhyst cell switches ZB and Z, and its feedback transistors are 0.30 um wide. The margin is largest for TH23 (0.57 and 0.65), whose composition has four cells.
+**Energy.** Every Erhyst cell wins, by 18 % to 43 % at typ and by about the same shares at slow. A composition switches three or four internal nets, each loaded by kit-sized gates (0.74 um and 1.12 um), and feeds Z back into a kit gate input. An Erhyst cell switches ZB and Z, and its feedback transistors are 0.30 um wide. The margin is largest for TH23 (0.57 and 0.70), whose composition has four cells.
 
-**Leakage.** Every Erhyst cell wins, with 38 % to 59 % of the composition's leakage at both corners, because its hold transistors are narrow and most of its off transistors stand in series.
+**Leakage.** Every Erhyst cell wins, with 48 % to 56 % of the composition's leakage at typ, because its hold transistors are narrow and most of its off transistors stand in series.
 
-**Area.** Every Erhyst cell wins, by 14 % to 32 %.
+**Area.** Every Erhyst cell wins, by 7 % (TH22 and TH23w2) to 21 % (TH23 composite).
 
-**Input capacitance.** The composite cell has the lighter largest pin in every gate, and every Erhyst cell's largest pin is lighter than its composition's, except the C input of TH23 separate (6.57 fF against 6.43 fF). In the composite TH22, the A input drives one transistor in each network, where the separate style gives it one in each of four networks.
+**Input capacitance.** Six of the eight cells have a lighter largest pin than their composition. TH23w2 composite ties (5.76 fF against 5.83 fF at typ). The two TH23 cells lose, with C of the separate cell at 7.54 fF and A of the composite cell at 7.07 fF against 6.43 fF, because each second finger adds a 1.06 um gate to its input. In the composite TH22, the A input drives one set transistor less than in the separate cell.
 
-**Set.** Erhyst sets 15 % to 16 % later than the composition for TH22, 1 % to 2 % later for TH22n and 16 % to 28 % later for TH23w2, and 17 % to 19 % sooner for TH23. Erhyst pulls ZB down through the set network and then raises Z through the output inverter. ZB carries the drains of every network, while the first net of a composition carries one kit cell's drains. In TH23 the composition's set runs through a NOR2 and then the two series PMOS of its o21ai, and Erhyst's set network is the faster path.
+**Set.** Erhyst sets 7 % to 10 % sooner than the composition for TH22, 12 % to 27 % sooner for TH23, 1 % to 2 % later for TH22n, and 19 % to 28 % later for TH23w2. Erhyst pulls ZB down through the set network and then raises Z through the output inverter. ZB carries the drains of every network, while the first net of a composition carries one kit cell's drains. In TH23 the composition's set runs through a NOR2 and then the two series PMOS of its o21ai. The set of TH23w2 is never its worst edge, since its composition resets 68 ps later than it sets.
 
-**Reset.** Erhyst's TH22 and TH22n reset 22 % to 26 % sooner than their compositions, whose reset runs through the two series PMOS of the o21ai and then the series NMOS of the last gate. TH23 and TH23w2 reset later than their compositions in both styles, by 4 % to 40 %. Their reset raises ZB through three PMOS in series.
+**Reset.** Every Erhyst cell but TH23 composite resets sooner than its composition: TH22 and TH22n by 18 % to 26 %, TH23 separate and TH23w2 separate by 5 %, TH23w2 composite by 16 %. TH23 composite resets 9 % later (187.0 ps against 172.2 ps), but that composition's worst edge is its set, at 202.1 ps.
 
-**Composite against separate.** At typ the composite style is faster on the worst edge by 4 % (TH22) and 2 % (TH23w2), 1 % slower for TH22n, and 19 % slower for TH23.
+**Composite against separate.** At typ the composite style is faster on the worst edge by 10 % (TH22) and 12 % (TH23w2), 1 % slower for TH22n, and 14 % slower for TH23.
 
 Causes of the slow resets
 -------------------------
@@ -153,14 +153,58 @@ The same two levers dominate every cell. Dropping every wiring capacitor on ZB s
      - C, the last input to leave, gates the PMOS at the VDD end (13.0 ps), and couples 0.47 fF onto ZB (13.4 ps). With A last, next to ZB, the cell resets in 176.5 ps.
      - tie with the composition
 
-A detached device or a swap in a composite stack changes the hold function, so those runs are what-ifs for the reset edge alone. The swaps in the separate cells keep the function, because their reset stack is a plain series. The q2 node of TH23 composite, on ZB through the hold0 PMOS of A and B, costs 1.5 ps, and the p3 node of TH23w2 composite nothing measurable. A swap moves the slow place in the stack to another input, which is then the worst when it leaves last, so the swap figures give the cost of the position in the worst order rather than a saving over every order. The redesign of these networks follows in its own change.
+A detached device or a swap in a composite stack changes the hold function, so those runs are what-ifs for the reset edge alone. The swaps in the separate cells keep the function, because their reset stack is a plain series. The q2 node of TH23 composite, on ZB through the hold0 PMOS of A and B, costs 1.5 ps, and the p3 node of TH23w2 composite nothing measurable. A swap moves the slow place in the stack to another input, which is then the worst when it leaves last, so the swap figures give the cost of the position in the worst order rather than a saving over every order.
+
+These figures, and the table below, are of the layouts before the redesign in the next section. ``make causes`` names the devices of those netlists in its edits, so on the redrawn cells it stops at the first edit that does not find exactly one device (on TH23 separate: two PMOS gated by C between VDD and p1).
 
 .. include:: style_study_causes.rst
+
+Redesign of the TH23 and TH23w2 networks
+----------------------------------------
+
+The causes above point at two levers: the strength of the reset stack, and the load that ZB carries. A set or reset transistor cannot grow wider than 0.64 um (NMOS) or 1.06 um (PMOS) in the row, so each cell got second fingers in columns that hold a transistor in one row only. The fingers were chosen from netlist what-ifs on the extracted cells, each transistor duplicated in parallel, and the layouts then kept ZB away from the input and Z wires where the row allowed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Change
+     - Width before and after
+   * - erhyst_th22_separate_1
+     - a second set branch B, A (the A finger 0.30 um, which kept the input capacitance below the composition's), and Z next to ZB in hold1 and next to VDD in hold0, so that the hold node joins ZB only through Z
+     - 4.80 um, 5.76 um
+   * - erhyst_th22_composite_1
+     - second fingers of A and B in the set path, and ZB along the inner PMOS level instead of the band beside the Z feedback
+     - 4.80 um, 5.76 um
+   * - erhyst_th23_separate_1
+     - a second finger of C' at the VDD end of the reset stack, and the set network drawn as A(B + C) + BC with A next to ZB, so that n1 and a diffusion end leave ZB
+     - 6.72 um, 7.68 um
+   * - erhyst_th23_composite_1
+     - a second chain B'A' from VDD to q4, past Z' in PMOS-only columns
+     - 6.24 um, 7.20 um
+   * - erhyst_th23w2_separate_1
+     - a second finger of B' at the VDD end of the reset stack
+     - 5.76 um, 6.24 um
+   * - erhyst_th23w2_composite_1
+     - second fingers of B' and of the wide C', and ZB along BAND1 with the C wire between it and the Z feedback
+     - 4.80 um, 6.24 um
+
+What was tried and dropped, with the study's bench at typ and 10 fF. The first two layouts are commits 7aef474 and b0b1765, the what-ifs ran on the extracted netlists of the layouts before the redesign, and the other figures come from drafts that were not committed.
+
+- TH23 separate with a second C'B' chain (two columns, 8.16 um): worst edge 180.7 ps, its set slowed by the p3 wiring, and C at 8.86 fF. One C' finger without the set reorder gave 183.9 ps and C at 8.15 fF. The reorder gave the figures below.
+- TH23 composite with B' alone: the what-if reset was 209.8 ps, slower than the composition. All three stack transistors doubled: set 189.2 ps.
+- TH23w2 composite with ZB along BAND2 between C and Z: set 165.0 ps and reset 179.0 ps, from 0.8 fF more coupling of ZB to C and 0.5 fF more to Z.
+- TH22 separate with both second fingers 0.64 um: set 95.3 ps, but A at 6.15 fF, above the composition's 6.03 fF. Running ZB's PMOS side along P_IN beside the B wire had put B at 6.28 fF.
+- TH22 composite with ZB in the band as before: set 104.6 ps and reset 152.9 ps.
+
+Every drawn cell now switches its worst edge sooner than its composition at both corners, with the smallest margins in TH23w2 separate (9.9 ps at typ) and TH23 composite (10.6 ps at slow). The table gives both runs side by side. The ratio column is the worst edge after the redesign over the composition's.
+
+.. include:: style_study_redesign.rst
 
 Checks of the study's figures
 -----------------------------
 
-``make style-checks`` (``python3 -m erhyst.study.style_checks``, run by ``make test``) runs the study's bench on erhyst_th22_separate_1 at typ for the order A then B arriving and A then B leaving, and compares its figures with three independent sources. The output of the run at commit 877f8f0:
+``make style-checks`` (``python3 -m erhyst.study.style_checks``, run by ``make test``) runs the study's bench on erhyst_th22_separate_1 at typ for the order A then B arriving and A then B leaving, and compares its figures with three independent sources. The output of the run within ``make test`` at commit 1db5a9c:
 
 .. list-table::
    :header-rows: 1
@@ -171,39 +215,39 @@ Checks of the study's figures
      - Ratio
      - Bound
    * - Set delay, 50 ps edges and 10 fF
-     - 125.73 ps
-     - 125.94 ps, phase walk, first set step (B rising with A high)
-     - 0.998
+     - 96.75 ps
+     - 96.80 ps, phase walk, first set step (B rising with A high)
+     - 1.000
      - 0.95 to 1.05
    * - Reset delay, 50 ps edges and 10 fF
-     - 140.13 ps
-     - 140.42 ps, phase walk, first reset step (B falling with A low)
+     - 152.57 ps
+     - 152.91 ps, phase walk, first reset step (B falling with A low)
      - 0.998
      - 0.95 to 1.05
    * - Set delay at the Liberty's nearest grid point (18.6 ps, 1 fF)
-     - 89.78 ps
-     - 89.94 ps, cell_rise of B in the typical Liberty
-     - 0.998
+     - 64.77 ps
+     - 64.78 ps, cell_rise of B in the typical Liberty
+     - 1.000
      - 0.95 to 1.05
    * - Reset delay at the same point
-     - 104.48 ps
-     - 104.64 ps, cell_fall of B
-     - 0.998
+     - 117.02 ps
+     - 117.32 ps, cell_fall of B
+     - 0.997
      - 0.95 to 1.05
    * - Cycle energy
-     - 34.41 fJ
-     - 30.36 fJ, 21.08 fF x VDD squared
-     - 1.133
+     - 34.43 fJ
+     - 30.55 fJ, 21.21 fF x VDD squared
+     - 1.127
      - 0.70 to 1.40
    * - Input capacitance of B
-     - 4.16 fF
-     - 4.18 fF, capacitance of B in the typical Liberty
-     - 0.997
+     - 5.57 fF
+     - 5.60 fF, capacitance of B in the typical Liberty
+     - 0.994
      - 0.85 to 1.15
 
-The set and reset delays of this cell differ by 12 %, so the 5 % bound also catches a swapped edge. The switched capacitance of the hand estimate is the 10 fF load, the extracted wiring on Z and ZB, the gate area on them times the oxide capacitance of the kit's model cards (toxo, 15.4 fF/um2 for the NMOS), and their drain junctions (cjorbot and cjorsti). It leaves out the nodes inside the stacks and the crowbar current of the output inverter, so it reads 12 % low. The leakage of every Erhyst cell in the study equals the Liberty's cell_leakage_power within 1 pW, because both come from the same leakage run.
+The set and reset delays of this cell differ by more than half, so the 5 % bound also catches a swapped edge. The switched capacitance of the hand estimate is the 10 fF load, the extracted wiring on Z and ZB, the gate area on them times the oxide capacitance of the kit's model cards (toxo, 15.4 fF/um2 for the NMOS), and their drain junctions (cjorbot and cjorsti). It leaves out the nodes inside the stacks and the crowbar current of the output inverter, so it reads 11 % low. The leakage of every Erhyst cell in the study equals the Liberty's cell_leakage_power within 1 pW, because both come from the same leakage run.
 
 The reference paper
 -------------------
 
-The reference paper (CMOS Implementation of Static Threshold Gates with Hysteresis: A New Approach) reports a 27 % speed-up of the composite style in a 4x4 pipelined multiplier. That figure is for the paper's process, gates and circuit, and is given here as context only. On the drawn gates of this library the composite style gains at most 4 % on the worst edge at typ, and loses 19 % on TH23.
+The reference paper (CMOS Implementation of Static Threshold Gates with Hysteresis: A New Approach) reports a 27 % speed-up of the composite style in a 4x4 pipelined multiplier. That figure is for the paper's process, gates and circuit, and is given here as context only. On the drawn gates of this library the composite style gains 10 % (TH22) and 12 % (TH23w2) on the worst edge at typ, and loses 14 % on TH23.

@@ -6,16 +6,16 @@ The central cells TH22, TH23, TH23w2 and TH22n are drawn in both styles at drive
 
 | Cell | Function | Width | Area | Transistors | Kit composition | Its width and area |
 |---|---|---|---|---|---|---|
-| erhyst_th22_separate_1 | Z = AB + Z(A + B) | 4.80 um | 18.144 um2 | 12 | sg13g2_o21ai_1, 2 x sg13g2_nand2_1 | 6.24 um, 23.587 um2 |
-| erhyst_th22_composite_1 | Z = AB + Z(A + B) | 4.80 um | 18.144 um2 | 12 | | |
+| erhyst_th22_separate_1 | Z = AB + Z(A + B) | 5.76 um | 21.773 um2 | 14 | sg13g2_o21ai_1, 2 x sg13g2_nand2_1 | 6.24 um, 23.587 um2 |
+| erhyst_th22_composite_1 | Z = AB + Z(A + B) | 5.76 um | 21.773 um2 | 14 | | |
 | erhyst_th22n_separate_1 | Z = RST'(AB + Z(A + B)) | 5.76 um | 21.773 um2 | 16 | sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_a21oi_1 | 6.72 um, 25.402 um2 |
 | erhyst_th22n_composite_1 | Z = RST'(AB + Z(A + B)) | 5.76 um | 21.773 um2 | 16 | | |
-| erhyst_th23_separate_1 | Z = AB + AC + BC + Z(A + B + C) | 6.72 um | 25.402 um2 | 20 | 2 x sg13g2_nor2_1, sg13g2_a22oi_1, sg13g2_o21ai_1 | 9.12 um, 34.436 um2 |
-| erhyst_th23_composite_1 | Z = AB + AC + BC + Z(A + B + C) | 6.24 um | 23.587 um2 | 18 | | |
-| erhyst_th23w2_separate_1 | Z = A + BC + Z(A + B + C) | 5.76 um | 21.773 um2 | 16 | sg13g2_o21ai_1, sg13g2_a21oi_1, sg13g2_nand2_1 | 6.72 um, 25.402 um2 |
-| erhyst_th23w2_composite_1 | Z = A + BC + Z(A + B + C) | 4.80 um | 18.144 um2 | 14 | | |
+| erhyst_th23_separate_1 | Z = AB + AC + BC + Z(A + B + C) | 7.68 um | 29.030 um2 | 21 | 2 x sg13g2_nor2_1, sg13g2_a22oi_1, sg13g2_o21ai_1 | 9.12 um, 34.436 um2 |
+| erhyst_th23_composite_1 | Z = AB + AC + BC + Z(A + B + C) | 7.20 um | 27.216 um2 | 20 | | |
+| erhyst_th23w2_separate_1 | Z = A + BC + Z(A + B + C) | 6.24 um | 23.587 um2 | 17 | sg13g2_o21ai_1, sg13g2_a21oi_1, sg13g2_nand2_1 | 6.72 um, 25.402 um2 |
+| erhyst_th23w2_composite_1 | Z = A + BC + Z(A + B + C) | 6.24 um | 23.587 um2 | 16 | | |
 
-Widths and areas of the cells are the figures `CELL.area_um2` of `signoff run signoff/erhyst.toml` on 2026-12-22, and the transistor counts are those of the schematics in cells/. A kit composition computes the gate's next state from the inputs and Z with sg13g2_stdcell cells, and its output is wired back to its Z input. Yosys and ABC mapped each next-state function onto the kit's typical Liberty for least area. For TH22 and TH23w2 their result is the one in the table. For TH22n ABC gave sg13g2_a21oi_1, sg13g2_nor2_1 and sg13g2_nor3_1 of the same area, and the table gives the TH22 composition with an a21oi as its last gate, which RST clears. For TH23 ABC gave sg13g2_and2_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nor3_1 and sg13g2_o21ai_1 (41.731 um2), and the table gives a smaller composition factored by hand as (A + B)(C + Z) + AB + CZ. `make compositions` proves each composition of doc/kit/compositions.v equal to its function with Yosys and prints the areas above. Every Erhyst cell is smaller than its kit composition, by 23 % (TH22), 14 % (TH22n), 26 % and 32 % (TH23) and 14 % and 29 % (TH23w2).
+Widths and areas of the cells are the figures `CELL.area_um2` of `signoff run signoff/erhyst.toml` on 2026-12-22, and the transistor counts are those of the schematics in cells/. A kit composition computes the gate's next state from the inputs and Z with sg13g2_stdcell cells, and its output is wired back to its Z input. Yosys and ABC mapped each next-state function onto the kit's typical Liberty for least area. For TH22 and TH23w2 their result is the one in the table. For TH22n ABC gave sg13g2_a21oi_1, sg13g2_nor2_1 and sg13g2_nor3_1 of the same area, and the table gives the TH22 composition with an a21oi as its last gate, which RST clears. For TH23 ABC gave sg13g2_and2_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nor3_1 and sg13g2_o21ai_1 (41.731 um2), and the table gives a smaller composition factored by hand as (A + B)(C + Z) + AB + CZ. `make compositions` proves each composition of doc/kit/compositions.v equal to its function with Yosys and prints the areas above. Every Erhyst cell is smaller than its kit composition, by 8 % (TH22), 14 % (TH22n), 16 % and 21 % (TH23) and 7 % (TH23w2).
 
 ## Commands
 
@@ -35,8 +35,8 @@ You need the tools that the project calls: `signoff` (the sign-off command of th
 | `signoff run signoff/erhyst.toml --only spec` | runs the phase walk and the hold bench of every drawn cell at both corners, and the hold bench at 200 mismatch samples, and judges their [[spec]] rows |
 | `make montecarlo` | reports the 200 mismatch samples of each cell from the main run in build/signoff/erhyst, checks the spread of each threshold against its Pelgrom estimate, and writes build/study/montecarlo_table.rst (`make montecarlo MONTECARLO_TABLE=doc/montecarlo_table.rst` renews the committed table) |
 | `make mismatch-spread` | simulates 20 mismatch samples of erhyst_th22_separate_1 into build/study/mc with `signoff sim` and runs the spread check on them, the command of the mismatch_removed fault |
-| `make styles` | runs the style study: both styles of each drawn gate and its kit composition after extraction, through every order of arrival and leaving, at both corners, into build/study/styles/ (`make styles STYLE_TABLE=doc/style_study_table.rst` renews the committed tables) |
-| `make causes` | runs the worst reset order of each slow TH23 and TH23w2 cell once as extracted and once with each of a fixed list of netlist edits, and reports the change of the reset delay (`make causes CAUSES_TABLE=doc/style_study_causes.rst` renews the committed table) |
+| `make styles` | runs the style study: both styles of each drawn gate and its kit composition after extraction, through every order of arrival and leaving, at both corners, into build/study/styles/, and sets its figures beside those of the layouts before the redesign of the TH23 and TH23w2 networks (`make styles STYLE_TABLE=doc/style_study_table.rst REDESIGN_TABLE=doc/style_study_redesign.rst` renews the committed tables) |
+| `make causes` | runs the worst reset order of each slow TH23 and TH23w2 cell once as extracted and once with each of a fixed list of netlist edits, and reports the change of the reset delay. Its edits name the devices of the layouts before the redesign of those networks, which the committed table (doc/style_study_causes.rst) describes, so on the redrawn cells it stops with an error |
 | `make style-checks` | compares the style study's figures for one TH22 order with the phase walk, the typical Liberty and a hand estimate of the cycle energy |
 | `make kit-extract` | runs `signoff extract` on the kit cells of the compositions and on sg13g2_inv_1, for the style study |
 | `make compositions` | proves each kit composition of doc/kit/compositions.v equal to its gate's next-state function with Yosys, and prints its area |
@@ -99,28 +99,28 @@ Internal energy is the supply energy of each edge, less leakage and, on a rising
 
 The Liberty cell uses a statetable over the data inputs with the internal node IQ, and Z has `state_function : "IQ"`. The statetable of a gate with a reset adds RST, low in every row of the data inputs, and one row in which RST high gives L (TH22n) or H (TH22d). A run that fails, prints no measurement, or prints one that cannot be parsed stops the characterisation with the cell, the arc and the log named.
 
-The cells at the nominal point (0.0966 ns input slew, 0.0234 pF load), rise and fall delay of each input to Z, from views/lib as written by `make views` on 2026-12-22:
+The cells at the nominal point (0.0966 ns input slew, 0.0234 pF load), rise and fall delay of each input to Z, from views/lib as written by `make views` at commit fc92b50 on 2026-12-23:
 
 | Cell | Corner | A to Z | B to Z | C to Z | Input capacitance (A, B, C) | Leakage |
 |---|---|---|---|---|---|---|
-| erhyst_th22_separate_1 | typ_1p20V_25C | 190.2 / 199.0 ps | 190.9 / 198.4 ps | | 4.74, 4.18 fF | 133 pW |
-| erhyst_th22_composite_1 | typ_1p20V_25C | 184.2 / 184.2 ps | 188.4 / 192.8 ps | | 2.95, 4.04 fF | 134 pW |
+| erhyst_th22_separate_1 | typ_1p20V_25C | 165.5 / 204.9 ps | 157.1 / 208.0 ps | | 5.62, 5.60 fF | 150 pW |
+| erhyst_th22_composite_1 | typ_1p20V_25C | 156.1 / 190.6 ps | 159.7 / 193.9 ps | | 4.19, 4.77 fF | 156 pW |
 | erhyst_th22n_separate_1 | typ_1p20V_25C | 228.1 / 201.6 ps | 236.2 / 209.6 ps | | 3.87, 5.41 fF | 157 pW |
 | erhyst_th22n_composite_1 | typ_1p20V_25C | 226.8 / 199.9 ps | 237.6 / 203.6 ps | | 3.09, 4.52 fF | 159 pW |
-| erhyst_th23_separate_1 | typ_1p20V_25C | 216.1 / 235.0 ps | 230.8 / 258.1 ps | 230.6 / 257.2 ps | 4.83, 6.40, 6.71 fF | 168 pW |
-| erhyst_th23_composite_1 | typ_1p20V_25C | 232.9 / 297.7 ps | 224.8 / 288.8 ps | 216.4 / 278.5 ps | 5.97, 4.63, 4.04 fF | 164 pW |
-| erhyst_th23w2_separate_1 | typ_1p20V_25C | 174.6 / 241.4 ps | 208.9 / 254.4 ps | 217.6 / 246.6 ps | 4.69, 3.81, 4.05 fF | 146 pW |
-| erhyst_th23w2_composite_1 | typ_1p20V_25C | 166.9 / 227.3 ps | 196.5 / 249.7 ps | 203.1 / 252.9 ps | 2.96, 2.66, 4.12 fF | 143 pW |
-| erhyst_th22_separate_1 | slow_1p08V_125C | 289.9 / 307.0 ps | 287.0 / 301.6 ps | | 4.60, 4.04 fF | 657 pW |
-| erhyst_th22_composite_1 | slow_1p08V_125C | 275.1 / 278.7 ps | 285.4 / 296.1 ps | | 2.85, 3.91 fF | 635 pW |
+| erhyst_th23_separate_1 | typ_1p20V_25C | 208.4 / 213.9 ps | 215.2 / 219.7 ps | 211.2 / 214.7 ps | 5.44, 6.47, 7.56 fF | 184 pW |
+| erhyst_th23_composite_1 | typ_1p20V_25C | 243.8 / 234.1 ps | 239.3 / 238.4 ps | 223.6 / 228.8 ps | 7.09, 7.27, 4.12 fF | 190 pW |
+| erhyst_th23w2_separate_1 | typ_1p20V_25C | 174.6 / 221.0 ps | 210.6 / 228.0 ps | 218.7 / 223.8 ps | 4.69, 5.35, 4.12 fF | 160 pW |
+| erhyst_th23w2_composite_1 | typ_1p20V_25C | 166.2 / 191.9 ps | 204.4 / 203.2 ps | 205.6 / 208.3 ps | 2.88, 4.35, 5.73 fF | 169 pW |
+| erhyst_th22_separate_1 | slow_1p08V_125C | 247.0 / 311.5 ps | 235.9 / 320.0 ps | | 5.45, 5.41 fF | 685 pW |
+| erhyst_th22_composite_1 | slow_1p08V_125C | 230.7 / 288.4 ps | 238.5 / 297.8 ps | | 4.03, 4.59 fF | 675 pW |
 | erhyst_th22n_separate_1 | slow_1p08V_125C | 354.9 / 310.9 ps | 366.4 / 320.2 ps | | 3.73, 5.27 fF | 704 pW |
 | erhyst_th22n_composite_1 | slow_1p08V_125C | 348.0 / 303.0 ps | 367.7 / 313.1 ps | | 2.98, 4.39 fF | 690 pW |
-| erhyst_th23_separate_1 | slow_1p08V_125C | 330.8 / 362.9 ps | 352.3 / 401.9 ps | 355.5 / 404.0 ps | 4.68, 6.18, 6.51 fF | 662 pW |
-| erhyst_th23_composite_1 | slow_1p08V_125C | 356.6 / 465.2 ps | 344.2 / 452.1 ps | 328.9 / 430.9 ps | 5.81, 4.45, 3.88 fF | 734 pW |
-| erhyst_th23w2_separate_1 | slow_1p08V_125C | 255.8 / 373.0 ps | 316.8 / 399.2 ps | 333.4 / 383.9 ps | 4.54, 3.67, 3.91 fF | 648 pW |
-| erhyst_th23w2_composite_1 | slow_1p08V_125C | 243.5 / 348.0 ps | 295.2 / 386.1 ps | 308.9 / 393.0 ps | 2.85, 2.56, 3.98 fF | 634 pW |
+| erhyst_th23_separate_1 | slow_1p08V_125C | 315.1 / 326.9 ps | 326.1 / 339.8 ps | 323.4 / 338.3 ps | 5.30, 6.28, 7.31 fF | 707 pW |
+| erhyst_th23_composite_1 | slow_1p08V_125C | 373.6 / 365.1 ps | 368.6 / 373.2 ps | 340.5 / 349.2 ps | 6.87, 7.01, 3.98 fF | 854 pW |
+| erhyst_th23w2_separate_1 | slow_1p08V_125C | 255.9 / 339.0 ps | 319.6 / 359.6 ps | 335.0 / 346.6 ps | 4.55, 5.14, 3.99 fF | 697 pW |
+| erhyst_th23w2_composite_1 | slow_1p08V_125C | 242.4 / 290.0 ps | 308.3 / 314.8 ps | 313.9 / 323.9 ps | 2.78, 4.19, 5.55 fF | 761 pW |
 
-Leakage is the Liberty's cell_leakage_power, the mean over the reachable states. The TH22 composite cell is the fastest of the six, and its A input carries the least load, because A drives one transistor of each network there. The TH23 composite cell falls about 40 ps slower than the separate one at tt, although both raise ZB through three PMOS in series. Its ZB runs the length of the cell on P_MID and carries 2.66 fF of wiring against 2.24 fF in the separate cell (extracted netlists). The style study (doc/style_study.rst, section Causes of the slow resets) finds the rest: the shared pull-down node m1 hangs on ZB through the Z-gated NMOS until Z falls, so the reset must charge it too, which costs 12.8 ps at tt in the worst order. TH22n rises about 40 ps later than TH22 in both styles, because its set path runs through the reset cut as a third NMOS in series, and it falls at about the same time. Its RST arc, with the slowest hold state for the Z fall (A B = 10 in the separate cell and 01 in the composite one, at both corners):
+Leakage is the Liberty's cell_leakage_power, the mean over the reachable states. The composite cells of TH22 and TH23w2 are the fastest of their gates at this point, and the separate cell of TH23 the fastest of its. TH23 composite falls 14 ps to 20 ps later than the separate cell at tt, and its A and B inputs carry the second chain B'A' of its reset stack, 7.09 fF and 7.27 fF. TH22n rises 60 ps to 80 ps later than TH22 in both styles, because its set path runs through the reset cut as a third NMOS in series and has no second fingers, and it falls within 10 ps of it. Its RST arc, with the slowest hold state for the Z fall (A B = 10 in the separate cell and 01 in the composite one, at both corners):
 
 | Cell | Corner | RST falling to Z rising | RST rising to Z falling | RST capacitance |
 |---|---|---|---|---|
@@ -135,18 +135,29 @@ The reset is slow on purpose: the reset pull-up and the RST inverter are 0.30 um
 
 ## Circuits
 
-Both styles drive an internal node ZB and invert it to Z with an output stage of sg13g2_inv_1 strength (Wn 0.74 um, Wp 1.12 um). The set and reset transistors are sg13_lv_nmos 0.64 um and sg13_lv_pmos 1.06 um wide. A transistor that conducts only while ZB already sits at the rail it connects to carries no switching current, so every hold1 and hold0 transistor and every Z-gated feedback transistor is 0.30 um wide, which is one contact high. All transistors are at L = 0.13 um. The schematics in cells/ are written as source, never generated from the layout.
+Both styles drive an internal node ZB and invert it to Z with an output stage of sg13g2_inv_1 strength (Wn 0.74 um, Wp 1.12 um). The set and reset transistors are sg13_lv_nmos 0.64 um and sg13_lv_pmos 1.06 um wide. The row has no room for wider ones, so where an edge was slower than the kit composition's, or where the set of TH22 lagged the composition's, a transistor has a second finger in a column of its own, with a transistor in one row only:
+
+| Cell | Second fingers |
+|---|---|
+| erhyst_th22_separate_1 | a second set branch B, A from ZB to VSS, its A 0.30 um wide |
+| erhyst_th22_composite_1 | A and B of the set path |
+| erhyst_th23_separate_1 | C' at the VDD end of the reset stack |
+| erhyst_th23_composite_1 | the chain B'A' at the VDD end of the reset stack, with its own middle node |
+| erhyst_th23w2_separate_1 | B' at the VDD end of the reset stack |
+| erhyst_th23w2_composite_1 | B' and the 1.06 um C' |
+
+doc/style_study.rst (section Redesign of the TH23 and TH23w2 networks) gives the figures that chose them, and what was tried and dropped. A transistor that conducts only while ZB already sits at the rail it connects to carries no switching current, so every hold1 and hold0 transistor and every Z-gated feedback transistor is 0.30 um wide, which is one contact high. All transistors are at L = 0.13 um. The schematics in cells/ are written as source, never generated from the layout.
 
 | Gate | Style | Pull-down of ZB | Pull-up of ZB | Transistors |
 |---|---|---|---|---|
-| TH22 | separate | AB in parallel with (A + B) in series with Z | A'B' in parallel with (A' + B') in series with Z' | 12 |
-| TH22 | composite | A(B + Z) + BZ, the majority of A, B and Z | (A' + B'Z')(B' + Z') | 12 |
+| TH22 | separate | AB (two branches) in parallel with (A + B) in series with Z | A'B' in parallel with (A' + B') in series with Z' | 14 |
+| TH22 | composite | A(B + Z) + BZ, the majority of A, B and Z | (A' + B'Z')(B' + Z') | 14 |
 | TH22n | separate | as TH22, cut from VSS by RSTB | as TH22, and RSTB' to VDD | 16 |
 | TH22n | composite | as TH22, cut from VSS by RSTB | as TH22, and RSTB' to VDD | 16 |
-| TH23 | separate | A(B + C) + BC in parallel with (A + B + C) in series with Z | A'B'C' in parallel with Z' in series with A'(B' + C') + B'C' | 20 |
-| TH23 | composite | (C + Z + AB)(A + B + CZ), two of A, B, C and Z | A'B'(C' + Z') + C'Z'(A' + B') | 18 |
-| TH23w2 | separate | A + BC in parallel with (A + B + C) in series with Z | A'B'C' in parallel with Z' in series with A'(B' + C') | 16 |
-| TH23w2 | composite | A + B(C + Z) + CZ | A'(B' + C'Z')(C' + Z') | 14 |
+| TH23 | separate | A(B + C) + BC in parallel with (A + B + C) in series with Z | A'B'C' in parallel with Z' in series with A'(B' + C') + B'C' | 21 |
+| TH23 | composite | (C + Z + AB)(A + B + CZ), two of A, B, C and Z | A'B'(C' + Z') + C'Z'(A' + B') | 20 |
+| TH23w2 | separate | A + BC in parallel with (A + B + C) in series with Z | A'B'C' in parallel with Z' in series with A'(B' + C') | 17 |
+| TH23w2 | composite | A + B(C + Z) + CZ | A'(B' + C'Z')(C' + Z') | 16 |
 
 The derivation of the composite networks of TH22, TH23 and TH23w2, and the reset of TH22n in both styles, are in doc/composite_networks.rst.
 
@@ -183,8 +194,10 @@ The sum, 133 pA, is 8 % above the 123 pA and 122 pA simulated. The off transisto
 | erhyst_th22_separate_1 | 0.30 um | 125.9 ps | 140.4 ps | 34.5 fJ |
 | erhyst_th22_composite_1 | as wide as set and reset | 141.9 ps | 157.2 ps | 42.4 fJ |
 | erhyst_th22_composite_1 | 0.30 um | 126.1 ps | 137.6 ps | 36.6 fJ |
+| erhyst_th22_separate_1 | 0.30 um, second set branch | 96.8 ps | 152.9 ps | 34.5 fJ |
+| erhyst_th22_composite_1 | 0.30 um, second set fingers | 99.2 ps | 138.4 ps | 38.0 fJ |
 
-The 0.30 um rows are from `make bench` on 2026-12-22. The other rows are from the same command on the extracted netlists of the layout before the change (commit 1eb41d1). Every figure improved by 11 % to 18 %. The narrow feedback transistors take 1.1 um of gate off Z and the narrow hold transistors take drain area off ZB, while the set and reset paths keep their strength. A hand estimate of the energy (switched capacitance of Z and ZB from the extracted netlist, gate and junction capacitance from the model, plus the 10 fF load, times VDD squared) gave 37.2 fJ and 44.3 fJ for the layout before the change, against 39.0 fJ and 42.4 fJ simulated.
+The rows marked 0.30 um alone are from `make bench` on 2026-12-22, on the layouts before the second set fingers. The other rows are from the same command on the extracted netlists of the layout before the change (commit 1eb41d1). The rows with second set fingers are from `make bench` at commit fc92b50 on 2026-12-23, the layouts in views/. From the narrow hold transistors alone every figure improved by 11 % to 18 %. The narrow feedback transistors take 1.1 um of gate off Z and the narrow hold transistors take drain area off ZB, while the set and reset paths keep their strength. A hand estimate of the energy (switched capacitance of Z and ZB from the extracted netlist, gate and junction capacitance from the model, plus the 10 fF load, times VDD squared) gave 37.2 fJ and 44.3 fJ for the layout before the change, against 39.0 fJ and 42.4 fJ simulated.
 
 ### Phase walk
 
@@ -200,43 +213,43 @@ Each drawn cell walks through its phase file after extraction, at typ_1p20V_25C 
 
 A threshold step of TH22n can be moved by RST: the walk asserts RST in partial NULL before the data inputs reach NULL, so every fall of its Z comes from RST, and its reset delay is RST rising to Z falling. Each run also writes steps.txt into its folder, one line a step. A garbled waveform file, a missing or garbled phase file, an unknown cell, a netlist of another cell, and a threshold step with two inputs moving each stop the command with the file and line named.
 
-Every cell meets every row at both corners (`signoff run signoff/erhyst.toml` on 2026-12-22: spec check, 40 items, 7 s alone with `--only spec` and 15 s within the whole run, where the checks share the cores): no hold step crosses VDD/2 and no threshold step misses.
+Every cell meets every row at both corners (`signoff run signoff/erhyst.toml` within `make test` at commit 1db5a9c on 2026-12-23, spec check): no hold step crosses VDD/2 and no threshold step misses. On 2026-12-22 the 40 walk items took 7 s alone with `--only spec` and 15 s within the whole run, where the checks share the cores.
 
 | Cell | Corner | Set delay | Reset delay | Largest excursion (Z over VDD) |
 |---|---|---|---|---|
-| erhyst_th22_separate_1 | typ_1p20V_25C | 127.3 ps | 143.5 ps | 0.0055 |
-| erhyst_th22_composite_1 | typ_1p20V_25C | 126.1 ps | 137.7 ps | 0.0099 |
+| erhyst_th22_separate_1 | typ_1p20V_25C | 102.4 ps | 152.9 ps | 0.0051 |
+| erhyst_th22_composite_1 | typ_1p20V_25C | 99.2 ps | 138.4 ps | 0.0195 |
 | erhyst_th22n_separate_1 | typ_1p20V_25C | 215.8 ps | 259.7 ps | 0.0126 |
 | erhyst_th22n_composite_1 | typ_1p20V_25C | 221.3 ps | 265.8 ps | 0.0119 |
-| erhyst_th23_separate_1 | typ_1p20V_25C | 164.9 ps | 202.5 ps | 0.0043 |
-| erhyst_th23_composite_1 | typ_1p20V_25C | 162.1 ps | 241.6 ps | 0.0186 |
-| erhyst_th23w2_separate_1 | typ_1p20V_25C | 152.8 ps | 199.1 ps | 0.0088 |
-| erhyst_th23w2_composite_1 | typ_1p20V_25C | 138.9 ps | 196.1 ps | 0.0121 |
-| erhyst_th22_separate_1 | slow_1p08V_125C | 202.2 ps | 226.1 ps | 0.0072 |
-| erhyst_th22_composite_1 | slow_1p08V_125C | 198.2 ps | 215.6 ps | 0.0134 |
+| erhyst_th23_separate_1 | typ_1p20V_25C | 146.7 ps | 164.8 ps | 0.0041 |
+| erhyst_th23_composite_1 | typ_1p20V_25C | 170.2 ps | 187.4 ps | 0.0191 |
+| erhyst_th23w2_separate_1 | typ_1p20V_25C | 153.4 ps | 177.8 ps | 0.0088 |
+| erhyst_th23w2_composite_1 | typ_1p20V_25C | 142.4 ps | 157.1 ps | 0.0306 |
+| erhyst_th22_separate_1 | slow_1p08V_125C | 160.0 ps | 239.7 ps | 0.0074 |
+| erhyst_th22_composite_1 | slow_1p08V_125C | 152.9 ps | 217.1 ps | 0.0250 |
 | erhyst_th22n_separate_1 | slow_1p08V_125C | 349.1 ps | 420.8 ps | 0.0164 |
 | erhyst_th22n_composite_1 | slow_1p08V_125C | 355.1 ps | 426.0 ps | 0.0158 |
-| erhyst_th23_separate_1 | slow_1p08V_125C | 263.9 ps | 320.5 ps | 0.0060 |
-| erhyst_th23_composite_1 | slow_1p08V_125C | 258.3 ps | 382.1 ps | 0.0246 |
-| erhyst_th23w2_separate_1 | slow_1p08V_125C | 243.1 ps | 314.9 ps | 0.0125 |
-| erhyst_th23w2_composite_1 | slow_1p08V_125C | 219.0 ps | 308.0 ps | 0.0151 |
+| erhyst_th23_separate_1 | slow_1p08V_125C | 233.9 ps | 260.4 ps | 0.0060 |
+| erhyst_th23_composite_1 | slow_1p08V_125C | 272.8 ps | 295.2 ps | 0.0253 |
+| erhyst_th23w2_separate_1 | slow_1p08V_125C | 243.9 ps | 280.5 ps | 0.0125 |
+| erhyst_th23w2_composite_1 | slow_1p08V_125C | 225.4 ps | 246.0 ps | 0.0396 |
 
-The largest excursion, 0.0246 of VDD (TH23 composite at the slow corner), leaves a factor of four to the limit. These delays are shorter than the Liberty's at the nominal point, because the walk drives 10 fF with 50 ps edges, against 23.4 fF and a 0.0966 ns slew there.
+The largest excursion, 0.0396 of VDD (TH23w2 composite at the slow corner), leaves a factor of 2.5 to the limit. It was 0.0151 before the redesign. The C wire of that cell now runs beside the Z feedback wire, with 0.89 fF of extracted coupling to Z, the largest from an input to Z in the library. These delays are shorter than the Liberty's at the nominal point, because the walk drives 10 fF with 50 ps edges, against 23.4 fF and a 0.0966 ns slew there.
 
 Two figures were checked by other means:
 
-- Delay. The walk's set delay of erhyst_th22_separate_1 at tt, 127.3 ps, is A rising with B high (line 11 of th22.txt). benches/th22_set_reset.spice times the same edge when its instance line is changed to `xdut b a z vdd vss`. Run directly in ngspice on build/extracted/erhyst_th22_separate_1.spice, it gives 127.30 ps for the set and 143.54 ps for the reset, against 127.31 ps and 143.54 ps from the walk.
-- Excursion. The walk's 0.0055 of VDD for the same cell at tt comes in step 3, where A falls with B high and Z held at VDD. Z dips by 6.5 mV and recovers within about 50 ps of the edge. A hand estimate from capacitive coupling: the extracted A-to-Z wiring capacitance is 0.057 fF. Z carries about 13.4 fF: the 10 fF load, 1.09 fF of extracted wiring, and about 2.3 fF of output-stage drain junctions and feedback-transistor gates. 1.2 V x 0.057 / 13.4 gives 5.1 mV (0.0043 of VDD), 78 % of the simulated dip. The estimate leaves out the coupling of the hold0 node p2, which falls to ZB when the A-gated hold0 transistor turns on and couples 0.11 fF of wiring onto Z. Leakage moves a held Z by microvolts only: about 60 pA through an output transistor of several kilohms.
+- Delay. The walk's set delay of erhyst_th22_separate_1 at tt, 102.4 ps, is A rising with B high (line 11 of th22.txt). benches/th22_set_reset.spice times the same edge when its instance line is changed to `xdut b a z vdd vss`, and then its reset is A falling with B low (line 13). Run in ngspice through the bench's deck writer on build/extracted/erhyst_th22_separate_1.spice at commit 1db5a9c, it gives 102.39 ps for the set and 147.32 ps for the reset, against 102.4 ps and 147.3 ps for those two steps of the walk (its steps.txt).
+- Excursion. The walk's 0.0051 of VDD for the same cell at tt comes in step 3, where A falls with B high and Z held at VDD, a dip of 6.1 mV. A hand estimate from capacitive coupling: the extracted A-to-Z wiring capacitance is 0.081 fF. Z carries about 13.4 fF: the 10 fF load, 1.06 fF of extracted wiring, and about 2.3 fF of output-stage drain junctions and feedback-transistor gates. 1.2 V x 0.081 / 13.4 gives 7.2 mV (0.0060 of VDD), 1.18 times the simulated dip, because the output stage pulls Z back during the 50 ps edge, which the estimate leaves out. Leakage moves a held Z by microvolts only: about 60 pA through an output transistor of several kilohms.
 
 ### Choosing a style
 
-Both styles of a gate have the same function and pins. doc/style_study.rst compares them with the kit composition of the same gate after extraction, at both corners and for every order of arrival and leaving, and tells you which style to pick for each gate. At typ_1p20V_25C with 10 fF on Z (`make styles` at commit 877f8f0), every drawn cell draws 21 % to 43 % less energy per cycle than its kit composition, leaks 43 % to 56 % of its current and takes 14 % to 32 % less area. TH22 and TH22n switch their worst edge 11 % to 26 % sooner. TH23 separate ties with its composition on the worst edge, and TH23 composite (19 %) and TH23w2 (4 % and 6 %) are slower, because they raise ZB through three PMOS in series. Pick the composite TH22 and TH23w2 and the separate TH23. The two TH22n cells are within 2 % of each other on delay.
+Both styles of a gate have the same function and pins. doc/style_study.rst compares them with the kit composition of the same gate after extraction, at both corners and for every order of arrival and leaving, and tells you which style to pick for each gate. At typ_1p20V_25C with 10 fF on Z (`make styles` at commit 398d968), every drawn cell switches its worst edge 5 % to 26 % sooner than its kit composition, draws 18 % to 43 % less energy per cycle, leaks 48 % to 56 % of its current and takes 7 % to 21 % less area. The largest input of six cells carries less capacitance than the composition's largest, or the same (TH23w2 composite). The two TH23 cells carry more, 1.17 times (separate) and 1.10 times (composite), because their second reset fingers add a 1.06 um gate to an input. Pick the composite TH22 and TH23w2 and the separate TH23. The two TH22n cells are within 2 % of each other on delay.
 
 ### Hold bench and Monte Carlo
 
 The hold bench, `python3 -m erhyst.bench.hold CELL`, is the DC form of the phase walk and the bench of the Monte Carlo rows. One DC sweep of a control voltage drives every input through the cell's phase file by piecewise-linear sources, so each operating point starts from the last and the held state carries through every partial step. The bench then measures the switching threshold of the last set step and of the last reset step in 2 mV steps, and times one set and one reset edge in a short transient. signoff runs it as one [[bench]] per cell at both corners without mismatch, where every partial step must hold, and at 200 mismatch samples at typ_1p20V_25C, where every sample must hold, keep its thresholds inside the bench's window and switch within 1 ns.
 
-`make montecarlo` reports the samples of the main run and compares the sigma of each threshold with a Pelgrom estimate. The document Monte Carlo of the drawn cells in doc/ describes the bench, the estimate and the mismatch fault, and holds the table of the last run: no sample of any drawn cell lost its state, and the threshold sigmas lie between 7.9 mV and 13.0 mV.
+`make montecarlo` reports the samples of the main run and compares the sigma of each threshold with a Pelgrom estimate. The document Monte Carlo of the drawn cells in doc/ describes the bench, the estimate and the mismatch fault, and holds the table of the last run: no sample of any drawn cell lost its state, and the threshold sigmas lie between 5.6 mV and 13.0 mV.
 
 ## Routed block
 
@@ -257,14 +270,14 @@ blocks/adder_stage/ holds a 4-bit dual-rail NCL ripple-carry adder between an in
 | reset tree | sg13g2_buf_4, sg13g2_buf_2 | 1, 4 |
 | acknowledge tree to the input register | sg13g2_buf_2 | 3 |
 
-`make block` runs the flow and `make test` runs it before `signoff run`, whose routed check takes build/block/6_final.odb and 6_final.gds. That check passes: the block uses every drawn cell as now drawn, and the merged GDS is clean in the kit's DRC and matches in LVS (1,336 devices). The flow's own results in the table below are from `make block` on 2026-12-23 at commit 368fc14, and CI's `.ci/run` on a fresh clone of commit 918d256 under `taskset -c 0,1` gave the same figures.
+`make block` runs the flow and `make test` runs it before `signoff run`, whose routed check takes build/block/6_final.odb and 6_final.gds. That check passes: the block uses every drawn cell as now drawn, and the merged GDS is clean in the kit's DRC and matches in LVS (1,436 devices). The flow's own results in the table below are from `make block` within `make test` on 2026-12-23 at commit 1db5a9c, and the times from CI's `.ci/run` on a fresh clone as the table says.
 
 | Figure | Value |
 |---|---|
 | Die and core | 150 um by 150 um, core 109.4 um by 105.8 um (11,583 um2) |
-| Instances | 120, with 1,958 um2 of cells, and 2,678 fill cells |
-| Utilisation | 17 % |
-| Wire length | 3,759 um after detailed routing, with no violation left |
+| Instances | 120, with 2,146 um2 of cells, and 2,625 fill cells |
+| Utilisation | 19 % |
+| Wire length | 3,850 um after detailed routing, with no violation left |
 | Flow time, 2 cores | 66 s wall for the flow stage of `make test`, of which the flow's own log counts 37 s in its tools |
 | Routed check time, 2 cores | 14 s alone (`signoff run signoff/erhyst.toml --only routed`), 34 s within the whole signoff run |
 
@@ -274,11 +287,11 @@ doc/adder_stage_timing.md gives the OpenSTA paths with the flow's parasitics, wr
 
 | Path | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| Input register to output register (r1_a0_f to r2_s3_t, through the carry chain of bits 0 to 2 and the sum of bit 3) | 1.033 ns | 1.663 ns |
-| Output register completion to the acknowledge of the input register (r2_s2_t to r1_b0_t) | 0.693 ns | 1.115 ns |
-| Input register completion to ko (r1_a0_t to ko) | 0.673 ns | 1.094 ns |
+| Input register to output register (r1_b0_f to r2_s3_f, through the carry chain of bits 0 to 2 and the sum of bit 3) | 0.923 ns | 1.489 ns |
+| Output register completion to the acknowledge of the input register (r2_s3_t to r1_cin_t) | 0.706 ns | 1.134 ns |
+| Input register completion to ko (r1_a1_t to ko) | 0.707 ns | 1.141 ns |
 
-The handshake closes loops, which OpenSTA breaks at arcs of its own choosing, so blocks/adder_stage/timing.tcl times each path in a copy of the netlist cut at pins that the path does not pass. The data path at typ is 0.847 times the sum of the typical Liberty's nominal delays along it (1.219 ns), because its nets are lighter than the nominal 23.4 fF. `make test` runs the same command into build/block/timing.md and fails if the two part by more than 20 %.
+The handshake closes loops, which OpenSTA breaks at arcs of its own choosing, so blocks/adder_stage/timing.tcl times each path in a copy of the netlist cut at pins that the path does not pass. The data path at typ is 0.860 times the sum of the typical Liberty's nominal delays along it (1.073 ns), because its nets are lighter than the nominal 23.4 fF. `make test` runs the same command into build/block/timing.md and fails if the two part by more than 20 %.
 
 `make blocksim` runs tests/block/run.py, a cocotb test on Icarus, on build/block/6_final.v with views/verilog/erhyst.v and the kit's sg13g2_stdcell.v. After reset it drives all 512 words of a, b and the carry in, in counting order, each followed by NULL, through four-phase handshakes on both sides, and checks every sum and carry against a + b + cin. It prints the words done as it runs. The same test runs on the source netlist, so a routed netlist that drops or swaps an instance shows as a difference, and tests/test_block.py also finds every instance of the source netlist in the routed one with its cell unchanged. Both pass all 512 words. Its planted case, tests/cases/block/carry_swap.patch, swaps the rails of the carry out of bit 1 in a copy of the source netlist, and the test fails with 512 of 512 words wrong. A netlist with instance fa2_s1 dropped fails too, since an output stays unknown.
 
