@@ -283,7 +283,7 @@ blocks/adder_stage/ holds a 4-bit dual-rail NCL ripple-carry adder between an in
 
 The specification budgets 3 minutes on 2 cores for place and route, so the flow stage uses about a third of it. The wall time exceeds the tools' time by the flow's make overhead between its 19 steps. The flow adds no port buffers, since the cell on every port is dont_touch (RSZ-0084 and RSZ-0085 are warnings only).
 
-doc/adder_stage_timing.md gives the OpenSTA paths with the flow's parasitics, written by `make timing TIMING_REPORT=doc/adder_stage_timing.md` on 2026-12-23 at commit 368fc14.
+doc/adder_stage_timing.md gives the OpenSTA paths with the flow's parasitics, written by `make timing TIMING_REPORT=doc/adder_stage_timing.md` on 2026-12-23 at commit 364147c, on the block routed at commit 1db5a9c.
 
 | Path | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
