@@ -3,7 +3,7 @@ Style study of the drawn gates
 
 Every Erhyst gate comes in the separate style and the composite style, and the kit can build the same next-state function from its own cells. This study measures all three after extraction with one bench, so that you can choose a style from measured figures. Every figure below comes from ``make styles`` at commit 398d968 on 2026-12-23 (the run named in the tables), unless the text names another run. The sections Causes of the slow resets and Redesign of the TH23 and TH23w2 networks also give figures of the layouts before that redesign, from the runs they name.
 
-At typ_1p20V_25C with 10 fF on Z, every drawn cell switches its worst edge 5 % to 26 % sooner than its kit composition, draws 18 % to 43 % less energy per NULL-DATA-NULL cycle, leaks 48 % to 56 % of its current and takes 7 % to 21 % less area. At slow_1p08V_125C the worst edge is 3 % to 25 % sooner. The redesign of the TH23 and TH23w2 networks, in its own section below, gave the reset stacks of those gates and the set of TH22 second fingers, and moved the TH23 separate set network. Its price is area and input capacitance: the largest input of both TH23 cells now carries more than the composition's (1.17 and 1.10 times).
+At typ_1p20V_25C with 10 fF on Z, every drawn cell switches its worst edge 5 % to 26 % sooner than its kit composition, draws 18 % to 43 % less energy per NULL-DATA-NULL cycle, leaks 48 % to 56 % of its current and takes 7 % to 21 % less area. At slow_1p08V_125C the worst edge is 4 % to 25 % sooner. The redesign of the TH23 and TH23w2 networks (section below) gave second fingers to the reset stacks of those gates and to the set paths of TH22, and redrew the TH23 separate set network. Its price is area and input capacitance: the largest input of both TH23 cells now carries more than the composition's (1.17 and 1.10 times).
 
 Choosing a style
 ----------------

@@ -129,9 +129,9 @@ Leakage is the Liberty's cell_leakage_power, the mean over the reachable states.
 | erhyst_th22n_separate_1 | slow_1p08V_125C | 448.1 ps | 522.5 ps | 1.55 fF |
 | erhyst_th22n_composite_1 | slow_1p08V_125C | 451.8 ps | 524.1 ps | 1.48 fF |
 
-The reset is slow on purpose: the reset pull-up and the RST inverter are 0.30 um wide, since they move only with RST, and a wider pull-up would load ZB on every data edge. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes all eight cells at both corners (436 items).
+The reset is slow on purpose: the reset pull-up and the RST inverter are 0.30 um wide, since they move only with RST, and a wider pull-up would load ZB on every data edge. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes all eight cells at both corners (466 items in the run within `make test` at commit 1db5a9c).
 
-`make benchmark` on 2026-12-22, run on 2 cores (`taskset -c 0,1`), characterised the eight drawn cells at both corners in 101.8 s (202.3 s of ngspice jobs: 4.05 s an arc job of 25 points, 0.16 s a leakage state). Extrapolated from these rates to all 40 cells of the catalog at two corners, with a one-point search run counted as a tenth of an arc job and RST as one more arc, it would take 12.0 minutes on 2 cores, against the budget of 15, which leaves 3.0 minutes. A third corner would bring it to about 18 minutes. The earlier figure, 9.1 minutes, came from the two TH22 cells alone, whose arc jobs are shorter.
+`make benchmark` at commit 82e7993 on 2026-12-23, run on 2 cores (`taskset -c 2,3`, while a CI run used two other cores), characterised the eight drawn cells at both corners in 102.3 s (203.2 s of ngspice jobs: 4.04 s an arc job of 25 points, 0.17 s a leakage state). Extrapolated from these rates to all 40 cells of the catalog at two corners, with a one-point search run counted as a tenth of an arc job and RST as one more arc, it would take 12.1 minutes on 2 cores, against the budget of 15, which leaves 2.9 minutes. A third corner would bring it to about 18 minutes. The run on 2026-12-22, before the second fingers, gave 101.8 s and 12.0 minutes. The earlier figure, 9.1 minutes, came from the two TH22 cells alone, whose arc jobs are shorter.
 
 ## Circuits
 
@@ -243,7 +243,7 @@ Two figures were checked by other means:
 
 ### Choosing a style
 
-Both styles of a gate have the same function and pins. doc/style_study.rst compares them with the kit composition of the same gate after extraction, at both corners and for every order of arrival and leaving, and tells you which style to pick for each gate. At typ_1p20V_25C with 10 fF on Z (`make styles` at commit 398d968), every drawn cell switches its worst edge 5 % to 26 % sooner than its kit composition, draws 18 % to 43 % less energy per cycle, leaks 48 % to 56 % of its current and takes 7 % to 21 % less area. The largest input of six cells carries less capacitance than the composition's largest, or the same (TH23w2 composite). The two TH23 cells carry more, 1.17 times (separate) and 1.10 times (composite), because their second reset fingers add a 1.06 um gate to an input. Pick the composite TH22 and TH23w2 and the separate TH23. The two TH22n cells are within 2 % of each other on delay.
+Both styles of a gate have the same function and pins. doc/style_study.rst compares them with the kit composition of the same gate after extraction, at both corners and for every order of arrival and leaving, and tells you which style to pick for each gate. At typ_1p20V_25C with 10 fF on Z (`make styles` at commit 398d968), every drawn cell switches its worst edge 5 % to 26 % sooner than its kit composition, draws 18 % to 43 % less energy per cycle, leaks 48 % to 56 % of its current and takes 7 % to 21 % less area. The largest input of every other cell carries less capacitance than the composition's largest, TH23w2 composite's by a hair (0.99 times). The two TH23 cells carry more, 1.17 times (separate) and 1.10 times (composite), because their second reset fingers add a 1.06 um gate to an input. Pick the composite TH22 and TH23w2 and the separate TH23. The two TH22n cells are within 2 % of each other on delay.
 
 ### Hold bench and Monte Carlo
 
@@ -278,10 +278,10 @@ blocks/adder_stage/ holds a 4-bit dual-rail NCL ripple-carry adder between an in
 | Instances | 120, with 2,146 um2 of cells, and 2,625 fill cells |
 | Utilisation | 19 % |
 | Wire length | 3,850 um after detailed routing, with no violation left |
-| Flow time, 2 cores | 66 s wall for the flow stage of `make test`, of which the flow's own log counts 37 s in its tools |
-| Routed check time, 2 cores | 14 s alone (`signoff run signoff/erhyst.toml --only routed`), 34 s within the whole signoff run |
+| Flow time, 2 cores | 81 s wall for the flow stage of `.ci/run` on a fresh clone of commit 82e7993 under `taskset -c 0,1`, of which the flow's own log counts 47 s in its tools |
+| Routed check time, 2 cores | 14 s alone on 2026-12-23 before the redesign (`signoff run signoff/erhyst.toml --only routed`), 44 s within the whole signoff run of the same `.ci/run` |
 
-The specification budgets 3 minutes on 2 cores for place and route, so the flow stage uses about a third of it. The wall time exceeds the tools' time by the flow's make overhead between its 19 steps. The flow adds no port buffers, since the cell on every port is dont_touch (RSZ-0084 and RSZ-0085 are warnings only).
+The specification budgets 3 minutes on 2 cores for place and route, so the flow stage uses less than half of it. The wall time exceeds the tools' time by the flow's make overhead between its 19 steps. The flow adds no port buffers, since the cell on every port is dont_touch (RSZ-0084 and RSZ-0085 are warnings only).
 
 doc/adder_stage_timing.md gives the OpenSTA paths with the flow's parasitics, written by `make timing TIMING_REPORT=doc/adder_stage_timing.md` on 2026-12-23 at commit 364147c, on the block routed at commit 1db5a9c.
 
@@ -316,6 +316,8 @@ erhyst/layout/ holds the drawing primitives and the column placer. A PCell sourc
 
 Each diffusion row has an outer contact level next to its rail and an inner one next to the gate band, so a net can pass over another net's contact in the same row. Three gate-contact tracks run in the band between the rows. Gate edges stay 0.30 um from pSD, which is why the network transistors are narrower than the output stage. All routing is in Metal1.
 
+A column may hold a transistor in one row only (`Gate(rows="n")` or `rows="p"`), as the second fingers do. Its poly crosses field oxide in the other row, whose diffusion stops 0.07 um short of it on either side (Gat.d).
+
 A hold transistor is drawn on a 0.30 um strip of Activ next to its rail, so its contacts sit at the outer level and the inner level above it stays free for Metal1. Where it shares a diffusion with a wide transistor, or where its gap needs a contact at the inner level, the Activ jogs to full height there. The full-height Activ keeps 0.07 um from the narrow gate's poly (Gat.d), and a contact above the strip moves 0.03 um further from that gate (`Gap(ntall=True)` or `ptall`), because the jog must also enclose it by 0.07 um.
 
 Every signal pin offers a router a Via1 landing: Metal1 pin shape that holds a 0.19 um Via1 with 0.01 um of enclosure on two sides and 0.05 um on the other two, centred on a Metal2 track (x = k * 0.48 um from the cell origin). The band leaves only 0.06 um of slack for its three wires, so each landing widens a wire into a neighbouring track or row level that is free at that x, or widens the Z strap over the NMOS row. `python3 -m erhyst.check.landing views/lef/erhyst.lef` finds the landing of every pin in the LEF and fails on a pin without one, and tests/test_landing.py runs it on the committed LEF and on its planted case, tests/cases/lef/landing_missing.lef (the old 0.16 um tall B pin of erhyst_th22_separate_1).
@@ -343,7 +345,7 @@ signoff's faults check applies each patch of tests/faults/ to a copy of the proj
 | th23w2_weights_swapped_both | swaps A and B in the schematic and the PCell alike, so lvs passes and both compute B + AC | logic of erhyst_th23w2_separate_1 |
 | mismatch_removed | makes the hold bench turn off the mismatch model of every device (`mm_ok=0`), so every Monte Carlo sample is the same | the spread check of `make mismatch-spread` |
 
-The faults check of `.ci/run` on a fresh clone of commit 3bba856 on 2026-12-23 caught all four.
+The faults check of `.ci/run` on a fresh clone of commit 82e7993 on 2026-12-23 caught all four.
 
 ## Open items
 
