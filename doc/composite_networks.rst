@@ -8,7 +8,7 @@ A device that conducts only while ZB already sits at the rail it connects to nev
 Second fingers
 --------------
 
-The row leaves no room for a set or reset transistor wider than 0.64 um (NMOS) or 1.06 um (PMOS), so where an edge was too slow the transistor gets a second finger of the same width in a column of its own. Such a column holds a transistor in one row only, and the other row's diffusion stops 0.07 um short of its poly. The fingers were chosen from netlist what-ifs on the extracted cells, each transistor duplicated in parallel, at typ_1p20V_25C with 10 fF on Z (section Causes of the slow resets of the style study):
+The row leaves no room for a set or reset transistor wider than 0.64 um (NMOS) or 1.06 um (PMOS), so where an edge was too slow the transistor gets a second finger of the same width in a column of its own. Such a column holds a transistor in one row only, and the other row's diffusion stops 0.07 um short of its poly. The fingers were chosen from netlist what-ifs: the extracted netlists of the layouts before the redesign (commit 877f8f0), with each chosen transistor's line repeated, ran through the style study's bench (``python3 -m erhyst.study.styles --extracted``) at typ_1p20V_25C with 10 fF on Z. The edited netlists were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The row leaves no room for a set or reset transistor wider than 0.64 um (NMOS) o
      - 141.7 ps, 151.7 ps
      - B' alone (reset 180.2 ps)
 
-The separate cells got fingers in the same way, which README.md (section Circuits) lists. In the tables below a second finger shares both nodes of the first where the diffusion order allows it, and otherwise forms a parallel chain with a middle node of its own.
+The separate cells got fingers in the same way, which the README lists in its section Circuits. In the tables below a second finger shares both nodes of the first where the diffusion order allows it, and otherwise forms a parallel chain with a middle node of its own.
 
 TH22
 ----

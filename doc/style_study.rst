@@ -189,15 +189,15 @@ The causes above point at two levers: the strength of the reset stack, and the l
      - second fingers of B' and of the wide C', and ZB along BAND1 with the C wire between it and the Z feedback
      - 4.80 um, 6.24 um
 
-What was tried and dropped, with the study's bench at typ and 10 fF. The first two layouts are commits 7aef474 and b0b1765, the what-ifs ran on the extracted netlists of the layouts before the redesign, and the other figures come from drafts that were not committed.
+What was tried and dropped, with the study's bench at typ and 10 fF. The first two layouts are commits 7aef474 and b0b1765. The what-ifs ran the bench on the extracted netlists of the layouts before the redesign with the chosen transistor lines repeated, and those edited netlists were not kept. The other figures come from drafts that were not committed.
 
-- TH23 separate with a second C'B' chain (two columns, 8.16 um): worst edge 180.7 ps, its set slowed by the p3 wiring, and C at 8.86 fF. One C' finger without the set reorder gave 183.9 ps and C at 8.15 fF. The reorder gave the figures below.
+- TH23 separate with a second C'B' chain (two columns, 8.16 um): worst edge 180.7 ps, the set, 16 ps slower than before with 0.7 fF of wiring on p3, and C at 8.86 fF. One C' finger without the set reorder gave 183.9 ps and C at 8.15 fF. The reorder gave the figures below.
 - TH23 composite with B' alone: the what-if reset was 209.8 ps, slower than the composition. All three stack transistors doubled: set 189.2 ps.
-- TH23w2 composite with ZB along BAND2 between C and Z: set 165.0 ps and reset 179.0 ps, from 0.8 fF more coupling of ZB to C and 0.5 fF more to Z.
+- TH23w2 composite with ZB along BAND2 between C and Z: set 165.0 ps and reset 179.0 ps, with 0.8 fF more coupling of ZB to C and 0.5 fF more to Z.
 - TH22 separate with both second fingers 0.64 um: set 95.3 ps, but A at 6.15 fF, above the composition's 6.03 fF. Running ZB's PMOS side along P_IN beside the B wire had put B at 6.28 fF.
 - TH22 composite with ZB in the band as before: set 104.6 ps and reset 152.9 ps.
 
-Every drawn cell now switches its worst edge sooner than its composition at both corners, with the smallest margins in TH23w2 separate (9.9 ps at typ) and TH23 composite (10.6 ps at slow). The table gives both runs side by side. The ratio column is the worst edge after the redesign over the composition's.
+Every drawn cell now switches its worst edge sooner than its composition at both corners, with the smallest margins in TH23w2 separate (9.9 ps at typ and 10.2 ps at slow) and TH23 composite (10.6 ps at slow). The table gives both runs side by side. The ratio column is the worst edge after the redesign over the composition's.
 
 .. include:: style_study_redesign.rst
 

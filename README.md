@@ -146,7 +146,7 @@ Both styles drive an internal node ZB and invert it to Z with an output stage of
 | erhyst_th23w2_separate_1 | B' at the VDD end of the reset stack |
 | erhyst_th23w2_composite_1 | B' and the 1.06 um C' |
 
-doc/style_study.rst (section Redesign of the TH23 and TH23w2 networks) gives the figures that chose them, and what was tried and dropped. A transistor that conducts only while ZB already sits at the rail it connects to carries no switching current, so every hold1 and hold0 transistor and every Z-gated feedback transistor is 0.30 um wide, which is one contact high. All transistors are at L = 0.13 um. The schematics in cells/ are written as source, never generated from the layout.
+The style study (Style study of the drawn gates, section Redesign of the TH23 and TH23w2 networks) gives the figures that chose them, and what was tried and dropped. A transistor that conducts only while ZB already sits at the rail it connects to carries no switching current, so every hold1 and hold0 transistor and every Z-gated feedback transistor is 0.30 um wide, which is one contact high. All transistors are at L = 0.13 um. The schematics in cells/ are written as source, never generated from the layout.
 
 | Gate | Style | Pull-down of ZB | Pull-up of ZB | Transistors |
 |---|---|---|---|---|
