@@ -147,4 +147,4 @@ Each sample is one run of about 0.2 s of model loading, a sweep and a transient,
 
 The fit is 0.189 s plus 0.0088 s per unit of work. One sample of all 20 cells takes 8.2 s on 2 cores, so 200 samples take 27.4 minutes against the 27 minutes that the plan's budget table gives these rows, and the plan's total becomes 58.4 of 60 minutes. The eight drawn cells take 8.8 minutes. The timing of single runs on this machine scatters by about 10 %, which is as large as the margin. The budget's next lever is the sweep's 30 mV steps across mid-rail, which hold about half of the points of a 4-input gate.
 
-The table above comes from the main signoff run of ``make test`` at commit 1db5a9c on 2026-12-23, and the main signoff run of ``.ci/run`` on a fresh clone of commit 82e7993 with an empty HOME on 2 cores (``taskset -c 0,1``) gave the same table. Its spec check, with the phase walk and these 1,600 samples, took 616 s, and the whole of ``.ci/run`` 876 s. Before the second fingers of the redesign, on commit 3bba856, they took 546 s and 773 s, so the fit above, which was made on those cells, reads about 13 % low for the redrawn ones.
+The table above comes from the main signoff run of ``make test`` at commit 1db5a9c on 2026-12-23, and the main signoff run of ``.ci/run`` on a fresh clone of commit 1a1a10c with an empty HOME on 2 cores (``taskset -c 0,1``) gave the same table. Its spec check, with the phase walk and these 1,600 samples, took 567 s, and the whole of ``.ci/run`` 789 s. Before the second fingers of the redesign, on commit 3bba856, they took 546 s and 773 s, so the fit above, which was made on those cells, reads about 4 % low for the redrawn ones.

@@ -278,10 +278,10 @@ blocks/adder_stage/ holds a 4-bit dual-rail NCL ripple-carry adder between an in
 | Instances | 120, with 2,146 um2 of cells, and 2,625 fill cells |
 | Utilisation | 19 % |
 | Wire length | 3,850 um after detailed routing, with no violation left |
-| Flow time, 2 cores | 81 s wall for the flow stage of `.ci/run` on a fresh clone of commit 82e7993 under `taskset -c 0,1`, of which the flow's own log counts 47 s in its tools |
-| Routed check time, 2 cores | 14 s alone on 2026-12-23 before the redesign (`signoff run signoff/erhyst.toml --only routed`), 44 s within the whole signoff run of the same `.ci/run` |
+| Flow time, 2 cores | 66 s wall for the flow stage of `.ci/run` on a fresh clone of commit 1a1a10c under `taskset -c 0,1`, of which the flow's own log counts 39 s in its tools |
+| Routed check time, 2 cores | 14 s alone on 2026-12-23 before the redesign (`signoff run signoff/erhyst.toml --only routed`), 37 s within the whole signoff run of that `.ci/run` |
 
-The specification budgets 3 minutes on 2 cores for place and route, so the flow stage uses less than half of it. The wall time exceeds the tools' time by the flow's make overhead between its 19 steps. The flow adds no port buffers, since the cell on every port is dont_touch (RSZ-0084 and RSZ-0085 are warnings only).
+The specification budgets 3 minutes on 2 cores for place and route, so the flow stage uses about a third of it. The wall time exceeds the tools' time by the flow's make overhead between its 19 steps. The flow adds no port buffers, since the cell on every port is dont_touch (RSZ-0084 and RSZ-0085 are warnings only).
 
 doc/adder_stage_timing.md gives the OpenSTA paths with the flow's parasitics, written by `make timing TIMING_REPORT=doc/adder_stage_timing.md` on 2026-12-23 at commit 364147c, on the block routed at commit 1db5a9c.
 
@@ -345,7 +345,7 @@ signoff's faults check applies each patch of tests/faults/ to a copy of the proj
 | th23w2_weights_swapped_both | swaps A and B in the schematic and the PCell alike, so lvs passes and both compute B + AC | logic of erhyst_th23w2_separate_1 |
 | mismatch_removed | makes the hold bench turn off the mismatch model of every device (`mm_ok=0`), so every Monte Carlo sample is the same | the spread check of `make mismatch-spread` |
 
-The faults check of `.ci/run` on a fresh clone of commit 82e7993 on 2026-12-23 caught all four.
+The faults check of `.ci/run` on a fresh clone of commit 1a1a10c on 2026-12-23 caught all four.
 
 ## Open items
 
