@@ -8,6 +8,7 @@ import pytest
 
 from erhyst.layout import rows
 from erhyst.layout.placer import Gap, Gate, Placement
+from erhyst.layout.primitives import CellCanvas
 from erhyst.pcells import build
 
 
@@ -146,3 +147,23 @@ def test_placer_refuses_bad_rows():
         Placement([Gap(), Gate("ZB", output=True, rows="p"), Gap()])
     with pytest.raises(ValueError):
         Placement([Gap(), Gate("A", rows="p", narrow="n"), Gap()])
+
+
+def test_output_stage_contacts_and_straps():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("stage")
+    canvas = CellCanvas(layout, cell, 1920)
+    canvas.output_source(480)
+    canvas.output_drain(1440)
+    contacts = sorted((shape.bbox().center().x, shape.bbox().center().y) for shape in db.Region(cell.shapes(canvas.layers["Cont"])).each())
+    assert contacts == sorted([(480, y) for y in (rows.N_OUT, rows.N_IN, rows.P_IN, rows.P_MID, rows.P_OUT)]
+                              + [(1440, y) for y in (rows.N_OUT, rows.N_IN, rows.P_IN, rows.P_MID, rows.P_OUT)])
+    metal = db.Region(cell.shapes(canvas.layers["Metal1"])).merged()
+
+    # the source straps reach both rails, the drain strap neither
+    height = canvas.template["height"]
+    strap_ends = [box.bbox() for box in metal.interacting(db.Region(db.Box(470, rows.N_OUT, 490, rows.P_OUT))).each()]
+    assert min(box.bottom for box in strap_ends) <= 0 and max(box.top for box in strap_ends) >= height
+    drain = metal.interacting(db.Region(db.Box(1430, rows.N_OUT, 1450, rows.N_OUT + 1)))
+    assert drain.bbox().bottom == rows.N_OUT - 80 and drain.bbox().top == rows.P_OUT + 80

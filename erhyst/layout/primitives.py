@@ -92,6 +92,29 @@ class CellCanvas:
         half = CONT // 2 + POLY_ENCL
         self.box("GatPoly", x - half, y - half, x + half, y + half)
 
+    def gate_contact(self, x, y):
+        """Gate contact at (x, y) on its GatPoly head."""
+        self.gate_pad(x, y)
+        self.cont(x, y)
+
+    # Output stage
+
+    def output_source(self, x):
+        """Output inverter sources at x: contacts at both NMOS and all three PMOS levels, strapped
+        to their rails."""
+        for level in (rows.N_OUT, rows.N_IN):
+            self.cont(x, level)
+        self.rail_strap(x, "n", rows.N_IN)
+        for level in (rows.P_IN, rows.P_MID, rows.P_OUT):
+            self.cont(x, level)
+        self.rail_strap(x, "p", rows.P_IN)
+
+    def output_drain(self, x):
+        """Z: output inverter drains at x, contacted at every level and strapped from N_OUT to P_OUT."""
+        for level in (rows.N_OUT, rows.N_IN, rows.P_IN, rows.P_MID, rows.P_OUT):
+            self.cont(x, level)
+        self.strap(x, rows.N_OUT, rows.P_OUT)
+
     # Metal1
 
     def hwire(self, y, x1, x2, ext1=CONT_ENDCAP, ext2=CONT_ENDCAP, width=WIRE):

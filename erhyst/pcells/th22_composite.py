@@ -26,18 +26,10 @@ def draw(layout, cell, drive=1):
     g, d, dl, dr = place.g, place.d, place.dl, place.dr
 
     # Z: inverter drains
-    for level in (N_OUT, N_IN, P_IN, P_MID, P_OUT):
-        canvas.cont(d[0], level)
-    canvas.strap(d[0], N_OUT, P_OUT)
+    canvas.output_drain(d[0])
 
     # rails: inverter sources, then the B+Z and B'+Z' sources
-    canvas.cont(dl[1], N_OUT)
-    canvas.cont(dl[1], N_IN)
-    canvas.rail_strap(dl[1], "n", N_IN)
-    canvas.cont(dl[1], P_IN)
-    canvas.cont(dl[1], P_MID)
-    canvas.cont(dl[1], P_OUT)
-    canvas.rail_strap(dl[1], "p", P_IN)
+    canvas.output_source(dl[1])
     for index in (2, 4):
         canvas.cont(d[index], N_OUT)
         canvas.rail_strap(d[index], "n", N_OUT)
@@ -73,8 +65,7 @@ def draw(layout, cell, drive=1):
     # gate contacts
     bands = (BAND2, BAND1, BAND2, BAND2, BAND1, BAND2, BAND2, BAND2)
     for index, level in enumerate(bands):
-        canvas.gate_pad(g[index], level)
-        canvas.cont(g[index], level)
+        canvas.gate_contact(g[index], level)
 
     # Run ZB to the inverter gate along P_IN rather than through the band. Beside the Z feedback
     # there, its coupling would slow the reset by some 13 ps at typical.

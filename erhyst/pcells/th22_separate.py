@@ -2,7 +2,7 @@
 
 from erhyst.layout.placer import Gap, Gate, Placement
 from erhyst.layout.primitives import POLY_L, CellCanvas
-from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
+from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_MID, P_OUT
 from erhyst.pcells.cell import RowCell
 
 # set and reset B, set and reset A, hold A, hold B, second set branch B and A (NMOS only),
@@ -59,23 +59,14 @@ def draw(layout, cell, drive=1):
     canvas.hwire(P_OUT, d[3], d[6])
 
     # inverter sources
-    canvas.cont(dr[7], N_OUT)
-    canvas.cont(dr[7], N_IN)
-    canvas.rail_strap(dr[7], "n", N_IN)
-    canvas.cont(dr[7], P_IN)
-    canvas.cont(dr[7], P_MID)
-    canvas.cont(dr[7], P_OUT)
-    canvas.rail_strap(dr[7], "p", P_IN)
+    canvas.output_source(dr[7])
 
     # Z: inverter drains
-    for level in (N_OUT, N_IN, P_IN, P_MID, P_OUT):
-        canvas.cont(d[8], level)
-    canvas.strap(d[8], N_OUT, P_OUT)
+    canvas.output_drain(d[8])
 
     # gate contacts
     for index, level in ((0, BAND3), (2, BAND2), (3, BAND3), (4, BAND3), (5, BAND2), (6, BAND3), (7, BAND2)):
-        canvas.gate_pad(g[index], level)
-        canvas.cont(g[index], level)
+        canvas.gate_contact(g[index], level)
 
     # Join the set A gate to the hold A gate in poly, which keeps the A wire short.
     half = POLY_L // 2

@@ -33,18 +33,10 @@ def draw(layout, cell, drive=1):
     pitch = canvas.template["pin_pitch"]
 
     # Z: inverter drains
-    for level in (N_OUT, N_IN, P_IN, P_MID, P_OUT):
-        canvas.cont(d[0], level)
-    canvas.strap(d[0], N_OUT, P_OUT)
+    canvas.output_drain(d[0])
 
     # rails: inverter sources, the B'/Z' sources, the reset devices' sources
-    canvas.cont(dl[1], N_OUT)
-    canvas.cont(dl[1], N_IN)
-    canvas.rail_strap(dl[1], "n", N_IN)
-    canvas.cont(dl[1], P_IN)
-    canvas.cont(dl[1], P_MID)
-    canvas.cont(dl[1], P_OUT)
-    canvas.rail_strap(dl[1], "p", P_IN)
+    canvas.output_source(dl[1])
     canvas.cont(d[3], P_OUT)
     canvas.rail_strap(d[3], "p", P_OUT)
     canvas.cont(d[7], N_OUT)
@@ -92,8 +84,7 @@ def draw(layout, cell, drive=1):
         (g[4], BAND3), (g[5], BAND1), (g[6], BAND1), (g[7] + RST_OFFSET, BAND3),
     )
     for x, level in contacts:
-        canvas.gate_pad(x, level)
-        canvas.cont(x, level)
+        canvas.gate_contact(x, level)
     a, b = contacts[1][0], contacts[2][0]
     rst = contacts[7][0]
 

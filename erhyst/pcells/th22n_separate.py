@@ -45,13 +45,7 @@ def draw(layout, cell, drive=1):
     canvas.rail_strap(d[1], "p", P_OUT)
     canvas.cont(d[4], P_OUT)
     canvas.rail_strap(d[4], "p", P_OUT)
-    canvas.cont(dr[7], N_OUT)
-    canvas.cont(dr[7], N_IN)
-    canvas.rail_strap(dr[7], "n", N_IN)
-    canvas.cont(dr[7], P_IN)
-    canvas.cont(dr[7], P_MID)
-    canvas.cont(dr[7], P_OUT)
-    canvas.rail_strap(dr[7], "p", P_IN)
+    canvas.output_source(dr[7])
 
     # f: reset cut drain to the set A and hold Z sources, under ZB
     canvas.cont(dl[2], N_OUT)
@@ -87,16 +81,12 @@ def draw(layout, cell, drive=1):
     canvas.contact_pad(inverter_pad, BAND2)
 
     # Z: inverter drains
-    for level in (N_OUT, N_IN, P_IN, P_MID, P_OUT):
-        canvas.cont(d[8], level)
-    canvas.strap(d[8], N_OUT, P_OUT)
+    canvas.output_drain(d[8])
 
     # gate contacts
     for index, level in ((0, BAND2), (1, BAND2), (2, BAND1), (3, BAND2), (4, BAND3), (5, BAND2), (6, BAND1)):
-        canvas.gate_pad(g[index], level)
-        canvas.cont(g[index], level)
-    canvas.gate_pad(inverter_pad, BAND2)
-    canvas.cont(inverter_pad, BAND2)
+        canvas.gate_contact(g[index], level)
+    canvas.gate_contact(inverter_pad, BAND2)
 
     # Stretch the RST pad to M1.b from the RSTB column, for the Metal1 minimum area (M1.d).
     rst = (pitch - 180, BAND2 - CONT // 2, g[1] - 260, BAND2 + CONT // 2)

@@ -79,16 +79,13 @@ def draw(layout, cell, drive=1):
     canvas.rail_strap(dr[10], "p", P_OUT)
 
     # Z: inverter drains
-    for level in (N_OUT, N_IN, P_IN, P_MID, P_OUT):
-        canvas.cont(d[11], level)
-    canvas.strap(d[11], N_OUT, P_OUT)
+    canvas.output_drain(d[11])
 
     # gate contacts: A on BAND2, B on BAND1, C and Z on BAND3, ZB on BAND2; the PMOS-only B
     # takes its contact on field poly at N_IN
     levels = (BAND2, BAND1, BAND3, BAND3, BAND1, BAND2, BAND3, BAND3, BAND2, N_IN, BAND2)
     for x, level in zip(g, levels):
-        canvas.gate_pad(x, level)
-        canvas.cont(x, level)
+        canvas.gate_contact(x, level)
 
     # A along BAND2, ending in a vertical stub to keep clear of the ZB crossing
     canvas.vwire(g[0], BAND2, BAND2)

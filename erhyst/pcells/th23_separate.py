@@ -83,24 +83,15 @@ def draw(layout, cell, drive=1):
     canvas.rail_strap(d[5], "p", P_OUT)
     canvas.cont(dl[7], P_OUT)
     canvas.rail_strap(dl[7], "p", P_OUT)
-    canvas.cont(dr[10], N_OUT)
-    canvas.cont(dr[10], N_IN)
-    canvas.rail_strap(dr[10], "n", N_IN)
-    canvas.cont(dr[10], P_IN)
-    canvas.cont(dr[10], P_MID)
-    canvas.cont(dr[10], P_OUT)
-    canvas.rail_strap(dr[10], "p", P_IN)
+    canvas.output_source(dr[10])
 
     # Z: inverter drains
-    for level in (N_OUT, N_IN, P_IN, P_MID, P_OUT):
-        canvas.cont(d[11], level)
-    canvas.strap(d[11], N_OUT, P_OUT)
+    canvas.output_drain(d[11])
 
     # gate contacts: C on BAND1, A on BAND2, B on BAND3
     levels = (BAND1, BAND3, BAND2, BAND3, BAND1, BAND1, BAND1, BAND3, BAND2, BAND1, BAND2)
     for x, level in zip(g, levels):
-        canvas.gate_pad(x, level)
-        canvas.cont(x, level)
+        canvas.gate_contact(x, level)
 
     # inputs, Z feedback and ZB to the inverter gate
     canvas.hwire(BAND1, g[0], g[6])

@@ -77,8 +77,7 @@ def draw(layout, cell, drive=1):
 
     # gate contacts in the band
     for index, level in ((0, BAND3), (1, BAND2), (2, BAND3), (3, BAND2), (4, BAND3), (7, BAND2), (8, BAND2)):
-        canvas.gate_pad(g[index], level)
-        canvas.cont(g[index], level)
+        canvas.gate_contact(g[index], level)
     canvas.contact_pad(g[8], BAND2)
 
     # Join both B gates in poly under the free end of BAND1, and contact the second one below

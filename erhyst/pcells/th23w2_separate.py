@@ -34,13 +34,7 @@ def draw(layout, cell, drive=1):
     canvas.rail_strap(d[1], "p", P_OUT)
     canvas.cont(d[3], P_OUT)
     canvas.rail_strap(d[3], "p", P_OUT)
-    canvas.cont(dr[8], N_OUT)
-    canvas.cont(dr[8], N_IN)
-    canvas.rail_strap(dr[8], "n", N_IN)
-    canvas.cont(dr[8], P_IN)
-    canvas.cont(dr[8], P_MID)
-    canvas.cont(dr[8], P_OUT)
-    canvas.rail_strap(dr[8], "p", P_IN)
+    canvas.output_source(dr[8])
 
     # ZB: NMOS drains along N_IN, up through the band to the PMOS drain
     canvas.cont(d[3], N_IN)
@@ -71,15 +65,12 @@ def draw(layout, cell, drive=1):
     canvas.hwire(P_MID, d[2], dl[8], ext1=0, ext2=0)
 
     # Z: inverter drains
-    for level in (N_OUT, N_IN, P_IN, P_MID, P_OUT):
-        canvas.cont(d[9], level)
-    canvas.strap(d[9], N_OUT, P_OUT)
+    canvas.output_drain(d[9])
 
     # gate contacts
     for index, level in ((0, BAND1), (1, BAND3), (2, BAND1), (3, BAND1), (4, BAND3), (5, BAND3), (6, BAND1),
                          (7, BAND3), (8, BAND2)):
-        canvas.gate_pad(g[index], level)
-        canvas.cont(g[index], level)
+        canvas.gate_contact(g[index], level)
 
     # ZB to the inverter gate, B, C, A and Z feedback
     canvas.hwire(BAND2, d[5], g[8], ext1=0)
