@@ -6,7 +6,7 @@ import pathlib
 import sys
 
 from erhyst.study import styles
-from erhyst.study.styles import KIT_WIRED, STYLES, StudyError
+from erhyst.study.styles import KIT_WIRED, STYLES, StudyError, list_table, pins_text
 
 LOAD = "cap"
 KINDS = (*STYLES, KIT_WIRED)
@@ -59,10 +59,6 @@ def entry(data, where, corner_name, gate_name, kind):
     return found
 
 
-def pins_text(capacitance):
-    return ", ".join(f"{pin} {value:.2f}" for pin, value in capacitance.items())
-
-
 def compare_text(before, after, before_where="before", after_where="after"):
     """Tables of every circuit of the earlier run, each figure before and after, at 10 fF on Z."""
     for data, where in ((before, before_where), (after, after_where)):
@@ -73,22 +69,20 @@ def compare_text(before, after, before_where="before", after_where="after"):
     header = ["Gate", "Circuit", "Worst set (ps)", "Worst reset (ps)", "Worst edge (ps)",
               "Worst edge over the kit's, after", "Energy (fJ)", "Input capacitance (fF)", "Area (um2)"]
     for corner_name, gates in before["corners"].items():
-        lines += [f"**{corner_name}, 10 fF on Z, before / after**", "", ".. list-table::", "   :header-rows: 1", ""]
-        lines += [f"   {'*' if index == 0 else ' '} - {name}" for index, name in enumerate(header)]
+        rows = []
         for gate_name, kinds in gates.items():
             kit = entry(after, after_where, corner_name, gate_name, KIT_WIRED)
             for kind in kinds:
                 old = entry(before, before_where, corner_name, gate_name, kind)
                 new = entry(after, after_where, corner_name, gate_name, kind)
                 circuit = "kit, with wiring" if kind == KIT_WIRED else kind
-                row = [gate_name, circuit,
-                       *(f"{old[name]:.1f} / {new[name]:.1f}" for name in ("set_ps", "reset_ps", "edge_ps")),
-                       f"{new['edge_ps'] / kit['edge_ps']:.2f}",
-                       f"{old['energy_fj']:.1f} / {new['energy_fj']:.1f}",
-                       f"{pins_text(old['capacitance_ff'])} / {pins_text(new['capacitance_ff'])}",
-                       f"{old['area_um2']:.2f} / {new['area_um2']:.2f}"]
-                lines += [f"   {'*' if index == 0 else ' '} - {value}" for index, value in enumerate(row)]
-        lines.append("")
+                rows.append([gate_name, circuit,
+                             *(f"{old[name]:.1f} / {new[name]:.1f}" for name in ("set_ps", "reset_ps", "edge_ps")),
+                             f"{new['edge_ps'] / kit['edge_ps']:.2f}",
+                             f"{old['energy_fj']:.1f} / {new['energy_fj']:.1f}",
+                             f"{pins_text(old['capacitance_ff'])} / {pins_text(new['capacitance_ff'])}",
+                             f"{old['area_um2']:.2f} / {new['area_um2']:.2f}"])
+        lines += list_table(f"{corner_name}, 10 fF on Z, before / after", header, rows)
     return "\n".join(lines)
 
 

@@ -409,6 +409,18 @@ def circuit_name(kind, layout):
     return {KIT: "kit, no wiring", KIT_WIRED: f"kit, {layout['wiring_ff']:.2f} fF wiring"}.get(kind, kind)
 
 
+def list_table(title, header, rows):
+    """A reStructuredText list-table under a bold title, with a header row."""
+    lines = [f"**{title}**", "", ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines += [f"   {'*' if index == 0 else ' '} - {value}" for index, value in enumerate(row)]
+    return lines + [""]
+
+
+def pins_text(capacitance):
+    return ", ".join(f"{pin} {value:.2f}" for pin, value in capacitance.items())
+
+
 def table_text(results, layouts, areas, run_name):
     """The study's tables in reStructuredText, one per corner and load. Each figure carries its ratio
     to the kit composition with its wiring estimate; the input capacitance gives that of its largest pin."""
@@ -418,8 +430,7 @@ def table_text(results, layouts, areas, run_name):
               "Input capacitance (fF)", "Leakage (pW)", "Area (um2)"]
     for corner_name in results:
         for load in LOADS:
-            lines += [f"**{corner_name}, {LOAD_NAMES[load]} on Z**", "", ".. list-table::", "   :header-rows: 1", ""]
-            lines += [f"   {'*' if index == 0 else ' '} - {name}" for index, name in enumerate(header)]
+            rows = []
             for gate_name, kinds in results[corner_name].items():
                 layout = layouts[gate_name]
                 reference = kinds[KIT_WIRED]
@@ -428,17 +439,15 @@ def table_text(results, layouts, areas, run_name):
                     figures, loaded = kinds[kind], kinds[kind][load]
                     area = layout["area_um2"] if kind in (KIT, KIT_WIRED) else areas[kind_cell(gate_name, kind)]
                     pins = loaded["capacitance_ff"]
-                    row = [gate_name, circuit_name(kind, layout),
-                           with_ratio(loaded["set_ps"], reference[load]["set_ps"], 1),
-                           with_ratio(loaded["reset_ps"], reference[load]["reset_ps"], 1),
-                           with_ratio(loaded["edge_ps"], reference[load]["edge_ps"], 1),
-                           with_ratio(loaded["energy_fj"], reference[load]["energy_fj"], 1),
-                           ", ".join(f"{pin} {value:.2f}" for pin, value in pins.items())
-                           + f" ({max(pins.values()) / largest:.2f})",
-                           with_ratio(figures["leakage_pw"], reference["leakage_pw"], 0),
-                           with_ratio(area, layout["area_um2"], 2)]
-                    lines += [f"   {'*' if index == 0 else ' '} - {value}" for index, value in enumerate(row)]
-            lines.append("")
+                    rows.append([gate_name, circuit_name(kind, layout),
+                                 with_ratio(loaded["set_ps"], reference[load]["set_ps"], 1),
+                                 with_ratio(loaded["reset_ps"], reference[load]["reset_ps"], 1),
+                                 with_ratio(loaded["edge_ps"], reference[load]["edge_ps"], 1),
+                                 with_ratio(loaded["energy_fj"], reference[load]["energy_fj"], 1),
+                                 f"{pins_text(pins)} ({max(pins.values()) / largest:.2f})",
+                                 with_ratio(figures["leakage_pw"], reference["leakage_pw"], 0),
+                                 with_ratio(area, layout["area_um2"], 2)])
+            lines += list_table(f"{corner_name}, {LOAD_NAMES[load]} on Z", header, rows)
 
     # worst orders at 10 fF
     lines += ["**Worst orders, 10 fF on Z**", "", ".. list-table::", "   :header-rows: 1", "",
