@@ -167,3 +167,16 @@ def test_output_stage_contacts_and_straps():
     assert min(box.bottom for box in strap_ends) <= 0 and max(box.top for box in strap_ends) >= height
     drain = metal.interacting(db.Region(db.Box(1430, rows.N_OUT, 1450, rows.N_OUT + 1)))
     assert drain.bbox().bottom == rows.N_OUT - 80 and drain.bbox().top == rows.P_OUT + 80
+
+
+def test_rail_contact_reaches_its_rail():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("rails")
+    canvas = CellCanvas(layout, cell, 960)
+    canvas.rail_contact(240, "n", rows.N_OUT)
+    canvas.rail_contact(720, "p", rows.P_OUT)
+    assert db.Region(cell.shapes(canvas.layers["Cont"])).count() == 2
+    boxes = sorted((shape.bbox() for shape in db.Region(cell.shapes(canvas.layers["Metal1"])).each()), key=lambda box: box.left)
+    assert boxes[0].bottom <= 0 < boxes[0].top
+    assert boxes[1].top >= canvas.template["height"] > boxes[1].bottom

@@ -151,6 +151,11 @@ class CellCanvas:
         else:
             self.strap(x, level, self.template["height"])
 
+    def rail_contact(self, x, row, level):
+        """Contact at (x, level) strapped to the rail of its row."""
+        self.cont(x, level)
+        self.rail_strap(x, row, level)
+
     def landing(self, x1, y1, x2, y2):
         """Metal1 and pin shape for a Via1 landing; it must touch a labelled pin shape of its net."""
         self.box("Metal1", x1, y1, x2, y2)

@@ -31,10 +31,8 @@ def draw(layout, cell, drive=1):
     # rails: inverter sources, then the B+Z and B'+Z' sources
     canvas.output_source(dl[1])
     for index in (2, 4):
-        canvas.cont(d[index], N_OUT)
-        canvas.rail_strap(d[index], "n", N_OUT)
-    canvas.cont(d[2], P_OUT)
-    canvas.rail_strap(d[2], "p", P_OUT)
+        canvas.rail_contact(d[index], "n", N_OUT)
+    canvas.rail_contact(d[2], "p", P_OUT)
 
     # m1: over VSS, then under ZB to the A sources
     canvas.cont(dr[1], N_IN)

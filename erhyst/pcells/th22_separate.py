@@ -37,13 +37,10 @@ def draw(layout, cell, drive=1):
     canvas.vwire(d[6], N_IN, BAND1, ext1=0, ext2=0)
 
     # rails: reset B and hold Z sources to VDD, set A, hold A/B and second branch sources to VSS
-    canvas.cont(d[0], P_OUT)
-    canvas.rail_strap(d[0], "p", P_OUT)
-    canvas.cont(dl[7], P_OUT)
-    canvas.rail_strap(dl[7], "p", P_OUT)
+    canvas.rail_contact(d[0], "p", P_OUT)
+    canvas.rail_contact(dl[7], "p", P_OUT)
     for index in (2, 4):
-        canvas.cont(d[index], N_OUT)
-        canvas.rail_strap(d[index], "n", N_OUT)
+        canvas.rail_contact(d[index], "n", N_OUT)
 
     # n2: hold A/B drains to the hold Z source, over VSS on N_IN and under ZB on N_OUT
     canvas.cont(d[3], N_OUT)

@@ -37,12 +37,9 @@ def draw(layout, cell, drive=1):
 
     # rails: inverter sources, the B'/Z' sources, the reset devices' sources
     canvas.output_source(dl[1])
-    canvas.cont(d[3], P_OUT)
-    canvas.rail_strap(d[3], "p", P_OUT)
-    canvas.cont(d[7], N_OUT)
-    canvas.rail_strap(d[7], "n", N_OUT)
-    canvas.cont(d[7], P_OUT)
-    canvas.rail_strap(d[7], "p", P_OUT)
+    canvas.rail_contact(d[3], "p", P_OUT)
+    canvas.rail_contact(d[7], "n", N_OUT)
+    canvas.rail_contact(d[7], "p", P_OUT)
 
     # m1: A source to the B/Z junction, under ZB and f
     canvas.cont(dr[1], N_OUT)

@@ -39,12 +39,9 @@ def draw(layout, cell, drive=1):
     canvas.vwire(g[1], N_IN, P_IN, ext1=0, ext2=0)
 
     # rails: RST inverter and reset pull-up sources, set A source, inverter sources
-    canvas.cont(d[1], N_OUT)
-    canvas.rail_strap(d[1], "n", N_OUT)
-    canvas.cont(d[1], P_OUT)
-    canvas.rail_strap(d[1], "p", P_OUT)
-    canvas.cont(d[4], P_OUT)
-    canvas.rail_strap(d[4], "p", P_OUT)
+    canvas.rail_contact(d[1], "n", N_OUT)
+    canvas.rail_contact(d[1], "p", P_OUT)
+    canvas.rail_contact(d[4], "p", P_OUT)
     canvas.output_source(dr[7])
 
     # f: reset cut drain to the set A and hold Z sources, under ZB

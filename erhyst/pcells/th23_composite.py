@@ -65,18 +65,14 @@ def draw(layout, cell, drive=1):
 
     # rails: B/A and C.Z sources, both B' sources, inverter sources
     for x in (d[5], d[8]):
-        canvas.cont(x, N_OUT)
-        canvas.rail_strap(x, "n", N_OUT)
+        canvas.rail_contact(x, "n", N_OUT)
     for x in (d[4], dl[10]):
-        canvas.cont(x, P_OUT)
-        canvas.rail_strap(x, "p", P_OUT)
+        canvas.rail_contact(x, "p", P_OUT)
     canvas.cont(dr[10], N_OUT)
-    canvas.cont(dr[10], N_IN)
-    canvas.rail_strap(dr[10], "n", N_IN)
+    canvas.rail_contact(dr[10], "n", N_IN)
     # The inverter PMOS source takes one contact, at P_OUT, which leaves P_MID free for ZB on its
     # way down to the inverter gate.
-    canvas.cont(dr[10], P_OUT)
-    canvas.rail_strap(dr[10], "p", P_OUT)
+    canvas.rail_contact(dr[10], "p", P_OUT)
 
     # Z: inverter drains
     canvas.output_drain(d[11])

@@ -71,18 +71,12 @@ def draw(layout, cell, drive=1):
     canvas.hwire(P_IN, d[6], dr[7])
 
     # rails: set B/C, hold Z, hold0 C/B, hold0 B and both reset C, inverter sources
-    canvas.cont(d[1], N_OUT)
-    canvas.rail_strap(d[1], "n", N_OUT)
-    canvas.cont(d[5], N_OUT)
-    canvas.rail_strap(d[5], "n", N_OUT)
-    canvas.cont(dl[10], N_OUT)
-    canvas.rail_strap(dl[10], "n", N_OUT)
-    canvas.cont(d[1], P_OUT)
-    canvas.rail_strap(d[1], "p", P_OUT)
-    canvas.cont(d[5], P_OUT)
-    canvas.rail_strap(d[5], "p", P_OUT)
-    canvas.cont(dl[7], P_OUT)
-    canvas.rail_strap(dl[7], "p", P_OUT)
+    canvas.rail_contact(d[1], "n", N_OUT)
+    canvas.rail_contact(d[5], "n", N_OUT)
+    canvas.rail_contact(dl[10], "n", N_OUT)
+    canvas.rail_contact(d[1], "p", P_OUT)
+    canvas.rail_contact(d[5], "p", P_OUT)
+    canvas.rail_contact(dl[7], "p", P_OUT)
     canvas.output_source(dr[10])
 
     # Z: inverter drains

@@ -30,10 +30,8 @@ def draw(layout, cell, drive=1):
 
     # rails: C+Z pair, second C' finger and inverter sources
     for x in (d[1], d[3], dr[8]):
-        canvas.cont(x, N_OUT)
-        canvas.rail_strap(x, "n", N_OUT)
-    canvas.cont(d[4], P_OUT)
-    canvas.rail_strap(d[4], "p", P_OUT)
+        canvas.rail_contact(x, "n", N_OUT)
+    canvas.rail_contact(d[4], "p", P_OUT)
     for x in (dl[8], dr[8]):
         for level in (P_IN, P_MID, P_OUT):
             canvas.cont(x, level)

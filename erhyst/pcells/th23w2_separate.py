@@ -26,14 +26,10 @@ def draw(layout, cell, drive=1):
 
     # rails: set C and hold Z sources, reset B and hold0 B and C sources, inverter sources
     canvas.cont(d[1], N_OUT)
-    canvas.cont(d[1], N_IN)
-    canvas.rail_strap(d[1], "n", N_IN)
-    canvas.cont(d[7], N_OUT)
-    canvas.rail_strap(d[7], "n", N_OUT)
-    canvas.cont(d[1], P_OUT)
-    canvas.rail_strap(d[1], "p", P_OUT)
-    canvas.cont(d[3], P_OUT)
-    canvas.rail_strap(d[3], "p", P_OUT)
+    canvas.rail_contact(d[1], "n", N_IN)
+    canvas.rail_contact(d[7], "n", N_OUT)
+    canvas.rail_contact(d[1], "p", P_OUT)
+    canvas.rail_contact(d[3], "p", P_OUT)
     canvas.output_source(dr[8])
 
     # ZB: NMOS drains along N_IN, up through the band to the PMOS drain
