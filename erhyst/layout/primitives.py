@@ -23,6 +23,7 @@ ACTIV_ENCL = 70      # Cnt.c
 POLY_ENCL = 70       # Cnt.d
 POLY_L = 130         # gate length
 WIRE = 160           # narrow Metal1 wire over a contact
+METAL1_SPACE = 180   # M1.b
 LANDING_NARROW = 210  # Via1 (V1.a) with Metal1 enclosure on two sides (V1.c)
 LANDING_LONG = 290    # Via1 with the Metal1 endcap on the other two (V1.c1)
 

@@ -1,11 +1,10 @@
 # TH22, composite networks: majority of A, B and Z and its dual
 
 from erhyst.layout.placer import Gap, Gate, Placement
-from erhyst.layout.primitives import CONT, CONT_ENDCAP, LANDING_LONG, WIRE, CellCanvas
+from erhyst.layout.primitives import CONT, CONT_ENDCAP, LANDING_LONG, METAL1_SPACE, WIRE, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, N_IN, N_OUT, P_IN, P_MID, P_OUT
 from erhyst.pcells.cell import RowCell
 
-SPACE = 180      # M1.b
 
 # output inverter, then Z, B, B, Z, B, A, A, the second B and A in the NMOS row only
 # The gap before A is widened to keep the B wire and the A bar M1.b clear of the ZB riser.
@@ -67,7 +66,7 @@ def draw(layout, cell, drive=1):
 
     # Run ZB to the inverter gate along P_IN rather than through the band. Beside the Z feedback
     # there, its coupling would slow the reset by some 13 ps at typical.
-    turn = dl[1] + CONT // 2 + CONT_ENDCAP + SPACE + WIRE // 2
+    turn = dl[1] + CONT // 2 + CONT_ENDCAP + METAL1_SPACE + WIRE // 2
     canvas.hwire(BAND2, g[0], turn, ext2=0)
     canvas.vwire(turn, BAND2, P_IN, ext1=0, ext2=0)
     canvas.hwire(P_IN, turn, d[6], ext1=0)

@@ -1,7 +1,7 @@
 # TH23, composite networks: at least two of A, B, C and Z, and its dual
 
 from erhyst.layout.placer import Gap, Gate, Placement
-from erhyst.layout.primitives import CONT, CONT_ENDCAP, LANDING_LONG, LANDING_NARROW, WIRE, CellCanvas
+from erhyst.layout.primitives import CONT, CONT_ENDCAP, LANDING_LONG, LANDING_NARROW, METAL1_SPACE, WIRE, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
 from erhyst.pcells.cell import RowCell
 
@@ -20,7 +20,6 @@ COLUMNS = [
 FEEDBACK = P_IN - 30
 RAISE = 50
 C_TRACK = 7
-SPACE = 180  # M1.b
 
 
 def draw(layout, cell, drive=1):
@@ -100,8 +99,8 @@ def draw(layout, cell, drive=1):
     canvas.vwire(g[2], BAND3, FEEDBACK, ext1=0, ext2=0)
     canvas.vwire(g[7], BAND3, FEEDBACK, ext1=0, ext2=0)
     pitch = canvas.template["pin_pitch"]
-    left = C_TRACK * pitch - LANDING_LONG // 2 - SPACE
-    right = C_TRACK * pitch + LANDING_LONG // 2 + SPACE
+    left = C_TRACK * pitch - LANDING_LONG // 2 - METAL1_SPACE
+    right = C_TRACK * pitch + LANDING_LONG // 2 + METAL1_SPACE
     canvas.metal(g[2] - WIRE // 2, FEEDBACK - WIRE // 2, left, FEEDBACK + WIRE // 2)
     canvas.metal(left - WIRE, FEEDBACK + RAISE - WIRE // 2, right + WIRE, FEEDBACK + RAISE + WIRE // 2)
     canvas.metal(right, FEEDBACK - WIRE // 2, g[7] + WIRE // 2, FEEDBACK + WIRE // 2)

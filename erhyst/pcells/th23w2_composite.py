@@ -1,11 +1,10 @@
 # TH23w2, composite networks: A, or two of B, C and Z, and the dual
 
 from erhyst.layout.placer import Gap, Gate, Placement
-from erhyst.layout.primitives import CONT, CONT_ENDCAP, POLY_ENCL, POLY_L, WIRE, CellCanvas
+from erhyst.layout.primitives import CONT, CONT_ENDCAP, METAL1_SPACE, POLY_ENCL, POLY_L, WIRE, CellCanvas
 from erhyst.layout.rows import BAND1, BAND2, BAND3, N_IN, N_OUT, P_IN, P_MID, P_OUT
 from erhyst.pcells.cell import RowCell
 
-METAL1_SPACE = 180   # M1.b
 
 # A, C, Z, C, Z, B, then second B' and C' fingers in the PMOS row only and the output inverter.
 # The end gaps keep the ZB riser clear of the A gate contact and the Z strap clear of the
