@@ -32,7 +32,7 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all gds lef verilog characterise liberty views phases pwl extract static bench compositions block blocksim timing pytest models benchmark signoff montecarlo mismatch-spread kit-extract styles causes style-checks pending test clean
+.PHONY: all gds lef verilog characterise liberty views phases pwl extract static short-phase bench compositions block blocksim timing pytest models benchmark signoff montecarlo mismatch-spread kit-extract styles causes style-checks pending test clean
 
 all: gds lef verilog extract liberty block
 
@@ -85,6 +85,10 @@ static: extract
 bench: extract
 	$(call stage,bench,$(PYTHON) -m erhyst.bench.set_reset build/extracted/erhyst_th22_separate_1.spice build/extracted/erhyst_th22_composite_1.spice)
 	$(call stage,reset-current,$(PYTHON) -m erhyst.bench.reset_current build/extracted/erhyst_th22n_separate_1.spice build/extracted/erhyst_th22n_composite_1.spice)
+
+# the short-phase case of TH23w2: phases lost at 0.5 ns, kept at the bisected shortest phase plus 10 %
+short-phase: extract
+	$(call stage,short-phase,$(PYTHON) -m erhyst.bench.short_phase tests/cases/short_phase/th23w2_separate_lost_null.toml)
 
 # Place and route the adder stage with one call of the flow, which prints its own stage times.
 block: gds
@@ -161,7 +165,7 @@ mismatch-spread:
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 
-test: pytest models static style-checks block blocksim timing signoff montecarlo pending
+test: pytest models static short-phase style-checks block blocksim timing signoff montecarlo pending
 
 clean:
 	rm -rf build

@@ -335,14 +335,20 @@ def test_deck_runs_with_empty_home_from_its_own_spinit(tmp_path, monkeypatch):
 # benchmark arithmetic
 
 def test_extrapolation_scales_with_jobs():
+    trials = [object()] * 4
     jobs = [run.Job(TYPICAL, CELL.name, "arc", ()), run.Job(TYPICAL, CELL.name, "arc", ()),
-            run.Job(TYPICAL, CELL.name, "leakage", ())]
-    jobs[0].seconds, jobs[1].seconds, jobs[2].seconds = 4.0, 6.0, 1.2
-    seconds, arc_seconds, state_seconds = benchmark.extrapolate(jobs, 2, cells=[CELL])
+            run.Job(TYPICAL, CELL.name, "leakage", ()),
+            run.Job(TYPICAL, CELL.name, "pulse", (None, None, None, trials[:1])),
+            run.Job(TYPICAL, CELL.name, "pulse", (None, None, None, trials))]
+    for job, seconds in zip(jobs, (4.0, 6.0, 1.2, 1.0, 4.0)):
+        job.seconds = seconds
+    seconds, arc_seconds, state_seconds, trial_seconds = benchmark.extrapolate(jobs, 2, cells=[CELL])
     assert arc_seconds == 5.0
     assert state_seconds == pytest.approx(0.2)
-    # TH22: two arc jobs, no search, six leakage states, at two corners on two cores
-    assert seconds == pytest.approx((2 * 5.0 + 6 * 0.2) * 2 / 2)
+    assert trial_seconds == pytest.approx(1.0)
+    # TH22: two arc jobs, no search, six leakage states and four pulse cases at two loads,
+    # at two corners on two cores
+    assert seconds == pytest.approx((2 * 5.0 + 6 * 0.2 + 8 * 1.0) * 2 / 2)
 
 
 @pytest.mark.parametrize("name", ["TH22n", "TH22d"])
@@ -352,9 +358,16 @@ def test_benchmark_counts_the_rst_arc_and_its_search(name):
     assert benchmark.planned_jobs(catalog.gate("TH22")) == (2, 0, 6)
 
 
-def test_extrapolation_needs_both_kinds():
+@pytest.mark.parametrize("kinds", [("arc",), ("arc", "leakage"), ("leakage", "pulse"), ("arc", "pulse")])
+def test_extrapolation_needs_every_kind(kinds):
+    jobs = [run.Job(TYPICAL, CELL.name, kind, (None, None, None, [None]), 1.0) for kind in kinds]
     with pytest.raises(ValueError):
-        benchmark.extrapolate([run.Job(TYPICAL, CELL.name, "arc", (), 1.0)], 2)
+        benchmark.extrapolate(jobs, 2)
+
+
+@pytest.mark.parametrize("name, trials", [("TH22", 8), ("TH23w2", 16), ("TH22n", 16)])
+def test_benchmark_counts_pulse_trials(name, trials):
+    assert benchmark.planned_trials(catalog.gate(name)) == trials
 
 
 

@@ -7,6 +7,7 @@ import re
 import pytest
 
 from erhyst import catalog
+from erhyst.characterise import pulse
 from erhyst.pcells import build
 from erhyst.views import liberty, verilog
 
@@ -35,7 +36,18 @@ def record(cell=CELL, skip=None, states=6):
                                    "energy_pj": 0.01, "capacitance_pf": 0.003 + 0.001 * index + offset / 5000})
         arcs.append({"pin": pin, "side": {}, "search": [], "points": points})
     leakage = [{"when": f"state{number}", "power_pw": 100.0 + number} for number in range(states)]
-    return {"cell": cell.name, "corner": CORNER, "arcs": arcs, "leakage": leakage}
+    return {"cell": cell.name, "corner": CORNER, "arcs": arcs, "leakage": leakage, "pulses": pulses(cell)}
+
+
+def pulses(cell):
+    """Shortest pulses of every case, 0.1 ns + load, and 0.05 ns more for each further side state."""
+    found = []
+    for (pin, sense), cases in pulse.cases(cell.gate).items():
+        for index, case in enumerate(cases):
+            for load in pulse.loads(cell):
+                found.append({"pin": pin, "sense": sense, "side": dict(case.side), "load": load,
+                              "width_ns": 0.1 + load + 0.05 * index})
+    return found
 
 
 def test_written_library_reads_back():
@@ -209,3 +221,51 @@ def test_cell_missing_from_liberty_fails():
 def test_missing_liberty_stops_verilog(tmp_path):
     assert verilog.main(["--out", str(tmp_path / "erhyst.v"), "--liberty", str(tmp_path / "missing.lib")]) == 2
     assert not (tmp_path / "erhyst.v").exists()
+
+
+# min_pulse_width
+
+def pulse_group(text, cell, pin):
+    [pin_group] = liberty.cell_group(text, cell.name).find("pin", pin)
+    [group] = [entry for entry in pin_group.find("timing") if entry.attributes["timing_type"] == "min_pulse_width"]
+    return group
+
+
+def test_pulse_width_keeps_the_widest_side_state_by_load():
+    cell = catalog.cell("erhyst_th23w2_separate_1")
+    text = liberty.library_text(CORNER, [record(cell)], {cell.name: 20.0})
+    group = pulse_group(text, cell, "A")
+    assert group.attributes["related_pin"] == "A"
+    rise = group.find("rise_constraint")[0].attributes
+    assert rise["index_1"] == ["0.0966"] and rise["index_2"] == ["0.0234, 0.3"]
+    # three side states of a high pulse on A, one of a low pulse
+    assert rise["values"] == ["0.2234, 0.5"]
+    assert group.find("fall_constraint")[0].attributes["values"] == ["0.1234, 0.4"]
+    assert "erhyst_pulse_x1" in text and "related_out_total_output_net_capacitance" in text
+
+
+def test_rst_carries_its_pulse_widths():
+    cell = RESET_CELLS["n"]
+    group = pulse_group(liberty.library_text(CORNER, [record(cell)], {cell.name: 20.0}), cell, "RST")
+    assert group.find("rise_constraint") and group.find("fall_constraint")
+
+
+def test_missing_pulse_width_fails():
+    cell = CELL
+    data = record()
+    data["pulses"] = [entry for entry in data["pulses"] if not (entry["pin"] == "B" and entry["sense"] == "low")]
+    with pytest.raises(liberty.LibertyError, match="no pulse of B low at 0.0234 pF"):
+        liberty.library_text(CORNER, [data], {cell.name: 20.0})
+
+
+def test_committed_liberty_has_pulse_widths_on_every_input():
+    for path in sorted((ROOT / "views" / "lib").glob("*.lib")):
+        text = path.read_text()
+        for name in build.cell_names():
+            cell = catalog.cell(name)
+            for pin in cell.gate.pins:
+                group = pulse_group(text, cell, pin)
+                for kind in ("rise_constraint", "fall_constraint"):
+                    values = [float(value) for value in group.find(kind)[0].attributes["values"][0].split(",")]
+                    # a longer pulse at the larger load
+                    assert 0 < values[0] < values[1], (path.name, name, pin, kind)

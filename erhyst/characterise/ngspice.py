@@ -2,8 +2,10 @@
 
 import os
 import pathlib
+import queue
 import re
 import subprocess
+import threading
 
 from erhyst.characterise.arcs import SLEW_HIGH, SLEW_LOW, CharacteriseError
 
@@ -159,3 +161,86 @@ def need(values, name, where, log):
     if name not in values:
         raise CharacteriseError(f"{where}: ngspice printed no measurement {name} (log {log})")
     return values[name]
+
+
+class Session:
+    """ngspice in pipe mode: the circuit and models load once, and each call runs commands on them.
+
+    Every call ends with an echo of its own tag, and its output is read up to that tag, so the
+    measurements of one call never mix with those of the next.
+    """
+
+    def __init__(self, folder, deck, where, timeout=TIMEOUT_S):
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spinit_text())
+        (self.folder / "run.sp").write_text(deck)
+        self.log = self.folder / "run.log"
+        self.where = where
+        self.timeout = timeout
+        self.calls = 0
+        self.lines = queue.Queue()
+        self.text = []
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except FileNotFoundError:
+            raise CharacteriseError(f"{where}: ngspice not found") from None
+        threading.Thread(target=self._read, daemon=True).start()
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def _fail(self, message):
+        self.log.write_text("".join(self.text))
+        self.process.kill()
+        self.process.wait()
+        raise CharacteriseError(f"{self.where}: {message} (log {self.log})")
+
+    def call(self, commands):
+        """Run commands and return what ngspice printed for them."""
+        self.calls += 1
+        tag = f"call_done_{self.calls}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {tag}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self._fail("ngspice stopped")
+        printed = []
+        while True:
+            try:
+                line = self.lines.get(timeout=self.timeout)
+            except queue.Empty:
+                self._fail(f"ngspice gave no answer within {self.timeout} s")
+            if line is None:
+                self._fail("ngspice stopped before the end of a call")
+            self.text.append(line)
+            if line.strip() == tag:
+                break
+            printed.append(line)
+        self.log.write_text("".join(self.text))
+        return "".join(printed)
+
+    def measures(self, commands):
+        """Run commands and return the measurements that they printed, by name."""
+        text = self.call(commands)
+        found = {}
+        for name, value in MEASURE.findall(text):
+            if not NUMBER.fullmatch(value):
+                raise CharacteriseError(f"{self.where}: measurement {name} cannot be parsed ({value!r}, log {self.log})")
+            found[name] = float(value)
+        return found
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        try:
+            self.process.wait(timeout=self.timeout)
+        except subprocess.TimeoutExpired:
+            self._fail("ngspice did not quit")
+        self.log.write_text("".join(self.text))

@@ -13,7 +13,7 @@ import tomllib
 
 from erhyst import catalog
 from erhyst.characterise import arcs as arcs_module
-from erhyst.characterise import ngspice
+from erhyst.characterise import ngspice, pulse
 from erhyst.characterise.arcs import CharacteriseError, check_point, timeline
 from erhyst.model import set_value
 
@@ -277,6 +277,10 @@ def characterise(names, corner_list, out, netlists, workers):
             for pin, candidates in arcs_module.arcs(cell.gate).items():
                 jobs.append(Job(corner, name, "arc", (characterise_pin, cell, corner, pin, candidates, folder, netlist)))
             jobs.append(Job(corner, name, "leakage", (measure_leakage, cell, corner, folder / "leakage", netlist)))
+            slew = cell.grid.nominal[0]
+            for (load, start), trials in pulse.groups(cell).items():
+                jobs.append(Job(corner, name, "pulse", (pulse.bisect_group, cell, corner, trials,
+                                                        folder / f"pulse_{load}_z{start}", netlist, slew)))
 
     collected = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -284,10 +288,13 @@ def characterise(names, corner_list, out, netlists, workers):
         for future in concurrent.futures.as_completed(futures):
             job = futures[future]
             result = future.result()
-            entry = collected.setdefault((job.corner["name"], job.name), {"arcs": [], "leakage": None})
+            entry = collected.setdefault((job.corner["name"], job.name), {"arcs": [], "leakage": None, "pulses": []})
             if job.kind == "arc":
                 entry["arcs"].append(result)
                 label = f"arc {result['pin']}"
+            elif job.kind == "pulse":
+                entry["pulses"] += result
+                label = f"pulses at {result[0]['load']} pF from Z={result[0]['start_z']}"
             else:
                 entry["leakage"] = result
                 label = "leakage"
@@ -298,9 +305,12 @@ def characterise(names, corner_list, out, netlists, workers):
         for name in names:
             entry = collected[(corner["name"], name)]
             entry["arcs"].sort(key=lambda arc: arc["pin"])
+            entry["pulses"].sort(key=lambda record: (record["pin"], record["sense"], record["load"],
+                                                     sorted(record["side"].items())))
             for arc in entry["arcs"]:
                 add_energy(catalog.cell(name).gate, corner["vdd"], arc, entry["leakage"])
-            record = {"cell": name, "corner": corner, "arcs": entry["arcs"], "leakage": entry["leakage"]}
+            record = {"cell": name, "corner": corner, "arcs": entry["arcs"], "leakage": entry["leakage"],
+                      "pulses": entry["pulses"]}
             path = out / corner["name"] / f"{name}.json"
             path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
             paths.append(path)

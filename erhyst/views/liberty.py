@@ -11,6 +11,7 @@ import sys
 from erhyst import catalog
 from erhyst.catalog import OUTPUT_PIN
 from erhyst.characterise.run import corners, drawn_cells
+from erhyst.characterise import pulse
 from erhyst.characterise.arcs import CharacteriseError, forced_value, timing_sense
 from erhyst.model import set_value
 
@@ -18,6 +19,7 @@ GENERATOR = "python3 -m erhyst.views.liberty"
 STATE = "IQ"
 TABLES = (("cell_rise", "rise", "delay_ns"), ("rise_transition", "rise", "transition_ns"),
           ("cell_fall", "fall", "delay_ns"), ("fall_transition", "fall", "transition_ns"))
+PULSE_TABLES = (("rise_constraint", "high"), ("fall_constraint", "low"))
 
 
 class LibertyError(Exception):
@@ -244,6 +246,28 @@ def table_lines(kind, template, grid, rows, indent):
     return lines
 
 
+def pulse_lines(cell, records, pin, where):
+    """min_pulse_width of one input: the shortest high and low pulse at the nominal slew, by output load."""
+    senses = [sense for sense in pulse.SENSES if (pin, sense) in pulse.cases(cell.gate)]
+    if not senses:
+        return []
+    slew = cell.grid.nominal[0]
+    loads = pulse.loads(cell)
+    lines = ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+    for kind, sense in PULSE_TABLES:
+        if sense not in senses:
+            continue
+        try:
+            row = [number(pulse.widest(records, pin, sense, load)["width_ns"]) for load in loads]
+        except CharacteriseError as error:
+            raise LibertyError(f"{where}: {error}") from None
+        lines += [f"        {kind} (erhyst_pulse_x{cell.drive}) {{", f'          index_1 ("{number(slew)}");',
+                  f'          index_2 ("{", ".join(number(load) for load in loads)}");',
+                  f'          values ("{", ".join(row)}");', "        }"]
+    lines.append("      }")
+    return lines
+
+
 def statetable_lines(gate):
     """Statetable over the data inputs, with RST low in each row and one row of RST high."""
     rows = []
@@ -317,7 +341,9 @@ def cell_lines(record, area):
         lines += [f"    pin ({pin}) {{", '      direction : "input";',
                   f"      capacitance : {number((at['rise'] + at['fall']) / 2)};",
                   f"      rise_capacitance : {number(at['rise'])};", f"      fall_capacitance : {number(at['fall'])};",
-                  f"      max_transition : {number(grid.slews_ns[-1])};", "    }"]
+                  f"      max_transition : {number(grid.slews_ns[-1])};"]
+        lines += pulse_lines(cell, record.get("pulses", []), pin, where)
+        lines.append("    }")
     lines.append("  }")
     return lines
 
@@ -364,7 +390,11 @@ def library_text(corner, records, areas):
         lines += [f"  lu_table_template (erhyst_delay_x{drive}) {{", "    variable_1 : input_net_transition;",
                   "    variable_2 : total_output_net_capacitance;", *indices, "  }",
                   f"  power_lut_template (erhyst_energy_x{drive}) {{", "    variable_1 : input_transition_time;",
-                  "    variable_2 : total_output_net_capacitance;", *indices, "  }"]
+                  "    variable_2 : total_output_net_capacitance;", *indices, "  }",
+                  f"  lu_table_template (erhyst_pulse_x{drive}) {{", "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_out_total_output_net_capacitance;",
+                  f'    index_1 ("{number(grid.nominal[0])}");',
+                  f'    index_2 ("{", ".join(number(load) for load in pulse.loads_of(grid))}");', "  }"]
     for record in records:
         if record["cell"] not in areas:
             raise LibertyError(f"{record['cell']}: no MACRO in the LEF, so its area is unknown")
