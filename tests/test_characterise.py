@@ -1,12 +1,11 @@
 # Characteriser: side states, grid, ngspice failures and one real run
 
 import math
-import os
 import re
 import pathlib
-import stat
 
 import pytest
+from fake_ngspice import fake_ngspice
 
 from erhyst import catalog
 from erhyst.characterise import arcs, benchmark, ngspice, run
@@ -261,15 +260,6 @@ def test_rst_energy_takes_the_state_after_each_edge(reset, rise, fall):
 
 
 # ngspice failures
-
-def fake_ngspice(tmp_path, monkeypatch, body):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body)
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
 
 @pytest.mark.parametrize(
     "body,message",

@@ -1,10 +1,9 @@
 # Shortest phase: pulse cases, the pass criterion, the widest side state, pipe runs and one real bisection
 
-import os
 import pathlib
-import stat
 
 import pytest
+from fake_ngspice import fake_ngspice
 
 from erhyst import catalog
 from erhyst.characterise import arcs, ngspice, pulse
@@ -133,15 +132,6 @@ def test_missing_pulse_fails():
 
 
 # pipe runs
-
-def fake_ngspice(tmp_path, monkeypatch, body):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body)
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
 
 ECHO = 'while read line; do case "$line" in "echo "*) echo "${line#echo }";; quit) exit 0;; esac; done\n'
 

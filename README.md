@@ -24,12 +24,13 @@ You need the tools that the project calls: `signoff` (the sign-off command of th
 | Command | What it does |
 |---|---|
 | `make` | writes build/gds/CELL.gds and build/gds/erhyst.gds from the PCells, build/lef/erhyst.lef from the GDS, build/extracted/CELL.spice through `signoff extract`, build/lib/erhyst_CORNER.lib from the characterisation of the extracted netlists, build/verilog/erhyst.v from the catalog and the committed typical Liberty, and routes the adder stage into build/block/ |
-| `make test` | runs pytest, the reference model and UDP tests, the static check on the schematics and the extracted netlists, the style study's checks, routes the adder stage, walks its routed and source netlists through every input word, times it in OpenSTA, runs `signoff run signoff/erhyst.toml` whole, reports its Monte Carlo samples, and prints signoff/pending |
+| `make test` | runs pytest, the reference model and UDP tests, the static check on the schematics and the extracted netlists, the short-phase case, the style study's checks, routes the adder stage, walks its routed and source netlists through every input word, times it in OpenSTA, runs `signoff run signoff/erhyst.toml` whole, reports its Monte Carlo samples, and prints signoff/pending |
 | `make block` | places and routes the adder stage with one call of OpenROAD-flow-scripts in build/flow/, and copies 6_final.odb, .gds, .v and .spef to build/block/ |
 | `make blocksim` | walks the routed netlist and the source netlist of the adder stage through all 512 input words in Icarus, and the planted carry swap, which must fail |
 | `make timing` | times the routed adder stage in OpenSTA at both corners and writes build/block/timing.md (`make timing TIMING_REPORT=doc/adder_stage_timing.md` renews the committed report) |
 | `make views` | copies the LEF and Liberty just built over views/lef/ and views/lib/, then writes the Verilog from the new typical Liberty into views/verilog/erhyst.v |
 | `make benchmark` | times the characterisation of the drawn cells on this machine and extrapolates it to the whole library |
+| `make short-phase` | runs the listed short-phase case of erhyst_th23w2_separate_1: its phases must be lost at 0.5 ns and kept at 1.1 times the shortest phase that the bench finds by bisection |
 | `make static` | runs the switch-level static check on every schematic and every extracted netlist, then on each planted case of tests/cases/static/, each of which must fail |
 | `make bench` | measures the set and reset delay and the cycle energy of the extracted TH22 cells, and the supply current of the extracted TH22n cells with RST high, at tt |
 | `signoff run signoff/erhyst.toml --only spec` | runs the phase walk and the hold bench of every drawn cell at both corners, and the hold bench at 200 mismatch samples, and judges their [[spec]] rows |
@@ -129,9 +130,51 @@ Leakage is the Liberty's cell_leakage_power, the mean over the reachable states.
 | erhyst_th22n_separate_1 | slow_1p08V_125C | 448.1 ps | 522.5 ps | 1.55 fF |
 | erhyst_th22n_composite_1 | slow_1p08V_125C | 451.8 ps | 524.1 ps | 1.48 fF |
 
-The reset is slow on purpose: the reset pull-up and the RST inverter are 0.30 um wide, since they move only with RST, and a wider pull-up would load ZB on every data edge. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes all eight cells at both corners (466 items in the run within `make test` at commit 1db5a9c).
+The reset is slow on purpose: the reset pull-up and the RST inverter are 0.30 um wide, since they move only with RST, and a wider pull-up would load ZB on every data edge. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes all eight cells at both corners (466 items in the run within `make test` at commit 1db5a9c, before the pulse widths; 545 of 546 with them in `.ci/run` at commit c8ab644, the one open item being the pulse width below).
 
-`make benchmark` at commit 82e7993 on 2026-12-23, run on 2 cores (`taskset -c 2,3`, while a CI run used two other cores), characterised the eight drawn cells at both corners in 102.3 s (203.2 s of ngspice jobs: 4.04 s an arc job of 25 points, 0.17 s a leakage state). Extrapolated from these rates to all 40 cells of the catalog at two corners, with a one-point search run counted as a tenth of an arc job and RST as one more arc, it would take 12.1 minutes on 2 cores, against the budget of 15, which leaves 2.9 minutes. A third corner would bring it to about 18 minutes. The run on 2026-12-22, before the second fingers, gave 101.8 s and 12.0 minutes. The earlier figure, 9.1 minutes, came from the two TH22 cells alone, whose arc jobs are shorter.
+### Shortest phase
+
+A gate completes a phase only if the phase outlasts its loaded delay. A shorter phase is forgotten, or leaves Z part way between the rails, so every input carries `min_pulse_width` in the Liberty: the shortest DATA phase (a high pulse, or RST asserted) and the shortest NULL phase (a low pulse, or RST released) that the cell completes. Inside an NCL pipeline the handshake keeps every phase longer than that. You need the figure where a gate is driven from outside one, for example by a test pattern or an asynchronous input, and STA checks it there.
+
+The characteriser measures it on the extracted netlist at both corners. For each input and sense it takes every held state from which the pulse moves Z, reached by input edges from NULL (or with RST asserted): a DATA pulse on A of TH22 starts from B high and Z low, and a NULL pulse on A from B low and Z high. Where the inputs return to a partial state after the pulse, Z must keep its new value. Where the pulse alone reaches the threshold (A of TH23w2, which has weight 2) or releases RST in DATA, Z turns back with the input, and the pulse must last until Z has reached its rail. The pulse has the nominal input slew (0.0966 ns) on both edges, and its width is taken at half swing. A pulse works when Z crosses VDD/2 at most 1 % later than after a pulse as long as the settling window (2 ns plus 12 ns per pF), comes within 10 % of its new rail, and, where the inputs return to a partial state, is still there at the end of the window. Ten bisection steps between zero and that long pulse find the shortest working width to 2.2 ps at 23.4 fF and 5.5 ps at 300 fF. The pulses of one load and one starting Z run together, each on its own instance, in one ngspice process in pipe mode (`ngspice -p`), so the models load once for the ten steps. These runs use signoff's tolerance, reltol=1e-3, which moved a delay by 0.2 ps of 1357 ps against reltol=1e-4 at half the time points.
+
+The Liberty gives each input one `timing_type : min_pulse_width` group, `rise_constraint` for the high pulse and `fall_constraint` for the low pulse, indexed by the input slew (0.0966 ns) and by the load on Z (`related_out_total_output_net_capacitance`, 0.0234 pF and 0.3 pF). Each entry is the widest over the held states. The widest phase at each point over the data inputs, from views/lib as written by the characteriser at commit c8ab644 (the Liberty that `make test` rebuilt there is the same):
+
+| Cell | Corner | DATA at 23.4 fF | NULL at 23.4 fF | DATA at 300 fF | NULL at 300 fF |
+|---|---|---|---|---|---|
+| erhyst_th22_separate_1 | typ_1p20V_25C | 143 ps (A) | 187 ps (B) | 733 ps (A) | 623 ps (B) |
+| erhyst_th22_composite_1 | typ_1p20V_25C | 138 ps (B) | 180 ps (B) | 809 ps (A) | 705 ps (A) |
+| erhyst_th22n_separate_1 | typ_1p20V_25C | 207 ps (A) | 192 ps (A) | 766 ps (A) | 651 ps (A) |
+| erhyst_th22n_composite_1 | typ_1p20V_25C | 200 ps (A) | 183 ps (A) | 837 ps (A) | 689 ps (A) |
+| erhyst_th23_separate_1 | typ_1p20V_25C | 196 ps (B) | 200 ps (B) | 853 ps (A) | 733 ps (A) |
+| erhyst_th23_composite_1 | typ_1p20V_25C | 223 ps (A) | 218 ps (C) | 820 ps (A) | 640 ps (A) |
+| erhyst_th23w2_separate_1 | typ_1p20V_25C | 198 ps (C) | 249 ps (A) | 1958 ps (A) | 1537 ps (A) |
+| erhyst_th23w2_composite_1 | typ_1p20V_25C | 212 ps (A) | 227 ps (A) | 1980 ps (A) | 1515 ps (A) |
+| erhyst_th22_separate_1 | slow_1p08V_125C | 185 ps (A) | 258 ps (B) | 1110 ps (A) | 1006 ps (B) |
+| erhyst_th22_composite_1 | slow_1p08V_125C | 176 ps (B) | 249 ps (B) | 1258 ps (A) | 1143 ps (A) |
+| erhyst_th22n_separate_1 | slow_1p08V_125C | 301 ps (A) | 272 ps (A) | 1154 ps (A) | 1039 ps (A) |
+| erhyst_th22n_composite_1 | slow_1p08V_125C | 287 ps (A) | 252 ps (A) | 1291 ps (A) | 1110 ps (A) |
+| erhyst_th23_separate_1 | slow_1p08V_125C | 270 ps (B) | 290 ps (B) | 1345 ps (A) | 1209 ps (A) |
+| erhyst_th23_composite_1 | slow_1p08V_125C | 319 ps (A) | 305 ps (C) | 1269 ps (A) | 1028 ps (A) |
+| erhyst_th23w2_separate_1 | slow_1p08V_125C | 294 ps (A) | 390 ps (A) | 3013 ps (A) | 2516 ps (A) |
+| erhyst_th23w2_composite_1 | slow_1p08V_125C | 316 ps (A) | 354 ps (A) | 3035 ps (A) | 2477 ps (A) |
+
+A phase on A of TH23w2 is the longest, about twice the delay at 300 fF, because A alone makes DATA and Z must reach its rail before A leaves. After every other pulse Z holds, and the input may leave before Z reaches VDD/2: the shortest pulse is 0.52 to 0.97 times the delay of the same state and load. RST of TH22n must stay asserted or released for these times:
+
+| Cell | Corner | RST asserted at 23.4 fF | RST released at 23.4 fF | RST asserted at 300 fF | RST released at 300 fF |
+|---|---|---|---|---|---|
+| erhyst_th22n_separate_1 | typ_1p20V_25C | 281 ps | 258 ps | 1564 ps | 2018 ps |
+| erhyst_th22n_composite_1 | typ_1p20V_25C | 305 ps | 274 ps | 1580 ps | 2029 ps |
+| erhyst_th22n_separate_1 | slow_1p08V_125C | 461 ps | 412 ps | 2570 ps | 3128 ps |
+| erhyst_th22n_composite_1 | slow_1p08V_125C | 499 ps | 434 ps | 2603 ps | 3134 ps |
+
+At 300 fF both are the pulses that turn Z back: RST asserted while the data inputs are DATA, and RST released in DATA, after which Z must reach its rail before RST returns.
+
+signoff's arcs check simulates each pulse width at 23.4 fF, the first column, from one held state. Of its 80 pulse items, 79 pass: the cell works at 1.05 times the table, and in the 37 items where 0.7 times the table is at least the input ramp of 161 ps, signoff also finds it disturbed there. For the other 42 it reports only the working width (`signoff run signoff/erhyst.toml --only liberty,arcs -v` on the views of commit c8ab644). It does not simulate the pulses after which Z turns back (the low pulse on A of TH23w2 and the release of RST of TH22n, as its note says), and it judges the high pulse on A of TH23w2 only from the held state B high, where the cell still works 30 % short of the table. That item of erhyst_th23w2_composite_1 at slow_1p08V_125C is a `tool:` row of signoff/pending. The project's bisection stands in for these, with two checks of its own. tests/test_pulse.py compares the NULL pulse on A of erhyst_th23w2_separate_1 at slow_1p08V_125C and 300 fF with a hand estimate from the same Liberty: the fall delay (1.362 ns) plus the time of a straight edge from 50 % to 10 % of VDD, 0.4 / 0.6 of the fall transition (1.514 ns), gives 2.371 ns against the 2.516 ns of the table. The case below runs a phase sequence at the bisected width.
+
+The listed case tests/cases/short_phase/th23w2_separate_lost_null.toml drives erhyst_th23w2_separate_1 at slow_1p08V_125C with 100 fF on Z and 50 ps edges through NULL, A, NULL, A, NULL. `make short-phase` runs it with `python3 -m erhyst.bench.short_phase`. A phase is kept when Z comes within 10 % of its rail before the next phase turns it back. At 0.5 ns phases the first DATA reaches 0.539 of VDD and the first NULL only falls to 0.174 of VDD, so both are lost, and the case must lose a NULL. The bench then bisects the two pulses of its steps at the case's own load and edge (A high needs 1025.0 ps, A low 984.4 ps) and runs the phases again at 1.1 times the longer, 1127.5 ps, where none may be lost, and none is (run within `.ci/run` at commit c8ab644). The case stands in for a probe with random legal sequences, whose own sequence was not kept: its one-step DATA made a runt of 0.594 V, and this case's first DATA a runt of 0.582 V.
+
+`make benchmark` at commit c8ab644 on 2026-12-23, run on 2 cores (`taskset -c 2,3`, while a CI run used two other cores), characterised the eight drawn cells at both corners in 170.1 s (339.2 s of ngspice jobs: 3.40 s an arc job of 25 points, 0.14 s a leakage state, 0.73 s a pulse trial of ten bisection steps). Extrapolated from these rates to all 40 cells of the catalog at two corners, with a one-point search run counted as a tenth of an arc job and RST as one more arc, it would take 19.8 minutes on 2 cores, against the budget of 15, so 4.8 minutes over. The 792 pulse trials of the catalog take 9.6 of those minutes. The run at commit 82e7993, before the pulse widths, gave 102.3 s and 12.1 minutes, and the earlier figure, 9.1 minutes, came from the two TH22 cells alone, whose arc jobs are shorter.
 
 ## Circuits
 
