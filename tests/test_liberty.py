@@ -44,7 +44,7 @@ def pulses(cell):
     found = []
     for (pin, sense), cases in pulse.cases(cell.gate).items():
         for index, case in enumerate(cases):
-            for load in pulse.loads(cell):
+            for load in pulse.loads(cell.grid):
                 found.append({"pin": pin, "sense": sense, "side": dict(case.side), "load": load,
                               "width_ns": 0.1 + load + 0.05 * index})
     return found

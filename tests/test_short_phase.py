@@ -82,7 +82,7 @@ def test_deck_judges_each_phase_until_the_next_has_had_its_time(tmp_path):
     last = lead + 2000 + short_phase.TAIL_PS
     assert f"meas tran p4_extreme min v(z) from={lead + 1500:.3f}p to={last:.3f}p" in deck
     # A moves by 50 ps edges centred on the phase starts
-    assert f"{lead - 25:.3f}p 0 {lead + 25:.3f}p 1.08" in deck
+    assert f"{lead - 25.0}p 0 {lead + 25.0}p 1.08" in deck
 
 
 @pytest.mark.parametrize("lost, kinds", [([], []), ([2], ["null"]), ([1, 4], ["data", "null"]), ([3], ["data"])])

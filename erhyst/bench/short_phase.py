@@ -132,8 +132,7 @@ def sequence_deck(case, corner, netlist, phase_ps):
              f"xdut {' '.join(pin.lower() for pin in gate.pins)} z vdd vss {case.cell}",
              "vvdd vdd 0 {vdd}", "vvss vss 0 0", f"cload z 0 {case.load_pf}p"]
     for pin, points in waves.items():
-        body = " ".join(f"{moment:.3f}p {level * vdd:.6g}" for moment, level in points)
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 PWL({body})")
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {ngspice.pwl(points, vdd)}")
     lines += ["", ".control", f"tran 1p {time + TAIL_PS:.3f}p 0 {MAX_STEP_PS}p", "echo load_index = 0"]
     levels = expected_z(case)
     for index in range(1, len(case.phases)):
@@ -185,9 +184,8 @@ def lost_kind(case, lost):
     return sorted({"data" if levels[index] else "null" for index in lost})
 
 
-def run(case_path, netlist, out, limits="signoff/erhyst.limits.toml"):
-    """Run a case; returns the report lines and whether the case behaved as it must."""
-    case = read_case(case_path)
+def run(case, netlist, out, limits="signoff/erhyst.limits.toml"):
+    """Run a case read by read_case; returns the report lines and whether the case behaved as it must."""
     gate_cell(netlist, case.gate.name, [*case.gate.pins, catalog.OUTPUT_PIN, "VDD", "VSS"])
     try:
         corner = corners(limits, [case.corner])[0]
@@ -240,7 +238,7 @@ def main(argv=None):
     try:
         case = read_case(arguments.case)
         netlist = pathlib.Path(arguments.netlists) / f"{case.cell}.spice"
-        lines, good = run(arguments.case, netlist, pathlib.Path(arguments.out) / case.path.stem, arguments.limits)
+        lines, good = run(case, netlist, pathlib.Path(arguments.out) / case.path.stem, arguments.limits)
     except (BenchError, catalog.CatalogError) as error:
         print(f"short phase: error: {error}", file=sys.stderr, flush=True)
         return 2

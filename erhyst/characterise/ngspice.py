@@ -57,7 +57,8 @@ def corner_lines(corner):
 
 
 def pwl(points, vdd):
-    body = " ".join(f"{time}p {vdd if value else 0}" for time, value in points)
+    """PWL source text of (time in ps, share of VDD) points."""
+    body = " ".join(f"{time}p {value * vdd:.6g}" for time, value in points)
     return f"PWL({body})"
 
 
@@ -108,20 +109,24 @@ def deck_text(title, netlist, cell, pins, corner, waves, loads_pf, stop_ps, meas
     return "\n".join(lines) + "\n"
 
 
+def prepare(folder, deck):
+    """A run folder with its own spinit and the deck as run.sp; returns the folder and its log path."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spinit_text())
+    (folder / "run.sp").write_text(deck)
+    return folder, folder / "run.log"
+
+
 def execute(folder, deck, where, timeout=TIMEOUT_S, home=False):
     """Run ngspice on deck in folder with the folder's own spinit, and return its output and log path.
 
     home also makes the folder HOME, so that no .spiceinit of the user is read.
     """
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spinit_text())
-    path = folder / "run.sp"
-    path.write_text(deck)
-    log = folder / "run.log"
+    folder, log = prepare(folder, deck)
     environment = {**os.environ, "HOME": str(folder.resolve())} if home else None
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
                               text=True, timeout=timeout)
     except FileNotFoundError:
         raise CharacteriseError(f"{where}: ngspice not found") from None
@@ -149,12 +154,16 @@ def parse(text, where, log):
             continue
         if name == "run_complete" or current is None:
             continue
-        if not NUMBER.fullmatch(value):
-            raise CharacteriseError(f"{where}: measurement {name} cannot be parsed ({value!r}, log {log})")
-        current[name] = float(value)
+        current[name] = measured(name, value, where, log)
     if "run_complete = 1" not in text:
         raise CharacteriseError(f"{where}: ngspice stopped before the end of the run (log {log})")
     return sections
+
+
+def measured(name, value, where, log):
+    if not NUMBER.fullmatch(value):
+        raise CharacteriseError(f"{where}: measurement {name} cannot be parsed ({value!r}, log {log})")
+    return float(value)
 
 
 def need(values, name, where, log):
@@ -171,11 +180,7 @@ class Session:
     """
 
     def __init__(self, folder, deck, where, timeout=TIMEOUT_S):
-        self.folder = pathlib.Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(spinit_text())
-        (self.folder / "run.sp").write_text(deck)
-        self.log = self.folder / "run.log"
+        self.folder, self.log = prepare(folder, deck)
         self.where = where
         self.timeout = timeout
         self.calls = 0
@@ -226,12 +231,7 @@ class Session:
     def measures(self, commands):
         """Run commands and return the measurements that they printed, by name."""
         text = self.call(commands)
-        found = {}
-        for name, value in MEASURE.findall(text):
-            if not NUMBER.fullmatch(value):
-                raise CharacteriseError(f"{self.where}: measurement {name} cannot be parsed ({value!r}, log {self.log})")
-            found[name] = float(value)
-        return found
+        return {name: measured(name, value, self.where, self.log) for name, value in MEASURE.findall(text)}
 
     def close(self):
         try:

@@ -162,17 +162,11 @@ def path_waves(gate, trial, pulse_ps):
     moves = _moves(gate, trial.case)
     waits = move_waits(gate, moves, trial.load_pf)
     time = pulse_ps - sum(waits)
-    if time < LEAD_PS:
-        raise CharacteriseError(f"{gate.name}: pulse {trial.case.label} at {pulse_ps} ps leaves no lead for its moves")
     waves = {pin: [(0, start_values[pin])] for pin in gate.pins}
     for (pin, value), wait in zip(moves, waits):
         waves[pin] += [(time, 1 - value), (time + SIDE_EDGE_PS, value)]
         time += wait
     return waves
-
-
-def _pwl(points, vdd):
-    return "PWL(" + " ".join(f"{time:.3f}p {level * vdd:.6g}" for time, level in points) + ")"
 
 
 def _vector(points, vdd):
@@ -189,7 +183,7 @@ def deck_text(title, netlist, cell, gate, corner, trials, waves):
         lines.append(f"x{index} {' '.join(pins)} z_{index} vdd vss {cell}")
         lines.append(f"c{index} z_{index} 0 {trial.load_pf}p")
         for pin, points in waves[index].items():
-            lines.append(f"v{pin.lower()}_{index} {pin.lower()}_{index} 0 {_pwl(points, vdd)}")
+            lines.append(f"v{pin.lower()}_{index} {pin.lower()}_{index} 0 {ngspice.pwl(points, vdd)}")
     return "\n".join(lines + [".end"]) + "\n"
 
 
@@ -312,18 +306,14 @@ def bisect_group(cell, corner, trials, folder, netlist, slew_ns, steps=STEPS):
     } for trial, first, last, got in zip(trials, low, high, reference)]
 
 
-def loads_of(grid):
+def loads(grid):
     """Loads of the pulse tables: the nominal load and the largest of the grid."""
     return (grid.nominal[1], grid.loads_pf[-1])
 
 
-def loads(cell):
-    return loads_of(cell.grid)
-
-
 def groups(cell, loads_pf=None):
     """Trials of a cell by load and starting Z, since the trials of a group share one lead."""
-    loads_pf = loads(cell) if loads_pf is None else loads_pf
+    loads_pf = loads(cell.grid) if loads_pf is None else loads_pf
     found = {}
     for load in loads_pf:
         for found_cases in cases(cell.gate).values():

@@ -123,6 +123,12 @@ class CellCanvas:
         lo, hi = min(x1, x2), max(x1, x2)
         self.box("Metal1", lo - CONT // 2 - ext1, y - width // 2, hi + CONT // 2 + ext2, y + width // 2)
 
+    def link(self, y, x1, x2, **ends):
+        """Contacts at x1 and x2 on level y, joined by a horizontal wire."""
+        self.cont(x1, y)
+        self.cont(x2, y)
+        self.hwire(y, x1, x2, **ends)
+
     def vwire(self, x, y1, y2, ext1=CONT_ENDCAP, ext2=CONT_ENDCAP, width=WIRE):
         """Vertical Metal1 from contact centre y1 to y2 at x."""
         lo, hi = min(y1, y2), max(y1, y2)

@@ -51,9 +51,7 @@ def draw(layout, cell, drive=1):
     canvas.cont(dl[7], N_OUT)
 
     # p2: hold A/B sources to the hold Z drain, over ZB
-    canvas.cont(d[3], P_OUT)
-    canvas.cont(d[6], P_OUT)
-    canvas.hwire(P_OUT, d[3], d[6])
+    canvas.link(P_OUT, d[3], d[6])
 
     # inverter sources
     canvas.output_source(dr[7])

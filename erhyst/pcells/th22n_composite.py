@@ -42,14 +42,10 @@ def draw(layout, cell, drive=1):
     canvas.rail_contact(d[7], "p", P_OUT)
 
     # m1: A source to the B/Z junction, under ZB and f
-    canvas.cont(dr[1], N_OUT)
-    canvas.cont(d[5], N_OUT)
-    canvas.hwire(N_OUT, dr[1], d[5])
+    canvas.link(N_OUT, dr[1], d[5])
 
     # f: Z pair to the B source and the reset cut, over m1
-    canvas.cont(d[4], N_IN)
-    canvas.cont(d[6], N_IN)
-    canvas.hwire(N_IN, d[4], d[6])
+    canvas.link(N_IN, d[4], d[6])
     canvas.cont(d[6], N_OUT)
     canvas.vwire(d[6], N_OUT, N_IN, ext2=0)
 

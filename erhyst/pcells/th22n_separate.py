@@ -45,22 +45,14 @@ def draw(layout, cell, drive=1):
     canvas.output_source(dr[7])
 
     # f: reset cut drain to the set A and hold Z sources, under ZB
-    canvas.cont(dl[2], N_OUT)
-    canvas.cont(d[4], N_OUT)
-    canvas.hwire(N_OUT, dl[2], d[4])
+    canvas.link(N_OUT, dl[2], d[4])
 
     # n2 and p2: hold Z drains to the hold B sources, under and over ZB
-    canvas.cont(d[5], N_OUT)
-    canvas.cont(dl[7], N_OUT)
-    canvas.hwire(N_OUT, d[5], dl[7])
-    canvas.cont(d[5], P_OUT)
-    canvas.cont(dl[7], P_OUT)
-    canvas.hwire(P_OUT, d[5], dl[7])
+    canvas.link(N_OUT, d[5], dl[7])
+    canvas.link(P_OUT, d[5], dl[7])
 
     # ZB: PMOS drains along P_MID, down to N_IN in the NMOS break
-    canvas.cont(d[2], P_MID)
-    canvas.cont(d[6], P_MID)
-    canvas.hwire(P_MID, d[2], d[6])
+    canvas.link(P_MID, d[2], d[6])
     canvas.vwire(d[2], N_IN, P_MID, ext1=0, ext2=0)
 
     # Run the NMOS drains along N_IN, then rise 0.39 um right of the hold B gate, M1.b clear of

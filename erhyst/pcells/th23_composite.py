@@ -33,9 +33,7 @@ def draw(layout, cell, drive=1):
 
     # ZB: A-B and C drains along N_IN, up at the left end and along P_MID to the inverter gate,
     # down beside the inverter source
-    canvas.cont(d[0], N_IN)
-    canvas.cont(d[3], N_IN)
-    canvas.hwire(N_IN, d[0], d[3])
+    canvas.link(N_IN, d[0], d[3])
     canvas.vwire(d[0], N_IN, P_MID, ext1=0, ext2=0)
     canvas.cont(d[1], P_MID)
     canvas.cont(d[7], P_MID)
@@ -53,14 +51,10 @@ def draw(layout, cell, drive=1):
     canvas.hwire(N_IN, d[4], d[6])
 
     # q2: A'/B' sources to the branch Z' drain, over ZB
-    canvas.cont(d[0], P_OUT)
-    canvas.cont(d[2], P_OUT)
-    canvas.hwire(P_OUT, d[0], d[2])
+    canvas.link(P_OUT, d[0], d[2])
 
     # q4: both A' drains to the C'/Z' sources, over ZB
-    canvas.cont(d[6], P_OUT)
-    canvas.cont(d[8], P_OUT)
-    canvas.hwire(P_OUT, d[6], d[8])
+    canvas.link(P_OUT, d[6], d[8])
 
     # rails: B/A and C.Z sources, both B' sources, inverter sources
     for x in (d[5], d[8]):

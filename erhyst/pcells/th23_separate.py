@@ -30,9 +30,7 @@ def draw(layout, cell, drive=1):
     g, d, dl, dr = place.g, place.d, place.dl, place.dr
 
     # n1: set C/B drains to the set A source
-    canvas.cont(d[0], N_IN)
-    canvas.cont(d[2], N_IN)
-    canvas.hwire(N_IN, d[0], d[2])
+    canvas.link(N_IN, d[0], d[2])
 
     # ZB: set A and B drains and hold1 drains along N_IN, up to the reset drain and the inverter at d9
     canvas.cont(d[3], N_IN)
@@ -66,9 +64,7 @@ def draw(layout, cell, drive=1):
     canvas.hwire(P_MID, d[3], dl[10], ext1=0, ext2=0)
 
     # p1: both reset C drains to the reset B source, under p2
-    canvas.cont(d[6], P_IN)
-    canvas.cont(dr[7], P_IN)
-    canvas.hwire(P_IN, d[6], dr[7])
+    canvas.link(P_IN, d[6], dr[7])
 
     # rails: set B/C, hold Z, hold0 C/B, hold0 B and both reset C, inverter sources
     canvas.rail_contact(d[1], "n", N_OUT)

@@ -44,14 +44,10 @@ def draw(layout, cell, drive=1):
     canvas.hwire(P_IN, d[5], d[6], ext1=0)
 
     # n2: hold1 B, C and A to the hold1 Z drain, under ZB
-    canvas.cont(d[4], N_OUT)
-    canvas.cont(d[6], N_OUT)
-    canvas.hwire(N_OUT, d[4], d[6])
+    canvas.link(N_OUT, d[4], d[6])
 
     # p1: second reset B drain to the reset B and C pair, below p4
-    canvas.cont(d[0], P_IN)
-    canvas.cont(d[4], P_IN)
-    canvas.hwire(P_IN, d[0], d[4])
+    canvas.link(P_IN, d[0], d[4])
 
     # p4: hold0 B and C to the hold0 A source, under the VDD straps
     canvas.cont(d[2], P_OUT)

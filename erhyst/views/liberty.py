@@ -252,7 +252,7 @@ def pulse_lines(cell, records, pin, where):
     if not senses:
         return []
     slew = cell.grid.nominal[0]
-    loads = pulse.loads(cell)
+    loads = pulse.loads(cell.grid)
     lines = ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
     for kind, sense in PULSE_TABLES:
         if sense not in senses:
@@ -394,7 +394,7 @@ def library_text(corner, records, areas):
                   f"  lu_table_template (erhyst_pulse_x{drive}) {{", "    variable_1 : constrained_pin_transition;",
                   "    variable_2 : related_out_total_output_net_capacitance;",
                   f'    index_1 ("{number(grid.nominal[0])}");',
-                  f'    index_2 ("{", ".join(number(load) for load in pulse.loads_of(grid))}");', "  }"]
+                  f'    index_2 ("{", ".join(number(load) for load in pulse.loads(grid))}");', "  }"]
     for record in records:
         if record["cell"] not in areas:
             raise LibertyError(f"{record['cell']}: no MACRO in the LEF, so its area is unknown")
