@@ -1,6 +1,7 @@
 # Bench netlists, deck templates and runs
 
 import argparse
+import dataclasses
 import os
 import pathlib
 import sys
@@ -133,11 +134,19 @@ def measures(text, cell, log, names):
     return values
 
 
-def cell_command(prog, description, what, bench, lines, argv=None):
-    """Command line of a bench of one cell: under signoff, or at a corner of the limits file outside it.
+@dataclasses.dataclass(frozen=True)
+class Context:
+    """Where a bench of one cell runs: corner name, model lines, VDD, netlist and run folder."""
 
-    bench(cell, netlist, folder, header_lines, vdd, phase_folder) returns the figures, lines(figures) their text.
-    """
+    corner: str
+    header: list
+    vdd: float
+    netlist: str
+    out: str
+
+
+def bench_parser(prog, description):
+    """Command line of a bench of one cell, with the arguments of a run outside signoff."""
     parser = argparse.ArgumentParser(prog=prog, description=description + " Under signoff the corner, header, "
                                      "netlist and folder come from its SIGNOFF_ variables.")
     parser.add_argument("cell", metavar="CELL")
@@ -145,27 +154,39 @@ def cell_command(prog, description, what, bench, lines, argv=None):
     parser.add_argument("--corner", help="corner of the limits file, for a run outside signoff")
     parser.add_argument("--limits", default="signoff/erhyst.limits.toml")
     parser.add_argument("--out", help="run folder; default: $SIGNOFF_DIR")
+    return parser
+
+
+def bench_context(arguments):
+    """The run of a bench: under signoff from its SIGNOFF_ variables, else at a corner of the limits file."""
+    if arguments.corner:
+        corner = corners(arguments.limits, [arguments.corner])[0]
+        if not arguments.netlist or not arguments.out:
+            raise BenchError("--corner needs --netlist and --out")
+        return Context(corner["name"], ngspice.corner_lines(corner), corner["vdd"], arguments.netlist, arguments.out)
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{' and '.join(missing)} not set: run under signoff or give --corner")
+    netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
+    out = arguments.out or os.environ.get("SIGNOFF_DIR")
+    if not netlist or not out:
+        raise BenchError("SIGNOFF_NETLIST and SIGNOFF_DIR are needed without --netlist and --out")
+    return Context(os.environ.get("SIGNOFF_CORNER", ""), [f".include {os.environ['SIGNOFF_HEADER']}"],
+                   float(os.environ["SIGNOFF_VDD"]), netlist, out)
+
+
+def cell_command(prog, description, what, bench, lines, argv=None):
+    """Command line of a bench of one cell: under signoff, or at a corner of the limits file outside it.
+
+    bench(cell, netlist, folder, header_lines, vdd, phase_folder) returns the figures, lines(figures) their text.
+    """
+    parser = bench_parser(prog, description)
     parser.add_argument("--phases", default=str(phases.DEFAULT_FOLDER), help="folder of the phase files")
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.corner:
-            corner = corners(arguments.limits, [arguments.corner])[0]
-            header, vdd = ngspice.corner_lines(corner), corner["vdd"]
-            netlist, out = arguments.netlist, arguments.out
-            if not netlist or not out:
-                raise BenchError("--corner needs --netlist and --out")
-        else:
-            missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_VDD") if not os.environ.get(name)]
-            if missing:
-                raise BenchError(f"{' and '.join(missing)} not set: run under signoff or give --corner")
-            header = [f".include {os.environ['SIGNOFF_HEADER']}"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
-            out = arguments.out or os.environ.get("SIGNOFF_DIR")
-            if not netlist or not out:
-                raise BenchError("SIGNOFF_NETLIST and SIGNOFF_DIR are needed without --netlist and --out")
-        found = bench(arguments.cell, netlist, out, header, vdd, arguments.phases)
+        run = bench_context(arguments)
+        found = bench(arguments.cell, run.netlist, run.out, run.header, run.vdd, arguments.phases)
     except (BenchError, phases.PhaseError, catalog.CatalogError) as error:
         print(f"{what}: error: {error}", file=sys.stderr, flush=True)
         return 2

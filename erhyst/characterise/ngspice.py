@@ -87,13 +87,15 @@ def edge_measures(edge, vdd, prefix=""):
 MEASURED = ("delay", "slew", "supply", "input", "z")
 
 
-def deck_text(title, netlist, cell, pins, corner, waves, loads_pf, stop_ps, measures, max_step_ps=MAX_STEP_PS):
+def deck_text(title, netlist, cell, pins, corner, waves, loads_pf, stop_ps, measures, max_step_ps=MAX_STEP_PS,
+              header=None):
     """A deck that runs one transient per load in one ngspice process, so the models load once.
 
-    measures maps a load index to its measure lines.
+    measures maps a load index to its measure lines. header, where given, replaces the model lines
+    of the corner (signoff's header of a corner, say).
     """
     vdd = corner["vdd"]
-    lines = [f"* {title}", *corner_lines(corner), *OPTIONS, f".include {netlist}", ""]
+    lines = [f"* {title}", *(header or corner_lines(corner)), *OPTIONS, f".include {netlist}", ""]
     lines.append(f"xdut {' '.join(pin.lower() for pin in pins)} z vdd vss {cell}")
     lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", f"cload z 0 {loads_pf[0]}p"]
     for pin, points in waves.items():

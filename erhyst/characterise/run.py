@@ -45,7 +45,11 @@ def settle_ps(grid):
 
 # one arc run
 
-def measure_arc(cell, corner, arc, slews, loads, folder, netlist):
+def measure_arc(cell, corner, arc, slews, loads, folder, netlist, header=None):
+    """Delay, output transition, supply and input charge of one side state of an arc at grid points.
+
+    header, where given, replaces the corner's model lines in the deck.
+    """
     grid = cell.grid
     for slew in slews:
         for load in loads:
@@ -55,7 +59,8 @@ def measure_arc(cell, corner, arc, slews, loads, folder, netlist):
     measures = {index: [line for edge in edges for line in ngspice.edge_measures(edge, vdd)]
                 for index in range(len(loads))}
     where = f"{cell.name} at {corner['name']}, arc {arc.label}"
-    deck = ngspice.deck_text(where, netlist, cell.name, cell.gate.pins, corner, waves, loads, stop, measures)
+    deck = ngspice.deck_text(where, netlist, cell.name, cell.gate.pins, corner, waves, loads, stop, measures,
+                             header=header)
     sections = ngspice.run(folder, deck, where)
     log = pathlib.Path(folder) / "run.log"
 

@@ -127,16 +127,26 @@ def read(path):
     return parse(path.read_text(), path)
 
 
-def table_value(table, slew, load, where):
-    """Entry of a delay table at an index point of input slew and load."""
+def table_points(table, where):
+    """Entries of a table indexed by input slew and load, as {(slew, load): value}."""
     attributes = table.attributes
     try:
         slews = [float(text) for text in attributes["index_1"][0].split(",")]
         loads = [float(text) for text in attributes["index_2"][0].split(",")]
         rows = [[float(text) for text in row.split(",")] for row in attributes["values"]]
-        return rows[slews.index(slew)][loads.index(load)]
     except (KeyError, ValueError, IndexError) as error:
-        raise LibertyError(f"{where}: no value at slew {slew} ns and load {load} pF ({error})") from None
+        raise LibertyError(f"{where}: cannot read the table ({error})") from None
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise LibertyError(f"{where}: {len(rows)} rows for {len(slews)} slews, or a row without {len(loads)} loads")
+    return {(slew, load): value for slew, row in zip(slews, rows) for load, value in zip(loads, row)}
+
+
+def table_value(table, slew, load, where):
+    """Entry of a delay table at an index point of input slew and load."""
+    points = table_points(table, where)
+    if (slew, load) not in points:
+        raise LibertyError(f"{where}: no value at slew {slew} ns and load {load} pF")
+    return points[(slew, load)]
 
 
 def nominal_delays(library, cell, path):

@@ -1,0 +1,246 @@
+# Side-state check: limits, the slowest state at each point, the Liberty it reads, failures, and one real run
+
+import pathlib
+
+import pytest
+from bench_cli import run_bench
+from fake_ngspice import fake_ngspice
+from test_liberty import record
+
+from erhyst import catalog
+from erhyst.bench import side_states
+from erhyst.bench.deck import BenchError, Context
+from erhyst.characterise import ngspice
+from erhyst.views import liberty
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "tests" / "cases" / "characterise" / "erhyst_th22_separate_1.spice"
+TYPICAL = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
+CELL = catalog.cell("erhyst_th22_composite_1")
+SLOW_POINT = (2.5074, 0.001)
+
+
+def entry(value, simulated):
+    return side_states.Entry("A", "cell_rise", 0.0966, 0.0234, value, simulated, "A (side inputs high: none)")
+
+
+# limits: 5 % of the slowest state, or 2 ps where that is more
+
+@pytest.mark.parametrize("value,off", [(0.1049, False), (0.1051, True), (0.0951, False), (0.0949, True)])
+def test_five_percent_either_way(value, off):
+    assert entry(value, 0.1).off is off
+
+
+@pytest.mark.parametrize("value,off", [(0.0219, False), (0.0221, True), (0.0181, False), (0.0179, True)])
+def test_two_picoseconds_either_way_below_forty(value, off):
+    assert entry(value, 0.02).off is off
+
+
+# the slowest state at each point, and the worst entry
+
+def points(delay, transition=0.05, slew=0.0966, load=0.0234, direction="rise"):
+    return [{"direction": direction, "slew": slew, "load": load, "delay_ns": delay, "transition_ns": transition}]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_state_is_kept_at_each_point_in_either_order(order):
+    measured = [("B high", points(0.20, 0.07) + points(0.50, 0.09, slew=2.5074)),
+                ("none high", points(0.18, 0.05) + points(0.60, 0.08, slew=2.5074))][::order]
+    found = side_states.slowest_points(measured)
+    assert found[("rise", 0.0966, 0.0234)][1] == "B high"
+    assert found[("rise", 0.0966, 0.0234)][0]["transition_ns"] == 0.07
+    assert found[("rise", 2.5074, 0.0234)][1] == "none high"
+    assert found[("rise", 2.5074, 0.0234)][0]["transition_ns"] == 0.08
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_entry_in_either_order(order):
+    near, far = entry(0.104, 0.1), entry(0.090, 0.1)
+    assert side_states.worst([near, far][::order]) is far
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(BenchError, match="no table entry"):
+        side_states.worst([])
+
+
+# the cell's Liberty against simulated states
+
+def library(cell=CELL):
+    """A Liberty whose delays are 1 ns + slew + load + the pin's index (0.5 ns more at a fall)."""
+    return liberty.parse(liberty.library_text(TYPICAL, [record(cell)], {cell.name: 18.144}))
+
+
+def measured_from_record(cell=CELL, slower=None):
+    """The record's own points as one state per pin, and where given a second state of A slower at one point."""
+    states = {}
+    for arc in record(cell)["arcs"]:
+        states[arc["pin"]] = [("kept", arc["points"])]
+    if slower:
+        share, (slew, load) = slower
+        moved = [{**point, "delay_ns": point["delay_ns"] * share}
+                 for point in states["A"][0][1] if (point["slew"], point["load"]) == (slew, load)]
+        states["A"].append(("from NULL", moved))
+    return states
+
+
+def test_tables_at_the_slowest_state_pass():
+    tables = side_states.tables_of(library(), CELL, "test")
+    entries = side_states.compare(CELL, tables, measured_from_record())
+    assert len(entries) == len(CELL.gate.pins) * 4 * 25
+    assert not [found for found in entries if found.off]
+
+
+@pytest.mark.parametrize("share,off", [(1.04, 0), (1.06, 2)])
+def test_slower_state_at_one_point_is_found(share, off):
+    """A second state of A, slower at the largest slew and smallest load, misses the delay entries there."""
+    tables = side_states.tables_of(library(), CELL, "test")
+    entries = side_states.compare(CELL, tables, measured_from_record(slower=(share, SLOW_POINT)))
+    missed = [found for found in entries if found.off]
+    assert len(missed) == off
+    for found in missed:
+        assert (found.pin, found.slew, found.load, found.state) == ("A", *SLOW_POINT, "from NULL")
+        assert found.table in ("cell_rise", "cell_fall")
+
+
+def test_transition_of_the_slowest_state_is_judged():
+    """The slower state's own output transition is what the transition entry must hold."""
+    measured = measured_from_record(slower=(1.01, SLOW_POINT))
+    for point in measured["A"][1][1]:
+        point["transition_ns"] *= 1.2
+    entries = side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), measured)
+    assert sorted(found.table for found in entries if found.off) == ["fall_transition", "rise_transition"]
+
+
+def test_pin_without_simulated_state_fails():
+    measured = measured_from_record()
+    del measured["B"]
+    with pytest.raises(BenchError, match="no side state of B"):
+        side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), measured)
+
+
+def test_point_without_simulated_edge_fails():
+    measured = measured_from_record()
+    measured["A"] = [("kept", [point for point in measured["A"][0][1] if point["slew"] != 2.5074])]
+    with pytest.raises(BenchError, match="no rise edge simulated at slew 2.5074"):
+        side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), measured)
+
+
+def test_table_off_the_grid_fails():
+    text = liberty.library_text(TYPICAL, [record()], {CELL.name: 18.144})
+    at = text.index("0.3294", text.index("cell_rise ("))
+    text = text[:at] + "0.33" + text[at + len("0.3294"):]
+    tables = side_states.tables_of(liberty.parse(text), CELL, "test")
+    with pytest.raises(BenchError, match="not indexed by the grid"):
+        side_states.compare(CELL, tables, measured_from_record())
+
+
+# a missing or garbled Liberty
+
+def test_cell_missing_from_liberty_fails():
+    with pytest.raises(BenchError, match="0 such cells"):
+        side_states.tables_of(library(), catalog.cell("erhyst_th22_separate_1"), "test")
+
+
+def test_missing_table_fails():
+    text = liberty.library_text(TYPICAL, [record()], {CELL.name: 18.144}).replace("cell_fall (", "cell_full (", 1)
+    with pytest.raises(BenchError, match="arc A has 0 cell_fall tables"):
+        side_states.tables_of(liberty.parse(text), CELL, "test")
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ('"1.0196, ', '"x1.0196, ', "cannot read the table"),
+    ('"1.0196, 1.042, 1.0834, 1.1986, 1.3186", \\\n', '', "4 rows for 5 slews"),
+])
+def test_garbled_table_fails(old, new, message):
+    text = liberty.library_text(TYPICAL, [record()], {CELL.name: 18.144})
+    assert old in text
+    with pytest.raises(BenchError, match=message):
+        side_states.tables_of(liberty.parse(text.replace(old, new, 1)), CELL, "test")
+
+
+def test_arc_missing_from_liberty_fails():
+    text = liberty.library_text(TYPICAL, [record()], {CELL.name: 18.144})
+    start = text.index("      timing () {", text.index('related_pin : "B"') - 40)
+    end = text.index("      internal_power () {")
+    with pytest.raises(BenchError, match=r"combinational arcs from \['A'\], pins are \['A', 'B'\]"):
+        side_states.tables_of(liberty.parse(text[:start] + text[end:]), CELL, "test")
+
+
+def test_arc_written_twice_fails():
+    text = liberty.library_text(TYPICAL, [record()], {CELL.name: 18.144})
+    text = text.replace('related_pin : "B";\n        timing_sense', 'related_pin : "A";\n        timing_sense', 1)
+    with pytest.raises(BenchError, match="two combinational arcs from A"):
+        side_states.tables_of(liberty.parse(text), CELL, "test")
+
+
+# the command
+
+def test_missing_liberty_fails(tmp_path):
+    done = run_bench("erhyst.bench.side_states", CELL.name, "--corner", "typ_1p20V_25C", "--netlist", NETLIST,
+                     "--out", tmp_path, "--liberty", tmp_path / "none_{corner}.lib")
+    assert done.returncode == 2
+    assert "none_typ_1p20V_25C.lib: Liberty file not found" in done.stderr
+
+
+def test_outside_signoff_needs_a_corner(tmp_path):
+    done = run_bench("erhyst.bench.side_states", CELL.name, "--netlist", NETLIST, "--out", tmp_path)
+    assert done.returncode == 2
+    assert "SIGNOFF_HEADER and SIGNOFF_VDD not set" in done.stderr
+
+
+def test_signoff_run_without_corner_name_fails(tmp_path):
+    context = Context("", ["* header"], 1.2, str(NETLIST), str(tmp_path))
+    with pytest.raises(BenchError, match="no corner"):
+        side_states.run(CELL.name, "views/lib/erhyst_{corner}.lib", context)
+
+
+def test_missing_netlist_fails(tmp_path):
+    path = tmp_path / "erhyst_typ_1p20V_25C.lib"
+    path.write_text(liberty.library_text(TYPICAL, [record()], {CELL.name: 18.144}))
+    context = Context("typ_1p20V_25C", ["* header"], 1.2, str(tmp_path / "none.spice"), str(tmp_path))
+    with pytest.raises(BenchError, match="none.spice: netlist not found"):
+        side_states.run(CELL.name, str(tmp_path / "erhyst_{corner}.lib"), context)
+
+
+def test_failed_ngspice_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo broken\nexit 1\n")
+    path = tmp_path / "erhyst_typ_1p20V_25C.lib"
+    cell = catalog.cell("erhyst_th22_separate_1")
+    path.write_text(liberty.library_text(TYPICAL, [record(cell)], {cell.name: 18.144}))
+    done = run_bench("erhyst.bench.side_states", cell.name, "--corner", "typ_1p20V_25C", "--netlist", NETLIST,
+                     "--out", tmp_path / "run", "--liberty", tmp_path / "erhyst_{corner}.lib")
+    assert done.returncode == 2
+    assert "ngspice failed with exit code 1" in done.stderr
+    assert "entries_off" not in done.stdout
+
+
+# one real run: TH22 separate on the test netlist, against a Liberty written from its own points
+
+def test_real_run_passes_its_own_tables_and_finds_a_moved_entry(tmp_path):
+    cell = catalog.cell("erhyst_th22_separate_1")
+    measured = side_states.simulate(cell, TYPICAL, NETLIST, tmp_path, ngspice.corner_lines(TYPICAL))
+    assert sorted(measured) == ["A", "B"]
+    assert [label for label, _ in measured["A"]] == ["A (side inputs high: B)"]
+    own = {"cell": cell.name, "corner": TYPICAL, "leakage": record(cell)["leakage"], "pulses": record(cell)["pulses"],
+           "arcs": [{"pin": pin, "points": [{**point, "energy_pj": 0.01, "capacitance_pf": 0.002}
+                                            for point in measured[pin][0][1]]} for pin in ("A", "B")]}
+    text = liberty.library_text(TYPICAL, [own], {cell.name: 18.144})
+    entries = side_states.compare(cell, side_states.tables_of(liberty.parse(text), cell, "test"), measured)
+    assert len(entries) == 200 and not [found for found in entries if found.off]
+
+    # the nominal cell_rise entry of A, 10 % longer
+    nominal = next(found for found in entries if (found.pin, found.table, found.slew, found.load)
+                   == ("A", "cell_rise", *cell.grid.nominal))
+    longer = liberty.number(nominal.value * 1.1)
+    row = text.index(liberty.number(nominal.value), text.index('related_pin : "A"'))
+    moved = text[:row] + longer + text[row + len(liberty.number(nominal.value)):]
+    entries = side_states.compare(cell, side_states.tables_of(liberty.parse(moved), cell, "test"), measured)
+    assert [(found.pin, found.table) for found in entries if found.off] == [("A", "cell_rise")]
+
+
+@pytest.mark.parametrize("pattern", ["views/lib/erhyst_{corner.lib}", "views/lib/erhyst_{kit}.lib", "erhyst_{0}.lib"])
+def test_liberty_path_with_other_fields_fails(tmp_path, pattern):
+    context = Context("typ_1p20V_25C", ["* header"], 1.2, str(NETLIST), str(tmp_path))
+    with pytest.raises(BenchError, match="only {corner} may be filled in"):
+        side_states.run(CELL.name, pattern, context)
