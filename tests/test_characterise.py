@@ -1,5 +1,6 @@
 # Characteriser: side states, grid, ngspice failures and one real run
 
+import json
 import math
 import re
 import pathlib
@@ -35,7 +36,6 @@ def test_rst_side_states_of_th22n():
     assert [arc.sides["fall"] for arc in found["RST"]] == hold
     assert {arc.sides["rise"] for arc in found["RST"]} == set(release)
     assert {arc.sense for arc in found["RST"]} == {"negative_unate"}
-    assert arcs.search_direction(found["RST"]) == "fall"
 
 
 def test_rst_side_states_of_th22d():
@@ -46,7 +46,6 @@ def test_rst_side_states_of_th22d():
     found = arcs.arcs(gate)["RST"]
     assert [arc.sides["rise"] for arc in found] == hold
     assert {arc.sense for arc in found} == {"positive_unate"}
-    assert arcs.search_direction(found) == "rise"
 
 
 def test_rst_of_gate_without_reset_fails():
@@ -55,31 +54,70 @@ def test_rst_of_gate_without_reset_fails():
     assert "RST" not in arcs.arcs(catalog.gate("TH22"))
 
 
-def test_side_states_differing_at_both_edges_fail():
-    one = arcs.Arc("RST", (("A", 1), ("B", 1)), (("A", 1), ("B", 0)), "n")
-    other = arcs.Arc("RST", (("A", 1), ("B", 0)), (("A", 0), ("B", 1)), "n")
-    with pytest.raises(arcs.CharacteriseError, match="side states differ at both edges"):
-        arcs.search_direction([one, other])
-    assert arcs.search_direction([one]) is None
+def state(label, delays, pin="A", transition=0.05, skip=()):
+    """A measured side state: delays maps (direction, slew) to a delay in ns, at the nominal load."""
+    load = CELL.grid.nominal[1]
+    points = [{"direction": direction, "slew": slew, "load": load, "delay_ns": delay, "transition_ns": transition,
+               "energy_pj": transition / 10, "capacitance_pf": 0.002} for (direction, slew), delay in delays.items()
+              if (direction, slew) not in skip]
+    return {"pin": pin, "sense": "positive_unate", "label": label, "side": {"B": 1}, "fall_side": {"B": 0},
+            "points": points}
 
 
-@pytest.mark.parametrize("order", ["slow first", "fast first"])
-def test_slower_side_state_is_kept(order):
-    fast = arcs.Arc("A", (("B", 1), ("C", 0)))
-    slow = arcs.Arc("A", (("B", 0), ("C", 1)))
-    delays = {slow: 0.251, fast: 0.250} if order == "slow first" else {fast: 0.250, slow: 0.251}
-    assert arcs.slowest(delays) == slow
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_state_is_kept_at_each_point_in_either_order(order):
+    """The state from NULL is faster at the nominal slew and slower at the largest, as in TH23w2."""
+    nominal, largest = CELL.grid.slews_ns[1], CELL.grid.slews_ns[-1]
+    b_high = state("B high", {("rise", nominal): 0.175, ("rise", largest): 0.327, ("fall", nominal): 0.150},
+                   transition=0.104)
+    null = state("none high", {("rise", nominal): 0.166, ("rise", largest): 0.397, ("fall", nominal): 0.151},
+                 transition=0.087)
+    states = [b_high, null][::order]
+    merged = run.slowest_states(states)
+    by_point = {(point["direction"], point["slew"]): point for point in merged["points"]}
+    assert by_point[("rise", nominal)]["delay_ns"] == 0.175
+    assert by_point[("rise", largest)]["delay_ns"] == 0.397
+    assert by_point[("fall", nominal)]["delay_ns"] == 0.151
+    # each point is the slowest state's own, transition and energy too
+    assert by_point[("rise", nominal)]["transition_ns"] == 0.104
+    assert by_point[("rise", largest)]["transition_ns"] == 0.087
+    assert by_point[("rise", largest)]["energy_pj"] == pytest.approx(0.0087)
+    assert states[by_point[("rise", largest)]["state"]]["label"] == "none high"
+    assert [entry["label"] for entry in merged["states"]] == [entry["label"] for entry in states]
+    assert [entry["points"] for entry in merged["states"]] == [entry["points"] for entry in states]
+    assert merged["pin"] == "A" and len(merged["points"]) == 3
 
 
-@pytest.mark.parametrize("delay", [0.0, -0.1, math.nan, None])
+def test_equal_delays_keep_the_first_state():
+    nominal = CELL.grid.nominal[0]
+    merged = run.slowest_states([state("first", {("rise", nominal): 0.2}, transition=0.05),
+                                 state("second", {("rise", nominal): 0.2}, transition=0.06)])
+    assert merged["points"][0]["state"] == 0 and merged["points"][0]["transition_ns"] == 0.05
+
+
+@pytest.mark.parametrize("delay", [math.nan, None])
 def test_invalid_side_state_delay_fails(delay):
+    nominal = CELL.grid.nominal[0]
     with pytest.raises(arcs.CharacteriseError, match="no valid delay"):
-        arcs.slowest({arcs.Arc("A", (("B", 1),)): 0.2, arcs.Arc("A", (("C", 1),)): delay})
+        run.slowest_states([state("B high", {("rise", nominal): 0.2}), state("C high", {("rise", nominal): delay})])
+
+
+def test_state_with_other_points_fails():
+    nominal, largest = CELL.grid.slews_ns[1], CELL.grid.slews_ns[-1]
+    delays = {("rise", nominal): 0.2, ("rise", largest): 0.4}
+    with pytest.raises(arcs.CharacteriseError, match="points differ"):
+        run.slowest_states([state("B high", delays), state("C high", delays, skip=[("rise", largest)])])
+
+
+def test_state_of_another_pin_fails():
+    delays = {("rise", CELL.grid.nominal[0]): 0.2}
+    with pytest.raises(arcs.CharacteriseError, match="a side state of A expected"):
+        run.slowest_states([state("B high", delays), state("C high", delays, pin="B")])
 
 
 def test_no_side_state_fails():
     with pytest.raises(arcs.CharacteriseError, match="no side state"):
-        arcs.slowest({})
+        run.slowest_states([])
 
 
 # grid
@@ -192,29 +230,47 @@ def test_data_arcs_of_reset_gate_hold_rst_low():
     assert "vrst rst 0 0" in deck
 
 
-@pytest.mark.parametrize("name", ["TH22n", "TH22d"])
-@pytest.mark.parametrize("order", ["slow first", "fast first"])
-def test_rst_search_keeps_slowest_of_the_varied_direction(tmp_path, monkeypatch, name, order):
-    gate = catalog.gate(name)
-    cell = catalog.cell(f"erhyst_{gate.key}_separate_1")
-    candidates = arcs.arcs(gate)["RST"]
-    varied = arcs.search_direction(candidates)
-    other = "rise" if varied == "fall" else "fall"
-    # the slowest of the varied direction is the fastest of the other one
-    delays = {arc: (0.300 + 0.001 * index, 0.400 - 0.001 * index) for index, arc in enumerate(candidates)}
-    if order == "fast first":
-        candidates = candidates[::-1]
+@pytest.mark.parametrize("order", [1, -1])
+def test_characterise_keeps_each_points_slowest_state_with_its_own_energy(tmp_path, monkeypatch, order):
+    """TH22n's RST falls slowest from the hold state A at the nominal slew and from AB at the largest.
 
-    def fake_measure(cell, corner, arc, slews, loads, folder, netlist):
-        varied_delay, other_delay = delays[arc]
-        return [{"direction": varied, "delay_ns": varied_delay}, {"direction": other, "delay_ns": other_delay}]
+    Each state's energy is taken less the leakage of its own state after the edge, before the merge.
+    """
+    cell = catalog.cell("erhyst_th22n_separate_1")
+    nominal, largest = cell.grid.slews_ns[1], cell.grid.slews_ns[-1]
+    slower = {(("A", 1), ("B", 0)): nominal, (("A", 1), ("B", 1)): largest}
+    candidates = arcs.arcs(cell.gate)["RST"][::order]
+    monkeypatch.setattr(arcs, "arcs", lambda gate: {"A": [], "B": [], "RST": candidates})
 
+    def fake_measure(cell, corner, arc, slews, loads, folder, netlist, header=None):
+        found = []
+        for slew in slews:
+            for load in loads:
+                for direction in ("rise", "fall"):
+                    late = direction == "fall" and slower.get(arc.sides["fall"]) == slew
+                    found.append({"direction": direction, "slew": slew, "load": load,
+                                  "delay_ns": 0.3 if late else 0.2, "transition_ns": 0.05, "supply_pj": 0.05,
+                                  "window_ns": 10.0, "capacitance_pf": 0.002})
+        return found
+
+    power = {text: 100.0 * (index + 1) for index, text in
+             enumerate(run.when_text(cell.gate, high, z) for high, z in run.leakage_states(cell.gate))}
     monkeypatch.setattr(run, "measure_arc", fake_measure)
-    result = run.characterise_pin(cell, TYPICAL, "RST", candidates, tmp_path, NETLIST)
-    slowest = max(delays, key=lambda arc: delays[arc][0])
-    assert result["search_direction"] == varied
-    assert result["side"] == dict(slowest.sides["rise"]) and result["fall_side"] == dict(slowest.sides["fall"])
-    assert len(result["search"]) == 3
+    monkeypatch.setattr(run, "measure_leakage", lambda *args: [{"when": when, "power_pw": value}
+                                                                for when, value in power.items()])
+    monkeypatch.setattr(run.pulse, "groups", lambda cell: {})
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / f"{cell.name}.spice").write_text("* netlist\n")
+    paths, _ = run.characterise([cell.name], [TYPICAL], tmp_path / "out", netlists, 2)
+    (arc,) = json.loads(paths[0].read_text())["arcs"]
+    assert arc["pin"] == "RST" and len(arc["states"]) == 3
+    falls = {point["slew"]: point for point in arc["points"] if point["direction"] == "fall"}
+    for slew, hold in ((nominal, "A&!B&RST&!Z"), (largest, "A&B&RST&!Z")):
+        point = falls[slew]
+        assert point["delay_ns"] == 0.3
+        assert arc["states"][point["state"]]["fall_side"] == {"A": 1, "B": int(hold.startswith("A&B"))}
+        assert point["energy_pj"] == pytest.approx(0.05 - power[hold] * 1e-12 * 10e-9 * 1e12)
 
 
 # leakage states
@@ -336,16 +392,18 @@ def test_extrapolation_scales_with_jobs():
     assert arc_seconds == 5.0
     assert state_seconds == pytest.approx(0.2)
     assert trial_seconds == pytest.approx(1.0)
-    # TH22: two arc jobs, no search, six leakage states and four pulse cases at two loads,
+    # TH22: two arc jobs (one side state each), six leakage states and four pulse cases at two loads,
     # at two corners on two cores
     assert seconds == pytest.approx((2 * 5.0 + 6 * 0.2 + 8 * 1.0) * 2 / 2)
 
 
 @pytest.mark.parametrize("name", ["TH22n", "TH22d"])
-def test_benchmark_counts_the_rst_arc_and_its_search(name):
-    # A, B and RST, three RST side states, six states with RST low and four with RST high
-    assert benchmark.planned_jobs(catalog.gate(name)) == (3, 3, 10)
-    assert benchmark.planned_jobs(catalog.gate("TH22")) == (2, 0, 6)
+def test_benchmark_counts_every_side_state(name):
+    # A and B with one side state each and RST with three; six states with RST low and four with RST high
+    assert benchmark.planned_jobs(catalog.gate(name)) == (5, 10)
+    assert benchmark.planned_jobs(catalog.gate("TH22")) == (2, 6)
+    # TH23w2: A from NULL, from B and from C, and B and C with one each
+    assert benchmark.planned_jobs(catalog.gate("TH23w2"))[0] == 5
 
 
 @pytest.mark.parametrize("kinds", [("arc",), ("arc", "leakage"), ("leakage", "pulse"), ("arc", "pulse")])

@@ -143,24 +143,6 @@ def timing_sense(gate, pin):
     return SENSES[gate.reset if pin == catalog.RESET_PIN else ""]
 
 
-def search_direction(candidates):
-    """The Z direction whose side states differ among candidates, or None for a single state."""
-    varied = [direction for direction in ("rise", "fall") if len({arc.sides[direction] for arc in candidates}) > 1]
-    if len(varied) > 1:
-        raise CharacteriseError(f"arc {candidates[0].pin}: side states differ at both edges, so no one search decides")
-    return varied[0] if varied else None
-
-
-def slowest(delays):
-    """The arc with the longest delay from a mapping of arc to delay."""
-    if not delays:
-        raise CharacteriseError("no side state was measured")
-    for arc, delay in delays.items():
-        if delay is None or delay != delay or delay <= 0:
-            raise CharacteriseError(f"arc {arc.label}: no valid delay ({delay})")
-    return max(delays, key=lambda arc: (delays[arc], arc.side, arc.fall_side))
-
-
 def check_point(grid, slew_ns, load_pf):
     if slew_ns not in grid.slews_ns:
         raise CharacteriseError(f"input slew {slew_ns} ns is not on the grid {list(grid.slews_ns)}")

@@ -10,16 +10,11 @@ from erhyst.characterise.run import characterise, corners, drawn_cells, leakage_
 
 BUDGET_S = 15 * 60
 BUDGET_CORES = 2
-SEARCH_SHARE = 0.1
 
 
 def planned_jobs(gate):
-    """Arc jobs, one-point search runs and leakage states that characterising gate takes."""
-    arc_jobs = searches = 0
-    for candidates in arcs.arcs(gate).values():
-        arc_jobs += 1
-        searches += len(candidates) if len(candidates) > 1 else 0
-    return arc_jobs, searches, len(leakage_states(gate))
+    """Arc jobs (one for each side state of each arc, over the whole grid) and leakage states of gate."""
+    return sum(len(candidates) for candidates in arcs.arcs(gate).values()), len(leakage_states(gate))
 
 
 def planned_trials(gate):
@@ -43,8 +38,8 @@ def extrapolate(jobs, corner_count, cells=None):
 
     total = 0.0
     for cell in (cells or catalog.CELLS.values()):
-        arc_jobs, searches, states = planned_jobs(cell.gate)
-        total += arc_jobs * arc_seconds + searches * SEARCH_SHARE * arc_seconds + states * state_seconds
+        arc_jobs, states = planned_jobs(cell.gate)
+        total += arc_jobs * arc_seconds + states * state_seconds
         total += planned_trials(cell.gate) * trial_seconds
     return total * corner_count / BUDGET_CORES, arc_seconds, state_seconds, trial_seconds
 
@@ -62,12 +57,11 @@ def main():
 
     seconds, arc_seconds, state_seconds, trial_seconds = extrapolate(jobs, len(corner_list))
     print(f"benchmark: {wall:.1f} s wall, {busy:.1f} s of ngspice jobs ({len(jobs)} jobs)", flush=True)
-    print(f"benchmark: {arc_seconds:.2f} s an arc job (5 slews x 5 loads), {state_seconds:.2f} s a leakage state, "
+    print(f"benchmark: {arc_seconds:.2f} s an arc job (one side state, 5 slews x 5 loads), "
+          f"{state_seconds:.2f} s a leakage state, "
           f"{trial_seconds:.2f} s a pulse trial ({pulse.STEPS} bisection steps)", flush=True)
     print(f"benchmark: {len(catalog.CELLS)} cells at {len(corner_list)} corners would take {seconds / 60:.1f} min "
-          f"on {BUDGET_CORES} cores, against a budget of {BUDGET_S / 60:.0f} min "
-          f"(search runs counted as {SEARCH_SHARE:.0%} of an arc job each, RST as an arc with its own search)",
-          flush=True)
+          f"on {BUDGET_CORES} cores, against a budget of {BUDGET_S / 60:.0f} min", flush=True)
     return 0
 
 

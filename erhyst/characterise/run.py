@@ -93,32 +93,45 @@ def measure_arc(cell, corner, arc, slews, loads, folder, netlist, header=None):
     return results
 
 
-def characterise_pin(cell, corner, pin, candidates, folder, netlist):
+def measure_state(cell, corner, arc, folder, netlist):
+    """One side state of an arc at every grid point."""
     grid = cell.grid
-    slew, load = grid.nominal
+    points = measure_arc(cell, corner, arc, list(grid.slews_ns), list(grid.loads_pf), folder, netlist)
+    return {"pin": arc.pin, "sense": arc.sense, "label": arc.label, "side": dict(arc.sides["rise"]),
+            "fall_side": dict(arc.sides["fall"]), "points": points}
 
-    # search the side states at the nominal point and keep the slowest in the direction they differ
-    search = {}
-    direction = arcs_module.search_direction(candidates)
-    if direction:
-        for index, arc in enumerate(candidates):
-            points = measure_arc(cell, corner, arc, [slew], [load], folder / f"search_{pin}_{index}", netlist)
-            search[arc] = next(point["delay_ns"] for point in points if point["direction"] == direction)
-        chosen = arcs_module.slowest(search)
-    else:
-        chosen = candidates[0]
 
-    points = measure_arc(cell, corner, chosen, list(grid.slews_ns), list(grid.loads_pf), folder / f"arc_{pin}", netlist)
-    return {
-        "pin": pin,
-        "sense": chosen.sense,
-        "side": dict(chosen.sides["rise"]),
-        "fall_side": dict(chosen.sides["fall"]),
-        "search_direction": direction,
-        "search": [{"side": dict(arc.sides["rise"]), "fall_side": dict(arc.sides["fall"]), "delay_ns": delay}
-                   for arc, delay in search.items()],
-        "points": points,
-    }
+def slowest_states(states):
+    """One arc from its side states: at each point and Z direction, the point of the state with the longest delay.
+
+    Each merged point is that state's own (delay, transition, energy and input charge alike) and
+    names the state by its index; of equal delays the first state's is kept. Every state must hold
+    the same points, and the arc keeps the states with their own points.
+    """
+    if not states:
+        raise CharacteriseError("no side state was measured")
+    keys = None
+    found = {}
+    for index, state in enumerate(states):
+        if state["pin"] != states[0]["pin"]:
+            raise CharacteriseError(f"arc {state['label']}: a side state of {states[0]['pin']} expected")
+        own = {}
+        for point in state["points"]:
+            delay = point["delay_ns"]
+            if delay is None or delay != delay:
+                raise CharacteriseError(f"arc {state['label']}: no valid delay ({delay})")
+            own[(point["direction"], point["slew"], point["load"])] = point
+        if keys is None:
+            keys = set(own)
+        elif set(own) != keys:
+            raise CharacteriseError(f"arc {state['label']}: its points differ from those of the other side states")
+        for key, point in own.items():
+            if key not in found or point["delay_ns"] > found[key]["delay_ns"]:
+                found[key] = {**point, "state": index}
+    first = states[0]
+    return {"pin": first["pin"], "sense": first["sense"],
+            "states": [{key: state[key] for key in ("label", "side", "fall_side", "points")} for state in states],
+            "points": [found[key] for key in sorted(found)]}
 
 
 # leakage in every reachable state
@@ -258,6 +271,7 @@ class Job:
     name: str
     kind: str
     call: tuple
+    index: int = 0
     seconds: float = 0.0
 
     def __call__(self):
@@ -280,7 +294,9 @@ def characterise(names, corner_list, out, netlists, workers):
             netlist = netlist.resolve()
             folder = out / corner["name"] / name
             for pin, candidates in arcs_module.arcs(cell.gate).items():
-                jobs.append(Job(corner, name, "arc", (characterise_pin, cell, corner, pin, candidates, folder, netlist)))
+                for index, arc in enumerate(candidates):
+                    jobs.append(Job(corner, name, "arc", (measure_state, cell, corner, arc,
+                                                          folder / f"arc_{pin}_{index}", netlist), index))
             jobs.append(Job(corner, name, "leakage", (measure_leakage, cell, corner, folder / "leakage", netlist)))
             slew = cell.grid.nominal[0]
             for (load, start), trials in pulse.groups(cell).items():
@@ -293,10 +309,10 @@ def characterise(names, corner_list, out, netlists, workers):
         for future in concurrent.futures.as_completed(futures):
             job = futures[future]
             result = future.result()
-            entry = collected.setdefault((job.corner["name"], job.name), {"arcs": [], "leakage": None, "pulses": []})
+            entry = collected.setdefault((job.corner["name"], job.name), {"states": {}, "leakage": None, "pulses": []})
             if job.kind == "arc":
-                entry["arcs"].append(result)
-                label = f"arc {result['pin']}"
+                entry["states"].setdefault(result["pin"], {})[job.index] = result
+                label = f"arc {result['label']}"
             elif job.kind == "pulse":
                 entry["pulses"] += result
                 label = f"pulses at {result[0]['load']} pF from Z={result[0]['start_z']}"
@@ -309,14 +325,18 @@ def characterise(names, corner_list, out, netlists, workers):
     for corner in corner_list:
         for name in names:
             entry = collected[(corner["name"], name)]
-            entry["arcs"].sort(key=lambda arc: arc["pin"])
             entry["pulses"].sort(key=lambda record: (record["pin"], record["sense"], record["load"],
                                                      sorted(record["side"].items())))
-            for arc in entry["arcs"]:
-                add_energy(catalog.cell(name).gate, corner["vdd"], arc, entry["leakage"])
-            record = {"cell": name, "corner": corner, "arcs": entry["arcs"], "leakage": entry["leakage"],
+            arcs = []
+            for pin in sorted(entry["states"]):
+                states = [entry["states"][pin][index] for index in sorted(entry["states"][pin])]
+                for state in states:
+                    add_energy(catalog.cell(name).gate, corner["vdd"], state, entry["leakage"])
+                arcs.append(slowest_states(states))
+            record = {"cell": name, "corner": corner, "arcs": arcs, "leakage": entry["leakage"],
                       "pulses": entry["pulses"]}
             path = out / corner["name"] / f"{name}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
             paths.append(path)
     return paths, jobs
