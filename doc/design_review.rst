@@ -117,5 +117,10 @@ The table keeps each failing case of the design review of the architecture and o
      - Minor
      - Both are planted: th23w2_weights_swapped (PCell only, lvs) and th23w2_weights_swapped_both (schematic and PCell, logic).
      - signoff's faults check, both caught.
+   * - C1
+     - Tables held the side state slowest at the nominal point; at 2.5 ns slew TH23w2's A rose 21.4 % later than its table.
+     - Serious
+     - Every side state runs over the grid; each entry keeps the slowest.
+     - signoff rows side_CELL_entries_off.
 
 The arithmetic of S1 was redone from the plan's figures (66 tables, 25 points, 4 variants, 0.3 s a run, 0.15 s a point) and holds. Nothing was simulated for it, because the characteriser does not exist yet.

@@ -47,7 +47,7 @@ class Grid:
 
     @property
     def nominal(self):
-        """Input slew and load of the datasheet, the Verilog delays and the side-state search."""
+        """Input slew and load of the datasheet, the Verilog delays and the input capacitance."""
         return self.slews_ns[1], self.loads_pf[1]
 
 

@@ -565,7 +565,7 @@ module erhyst_th22n_separate_1 (A, B, RST, Z);
   specify
     (A => Z) = (0.2281, 0.2016);
     (B => Z) = (0.2362, 0.2096);
-    (RST => Z) = (0.2887, 0.3307);
+    (RST => Z) = (0.2915, 0.3307);
   endspecify
 endmodule
 `endcelldefine
@@ -593,7 +593,7 @@ module erhyst_th22n_composite_1 (A, B, RST, Z);
   specify
     (A => Z) = (0.2268, 0.1999);
     (B => Z) = (0.2376, 0.2036);
-    (RST => Z) = (0.2928, 0.3340);
+    (RST => Z) = (0.2965, 0.3340);
   endspecify
 endmodule
 `endcelldefine

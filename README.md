@@ -33,7 +33,7 @@ You need the tools that the project calls: `signoff` (the sign-off command of th
 | `make short-phase` | runs the listed short-phase case of erhyst_th23w2_separate_1: its phases must be lost at 0.5 ns and kept at 1.1 times the shortest phase that the bench finds by bisection |
 | `make static` | runs the switch-level static check on every schematic and every extracted netlist, then on each planted case of tests/cases/static/, each of which must fail |
 | `make bench` | measures the set and reset delay and the cycle energy of the extracted TH22 cells, and the supply current of the extracted TH22n cells with RST high, at tt |
-| `signoff run signoff/erhyst.toml --only spec` | runs the phase walk and the hold bench of every drawn cell at both corners, and the hold bench at 200 mismatch samples, and judges their [[spec]] rows |
+| `signoff run signoff/erhyst.toml --only spec` | runs the phase walk, the hold bench and the side-state bench of every drawn cell at both corners, and the hold bench at 200 mismatch samples, and judges their [[spec]] rows |
 | `make montecarlo` | reports the 200 mismatch samples of each cell from the main run in build/signoff/erhyst, checks the spread of each threshold against its Pelgrom estimate, and writes build/study/montecarlo_table.rst (`make montecarlo MONTECARLO_TABLE=doc/montecarlo_table.rst` renews the committed table) |
 | `make mismatch-spread` | simulates 20 mismatch samples of erhyst_th22_separate_1 into build/study/mc with `signoff sim` and runs the spread check on them, the command of the mismatch_removed fault |
 | `make styles` | runs the style study: both styles of each drawn gate and its kit composition after extraction, through every order of arrival and leaving, at both corners, into build/study/styles/, and sets its figures beside those of the layouts before the redesign of the TH23 and TH23w2 networks (`make styles STYLE_TABLE=doc/style_study_table.rst REDESIGN_TABLE=doc/style_study_redesign.rst` renews the committed tables) |
@@ -94,13 +94,17 @@ The UDP test (tests/udp/, run by tests/test_udp.py) drives all 40 cell modules i
 
 `python3 -m erhyst.characterise` simulates each drawn cell in ngspice on the netlist that `signoff extract` writes, at every corner of the specification. Every run has its own folder under build/characterise/CORNER/CELL/ with its own .spiceinit, which loads the OSDI models from `$PDK_ROOT/ihp-sg13g2` and sets one ngspice thread. The runs share as many workers as the process may use cores (`os.sched_getaffinity`).
 
-Each data input has a positive-unate arc. A run starts at NULL, raises the side inputs, raises the input (Z rises), lowers the side inputs, and lowers the input (Z falls), once for each of the five input slews in one transient. RST stays low in these runs. The RST arc of TH22n is negative-unate and that of TH22d positive-unate. Its run starts with RST asserted, raises the data inputs of a state where releasing RST moves Z, releases RST, moves the data inputs to a state where Z holds, asserts RST and lowers the data inputs. Both sets of states come from the reference model: for TH22n Z rises only from A B = 11 and falls from 11, 10 or 01, and for TH22d Z falls only from 00 and rises from 00, 10 or 01. The five loads run as five transients in the same ngspice process, so the models load once. Where several side states let an input switch Z, each is simulated at the nominal point and the slowest is kept for the whole table, by the delay of the edge whose side states differ (the Z fall for TH22n's RST). Delays are taken from 50 % of the input to 50 % of Z, and slews from 20 % to 80 %, as in the kit's Liberty. The input edge is a straight ramp whose 20 % to 80 % time is the table's slew. Runs use Gear integration with reltol=1e-4, which stays within 0.8 % of a run at a 2 ps step on the TH22 tables.
+Each data input has a positive-unate arc. A run starts at NULL, raises the side inputs, raises the input (Z rises), lowers the side inputs, and lowers the input (Z falls), once for each of the five input slews in one transient. RST stays low in these runs. The RST arc of TH22n is negative-unate and that of TH22d positive-unate. Its run starts with RST asserted, raises the data inputs of a state where releasing RST moves Z, releases RST, moves the data inputs to a state where Z holds, asserts RST and lowers the data inputs. Both sets of states come from the reference model: for TH22n Z rises only from A B = 11 and falls from 11, 10 or 01, and for TH22d Z falls only from 00 and rises from 00, 10 or 01. The five loads run as five transients in the same ngspice process, so the models load once. Where several side states let an input switch Z, each one runs over the whole grid. Each entry keeps the state with the longest delay at its own point and Z direction, with that state's output transition, internal energy and input charge. A data input falls with every other input low in each of these runs, and there too the slowest run is kept. Delays are taken from 50 % of the input to 50 % of Z, and slews from 20 % to 80 %, as in the kit's Liberty. The input edge is a straight ramp whose 20 % to 80 % time is the table's slew. Runs use Gear integration with reltol=1e-4, which stays within 0.8 % of a run at a 2 ps step on the TH22 tables.
+
+The slowest state changes across the grid. With a slow input ramp, Z switches at the input level where the pull-down of ZB overcomes its pull-up. A of TH23w2 alone from NULL fights the whole pull-up, and A of TH23 composite with C high a stronger one than with B high. In erhyst_th23w2_separate_1 at typ_1p20V_25C, A rises 174.6 ps after its input with B high and 165.5 ps from NULL at the nominal point, but 327.0 ps with B high and 397.1 ps from NULL at 2.5074 ns and 1 fF. A of erhyst_th23_composite_1 rises there in 562.6 ps with C high and 487.4 ps with B high, while B high is its slowest state at the nominal point (243.8 ps against 231.4 ps). These are each state's own delays in the record of the characteriser at commit 5424c23; build/characterise/CORNER/CELL.json keeps the points of every state.
+
+signoff runs the side-state bench, `python3 -m erhyst.bench.side_states CELL`, for each drawn cell at both corners, and its row side_CELL_entries_off in signoff/erhyst.toml must be 0. The bench simulates every side state of every data and RST arc at all 25 points, on signoff's extracted netlist with signoff's model lines. It counts the entries of cell_rise, cell_fall, rise_transition and fall_transition that lie more than 5 % or 2 ps from the slowest state at their point: its delay, and its own output transition. Its stimulus and measurement are the characteriser's, so it checks which state each entry holds and that the tables are written from it. signoff's arcs check simulates the measurement again, at one point of each table. On the views written by the characteriser at commit 5424c23 none of the 2,200 entries a corner is off, and each lies within 0.1 ps of the bench's value (runs outside signoff on build/extracted, with `--corner`).
 
 Internal energy is the supply energy of each edge, less leakage and, on a rising Z, the load's C V^2. Pin capacitance is the charge drawn by the input during the edge over VDD, at the nominal point. Leakage is read after each reachable state has been held for 10 us, from all sources, in every state of the inputs and Z, and for a gate with a reset also in every data vector with RST high, reached from a start with RST asserted.
 
 The Liberty cell uses a statetable over the data inputs with the internal node IQ, and Z has `state_function : "IQ"`. The statetable of a gate with a reset adds RST, low in every row of the data inputs, and one row in which RST high gives L (TH22n) or H (TH22d). A run that fails, prints no measurement, or prints one that cannot be parsed stops the characterisation with the cell, the arc and the log named.
 
-The cells at the nominal point (0.0966 ns input slew, 0.0234 pF load), rise and fall delay of each input to Z, from views/lib as written by `make views` at commit fc92b50 on 2026-12-23:
+The cells at the nominal point (0.0966 ns input slew, 0.0234 pF load), rise and fall delay of each input to Z, from views/lib as written by the characteriser at commit 5424c23 on 2026-12-23:
 
 | Cell | Corner | A to Z | B to Z | C to Z | Input capacitance (A, B, C) | Leakage |
 |---|---|---|---|---|---|---|
@@ -110,7 +114,7 @@ The cells at the nominal point (0.0966 ns input slew, 0.0234 pF load), rise and 
 | erhyst_th22n_composite_1 | typ_1p20V_25C | 226.8 / 199.9 ps | 237.6 / 203.6 ps | | 3.09, 4.52 fF | 159 pW |
 | erhyst_th23_separate_1 | typ_1p20V_25C | 208.4 / 213.9 ps | 215.2 / 219.7 ps | 211.2 / 214.7 ps | 5.44, 6.47, 7.56 fF | 184 pW |
 | erhyst_th23_composite_1 | typ_1p20V_25C | 243.8 / 234.1 ps | 239.3 / 238.4 ps | 223.6 / 228.8 ps | 7.09, 7.27, 4.12 fF | 190 pW |
-| erhyst_th23w2_separate_1 | typ_1p20V_25C | 174.6 / 221.0 ps | 210.6 / 228.0 ps | 218.7 / 223.8 ps | 4.69, 5.35, 4.12 fF | 160 pW |
+| erhyst_th23w2_separate_1 | typ_1p20V_25C | 174.6 / 221.0 ps | 210.6 / 228.0 ps | 218.7 / 223.8 ps | 4.70, 5.35, 4.12 fF | 160 pW |
 | erhyst_th23w2_composite_1 | typ_1p20V_25C | 166.2 / 191.9 ps | 204.4 / 203.2 ps | 205.6 / 208.3 ps | 2.88, 4.35, 5.73 fF | 169 pW |
 | erhyst_th22_separate_1 | slow_1p08V_125C | 247.0 / 311.5 ps | 235.9 / 320.0 ps | | 5.45, 5.41 fF | 685 pW |
 | erhyst_th22_composite_1 | slow_1p08V_125C | 230.7 / 288.4 ps | 238.5 / 297.8 ps | | 4.03, 4.59 fF | 675 pW |
@@ -119,16 +123,16 @@ The cells at the nominal point (0.0966 ns input slew, 0.0234 pF load), rise and 
 | erhyst_th23_separate_1 | slow_1p08V_125C | 315.1 / 326.9 ps | 326.1 / 339.8 ps | 323.4 / 338.3 ps | 5.30, 6.28, 7.31 fF | 707 pW |
 | erhyst_th23_composite_1 | slow_1p08V_125C | 373.6 / 365.1 ps | 368.6 / 373.2 ps | 340.5 / 349.2 ps | 6.87, 7.01, 3.98 fF | 854 pW |
 | erhyst_th23w2_separate_1 | slow_1p08V_125C | 255.9 / 339.0 ps | 319.6 / 359.6 ps | 335.0 / 346.6 ps | 4.55, 5.14, 3.99 fF | 697 pW |
-| erhyst_th23w2_composite_1 | slow_1p08V_125C | 242.4 / 290.0 ps | 308.3 / 314.8 ps | 313.9 / 323.9 ps | 2.78, 4.19, 5.55 fF | 761 pW |
+| erhyst_th23w2_composite_1 | slow_1p08V_125C | 242.4 / 290.0 ps | 308.3 / 314.8 ps | 313.9 / 323.9 ps | 2.77, 4.19, 5.55 fF | 761 pW |
 
-Leakage is the Liberty's cell_leakage_power, the mean over the reachable states. The composite cells of TH22 and TH23w2 are the fastest of their gates at this point, and the separate cell of TH23 the fastest of its. TH23 composite falls 14 ps to 20 ps later than the separate cell at tt, and its A and B inputs carry the second chain B'A' of its reset stack, 7.09 fF and 7.27 fF. TH22n rises 60 ps to 80 ps later than TH22 in both styles, because its set path runs through the reset cut as a third NMOS in series and has no second fingers, and it falls within 10 ps of it. Its RST arc, with the slowest hold state for the Z fall (A B = 10 in the separate cell and 01 in the composite one, at both corners):
+Leakage is the Liberty's cell_leakage_power, the mean over the reachable states. The composite cells of TH22 and TH23w2 are the fastest of their gates at this point, and the separate cell of TH23 the fastest of its. TH23 composite falls 14 ps to 20 ps later than the separate cell at tt, and its A and B inputs carry the second chain B'A' of its reset stack, 7.09 fF and 7.27 fF. TH22n rises 60 ps to 80 ps later than TH22 in both styles, because its set path runs through the reset cut as a third NMOS in series and has no second fingers, and it falls within 10 ps of it. Its RST arc, with the slowest hold state for the Z fall (A B = 10 in the separate cell and 01 in the composite one, at both corners). Z rises from A B = 11 alone, timed in the run of each hold state, and the runs differ by a few ps because each hold state leaves its own charge on inner nodes before the release. The slowest is kept: 291.5 ps in the separate cell at typ, where the run of the hold state 10 gives 288.7 ps (the value of the views of commit 4010035):
 
 | Cell | Corner | RST falling to Z rising | RST rising to Z falling | RST capacitance |
 |---|---|---|---|---|
-| erhyst_th22n_separate_1 | typ_1p20V_25C | 288.7 ps | 330.7 ps | 1.59 fF |
-| erhyst_th22n_composite_1 | typ_1p20V_25C | 292.8 ps | 334.0 ps | 1.52 fF |
-| erhyst_th22n_separate_1 | slow_1p08V_125C | 448.1 ps | 522.5 ps | 1.55 fF |
-| erhyst_th22n_composite_1 | slow_1p08V_125C | 451.8 ps | 524.1 ps | 1.48 fF |
+| erhyst_th22n_separate_1 | typ_1p20V_25C | 291.5 ps | 330.7 ps | 1.59 fF |
+| erhyst_th22n_composite_1 | typ_1p20V_25C | 296.5 ps | 334.0 ps | 1.52 fF |
+| erhyst_th22n_separate_1 | slow_1p08V_125C | 452.7 ps | 522.5 ps | 1.55 fF |
+| erhyst_th22n_composite_1 | slow_1p08V_125C | 458.0 ps | 524.1 ps | 1.48 fF |
 
 The reset is slow on purpose: the reset pull-up and the RST inverter are 0.30 um wide, since they move only with RST, and a wider pull-up would load ZB on every data edge. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes all eight cells at both corners (466 items in the run within `make test` at commit 1db5a9c, before the pulse widths; 545 of 546 with them in `.ci/run` at commit c8ab644, the one open item being the pulse width below).
 
@@ -174,7 +178,7 @@ signoff's arcs check simulates each pulse width at 23.4 fF, the first column, fr
 
 The listed case tests/cases/short_phase/th23w2_separate_lost_null.toml drives erhyst_th23w2_separate_1 at slow_1p08V_125C with 100 fF on Z and 50 ps edges through NULL, A, NULL, A, NULL. `make short-phase` runs it with `python3 -m erhyst.bench.short_phase`. A phase is kept when Z comes within 10 % of its rail before the next phase turns it back. At 0.5 ns phases the first DATA reaches 0.539 of VDD and the first NULL only falls to 0.174 of VDD, so both are lost, and the case must lose a NULL. The bench then bisects the two pulses of its steps at the case's own load and edge (A high needs 1025.0 ps, A low 984.4 ps) and runs the phases again at 1.1 times the longer, 1127.5 ps, where none may be lost, and none is (run within `.ci/run` at commit c8ab644). The case stands in for a probe with random legal sequences, whose own sequence was not kept: its one-step DATA made a runt of 0.594 V, and this case's first DATA a runt of 0.582 V.
 
-`make benchmark` at commit c8ab644 on 2026-12-23, run on 2 cores (`taskset -c 2,3`, while a CI run used two other cores), characterised the eight drawn cells at both corners in 170.1 s (339.2 s of ngspice jobs: 3.40 s an arc job of 25 points, 0.14 s a leakage state, 0.73 s a pulse trial of ten bisection steps). Extrapolated from these rates to all 40 cells of the catalog at two corners, with a one-point search run counted as a tenth of an arc job and RST as one more arc, it would take 19.8 minutes on 2 cores, against the budget of 15, so 4.8 minutes over. The 792 pulse trials of the catalog take 9.6 of those minutes. The run at commit 82e7993, before the pulse widths, gave 102.3 s and 12.1 minutes, and the earlier figure, 9.1 minutes, came from the two TH22 cells alone, whose arc jobs are shorter.
+`make benchmark` at commit 5424c23 on 2026-12-23, run on 2 cores (`taskset -c 0,1`, the machine otherwise idle), characterised the eight drawn cells at both corners in 256.4 s (511.7 s of ngspice jobs: 3.85 s an arc job, which is one side state over the 25 points, 0.16 s a leakage state, 0.91 s a pulse trial of ten bisection steps). Extrapolated from these rates to all 40 cells of the catalog at two corners, it would take 30.7 minutes on 2 cores, against the budget of 15, so 15.7 minutes over. The 264 arc jobs of the catalog take 16.9 of those minutes (a search of the side states at the nominal point alone would take 9.8 at the same rate, but leaves the other points to one state), the 792 pulse trials 12.0 and the 644 leakage states 1.7.
 
 ## Circuits
 
