@@ -36,6 +36,15 @@ def test_two_picoseconds_either_way_below_forty(value, off):
     assert entry(value, 0.02).off is off
 
 
+@pytest.mark.parametrize("value,simulated,off,share", [(-0.0005, -0.002, False, "+75.0 %"),
+                                                      (0.0021, 0.0, True, "no share of 0 ps")])
+def test_delays_at_or_below_zero_take_the_two_picosecond_floor(value, simulated, off, share):
+    """A slow input may pass Z before its own midpoint, so a delay can be zero or negative."""
+    found = entry(value, simulated)
+    assert found.off is off
+    assert found.text().endswith(share)
+
+
 # the slowest state at each point, and the worst entry
 
 def points(delay, transition=0.05, slew=0.0966, load=0.0234, direction="rise"):

@@ -50,9 +50,9 @@ class Entry:
 
     def text(self):
         mark = "OFF" if self.off else "ok"
+        share = f"{100 * self.error / abs(self.simulated):+.1f} %" if self.simulated else "no share of 0 ps"
         return (f"{mark:3} {self.pin:3} {self.table:15} slew {self.slew:g} ns load {self.load:g} pF: "
-                f"table {self.value * 1000:.1f} ps, ngspice {self.simulated * 1000:.1f} ps "
-                f"({self.state}), {100 * self.error / self.simulated:+.1f} %")
+                f"table {self.value * 1000:.1f} ps, ngspice {self.simulated * 1000:.1f} ps ({self.state}), {share}")
 
 
 def slowest_points(measured):

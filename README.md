@@ -98,7 +98,7 @@ Each data input has a positive-unate arc. A run starts at NULL, raises the side 
 
 The slowest state changes across the grid. With a slow input ramp, Z switches at the input level where the pull-down of ZB overcomes its pull-up. A of TH23w2 alone from NULL fights the whole pull-up, and A of TH23 composite with C high a stronger one than with B high. In erhyst_th23w2_separate_1 at typ_1p20V_25C, A rises 174.6 ps after its input with B high and 165.5 ps from NULL at the nominal point, but 327.0 ps with B high and 397.1 ps from NULL at 2.5074 ns and 1 fF. A of erhyst_th23_composite_1 rises there in 562.6 ps with C high and 487.4 ps with B high, while B high is its slowest state at the nominal point (243.8 ps against 231.4 ps). These are each state's own delays in the record of the characteriser at commit 5424c23; build/characterise/CORNER/CELL.json keeps the points of every state.
 
-signoff runs the side-state bench, `python3 -m erhyst.bench.side_states CELL`, for each drawn cell at both corners, and its row side_CELL_entries_off in signoff/erhyst.toml must be 0. The bench simulates every side state of every data and RST arc at all 25 points, on signoff's extracted netlist with signoff's model lines. It counts the entries of cell_rise, cell_fall, rise_transition and fall_transition that lie more than 5 % or 2 ps from the slowest state at their point: its delay, and its own output transition. Its stimulus and measurement are the characteriser's, so it checks which state each entry holds and that the tables are written from it. signoff's arcs check simulates the measurement again, at one point of each table. On the views written by the characteriser at commit 5424c23 none of the 2,200 entries a corner is off, and each lies within 0.1 ps of the bench's value (runs outside signoff on build/extracted, with `--corner`).
+signoff runs the side-state bench, `python3 -m erhyst.bench.side_states CELL`, for each drawn cell at both corners, and its row side_CELL_entries_off in signoff/erhyst.toml must be 0. The bench simulates every side state of every data and RST arc at all 25 points, on signoff's extracted netlist with signoff's model lines. It counts the entries of cell_rise, cell_fall, rise_transition and fall_transition that lie more than 5 % or 2 ps from the slowest state at their point: its delay, and its own output transition. Its stimulus and measurement are the characteriser's, so it checks which state each entry holds and that the tables are written from it. signoff's arcs check simulates the measurement again, at one point of each table. On the views written by the characteriser at commit 5424c23 none of the 2,200 entries a corner is off, and each lies within 0.1 ps of the bench's value, both under signoff in `.ci/run` at commit 2bba82c and in runs outside it on build/extracted with `--corner`.
 
 Internal energy is the supply energy of each edge, less leakage and, on a rising Z, the load's C V^2. Pin capacitance is the charge drawn by the input during the edge over VDD, at the nominal point. Leakage is read after each reachable state has been held for 10 us, from all sources, in every state of the inputs and Z, and for a gate with a reset also in every data vector with RST high, reached from a start with RST asserted.
 
