@@ -12,7 +12,6 @@ import sys
 
 from erhyst import catalog
 from erhyst.bench.deck import BenchError, bench_context, bench_parser
-from erhyst.catalog import OUTPUT_PIN
 from erhyst.characterise import arcs as arcs_module
 from erhyst.characterise.arcs import CharacteriseError
 from erhyst.characterise.run import measure_arc
@@ -72,14 +71,12 @@ def slowest_points(measured):
 def tables_of(library, cell, path):
     """{(pin, table kind): {(slew, load): value}} of every combinational arc of cell in a parsed Liberty."""
     where = f"{path}: {cell.name}"
-    found = library.find("cell", cell.name)
-    if len(found) != 1:
-        raise BenchError(f"{where}: the Liberty has {len(found)} such cells")
-    outputs = found[0].find("pin", OUTPUT_PIN)
-    if len(outputs) != 1:
-        raise BenchError(f"{where}: no pin {OUTPUT_PIN}")
+    try:
+        output = liberty.output_pin(library, cell, path)
+    except liberty.LibertyError as error:
+        raise BenchError(str(error)) from None
     tables = {}
-    for timing in outputs[0].find("timing"):
+    for timing in output.find("timing"):
         if timing.attributes.get("timing_type") != "combinational":
             continue
         pin = timing.attributes.get("related_pin")

@@ -149,8 +149,8 @@ def table_value(table, slew, load, where):
     return points[(slew, load)]
 
 
-def nominal_delays(library, cell, path):
-    """Rise and fall delay of each input's arc at the grid's nominal point, in ns."""
+def output_pin(library, cell, path):
+    """The group of pin Z of one cell in a parsed Liberty."""
     where = f"{path}: {cell.name}"
     found = library.find("cell", cell.name)
     if len(found) != 1:
@@ -158,9 +158,16 @@ def nominal_delays(library, cell, path):
     outputs = found[0].find("pin", OUTPUT_PIN)
     if len(outputs) != 1:
         raise LibertyError(f"{where}: no pin {OUTPUT_PIN}")
+    return outputs[0]
+
+
+def nominal_delays(library, cell, path):
+    """Rise and fall delay of each input's arc at the grid's nominal point, in ns."""
+    where = f"{path}: {cell.name}"
+    output = output_pin(library, cell, path)
     slew, load = cell.grid.nominal
     delays = {}
-    for timing in outputs[0].find("timing"):
+    for timing in output.find("timing"):
         pin = timing.attributes.get("related_pin")
         pair = []
         for kind in ("cell_rise", "cell_fall"):
