@@ -178,7 +178,7 @@ signoff's arcs check simulates each pulse width at 23.4 fF, the first column, fr
 
 The listed case tests/cases/short_phase/th23w2_separate_lost_null.toml drives erhyst_th23w2_separate_1 at slow_1p08V_125C with 100 fF on Z and 50 ps edges through NULL, A, NULL, A, NULL. `make short-phase` runs it with `python3 -m erhyst.bench.short_phase`. A phase is kept when Z comes within 10 % of its rail before the next phase turns it back. At 0.5 ns phases the first DATA reaches 0.539 of VDD and the first NULL only falls to 0.174 of VDD, so both are lost, and the case must lose a NULL. The bench then bisects the two pulses of its steps at the case's own load and edge (A high needs 1025.0 ps, A low 984.4 ps) and runs the phases again at 1.1 times the longer, 1127.5 ps, where none may be lost, and none is (run within `.ci/run` at commit c8ab644). The case stands in for a probe with random legal sequences, whose own sequence was not kept: its one-step DATA made a runt of 0.594 V, and this case's first DATA a runt of 0.582 V.
 
-`make benchmark` at commit 5424c23 on 2026-12-23, run on 2 cores (`taskset -c 0,1`, the machine otherwise idle), characterised the eight drawn cells at both corners in 256.4 s (511.7 s of ngspice jobs: 3.85 s an arc job, which is one side state over the 25 points, 0.16 s a leakage state, 0.91 s a pulse trial of ten bisection steps). Extrapolated from these rates to all 40 cells of the catalog at two corners, it would take 30.7 minutes on 2 cores, against the budget of 15, so 15.7 minutes over. The 264 arc jobs of the catalog take 16.9 of those minutes (a search of the side states at the nominal point alone would take 9.8 at the same rate, but leaves the other points to one state), the 792 pulse trials 12.0 and the 644 leakage states 1.7.
+`make benchmark` at commit 56be4da on 2026-12-23, run on 2 cores (`taskset -c 0,1`, the machine otherwise idle), characterised the eight drawn cells at both corners in 219.4 s (438.3 s of ngspice jobs: 3.32 s an arc job, which is one side state over the 25 points, 0.15 s a leakage state, 0.77 s a pulse trial of ten bisection steps). Extrapolated from these rates to all 40 cells of the catalog at two corners, it would take 26.3 minutes on 2 cores, against the budget of 15, so 11.3 minutes over. The 264 arc jobs of the catalog take 14.6 of those minutes (a search of the side states at the nominal point alone would take 8.4 at the same rate, but leaves the other points to one state), the 792 pulse trials 10.2 and the 644 leakage states 1.6. The rates of this machine vary: two runs of the same characteriser earlier that day on the same two cores extrapolated 29.5 and 30.7 minutes.
 
 ## Circuits
 
