@@ -14,7 +14,7 @@ from erhyst import catalog
 from erhyst.bench.deck import BenchError, bench_context, bench_parser
 from erhyst.characterise import arcs as arcs_module
 from erhyst.characterise.arcs import CharacteriseError
-from erhyst.characterise.run import measure_arc
+from erhyst.characterise.run import measure_state
 from erhyst.views import liberty
 
 SHARE = 0.05
@@ -130,14 +130,11 @@ def worst(entries):
 
 def simulate(cell, corner, netlist, folder, header):
     """(label, points) of every side state of every arc of cell, at every grid point."""
-    grid = cell.grid
     measured = {}
     for pin, candidates in arcs_module.arcs(cell.gate).items():
-        measured[pin] = [
-            (arc.label,
-             measure_arc(cell, corner, arc, list(grid.slews_ns), list(grid.loads_pf),
-                         pathlib.Path(folder) / f"{pin}_{index}", netlist, header))
-            for index, arc in enumerate(candidates)]
+        states = [measure_state(cell, corner, arc, pathlib.Path(folder) / f"{pin}_{index}", netlist, header)
+                  for index, arc in enumerate(candidates)]
+        measured[pin] = [(state["label"], state["points"]) for state in states]
     return measured
 
 

@@ -93,10 +93,10 @@ def measure_arc(cell, corner, arc, slews, loads, folder, netlist, header=None):
     return results
 
 
-def measure_state(cell, corner, arc, folder, netlist):
-    """One side state of an arc at every grid point."""
+def measure_state(cell, corner, arc, folder, netlist, header=None):
+    """One side state of an arc at every grid point; header, where given, replaces the corner's model lines."""
     grid = cell.grid
-    points = measure_arc(cell, corner, arc, list(grid.slews_ns), list(grid.loads_pf), folder, netlist)
+    points = measure_arc(cell, corner, arc, list(grid.slews_ns), list(grid.loads_pf), folder, netlist, header)
     return {"pin": arc.pin, "sense": arc.sense, "label": arc.label, "side": dict(arc.sides["rise"]),
             "fall_side": dict(arc.sides["fall"]), "points": points}
 
