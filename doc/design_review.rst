@@ -122,5 +122,10 @@ The table keeps each failing case of the design review of the architecture and o
      - Serious
      - Every side state runs over the grid; each entry keeps the slowest.
      - signoff rows side_CELL_entries_off.
+   * - C2
+     - The style study said each cell's worst edge beat its composition's, but timed data edges only; TH22n's RST edges are slower.
+     - Minor
+     - The study and README say data edges and give the RST figures.
+     - The README's phase walk table.
 
 The arithmetic of S1 was redone from the plan's figures (66 tables, 25 points, 4 variants, 0.3 s a run, 0.15 s a point) and holds. Nothing was simulated for it, because the characteriser does not exist yet.

@@ -3,7 +3,7 @@ Style study of the drawn gates
 
 Every Erhyst gate comes in the separate style and the composite style, and the kit can build the same next-state function from its own cells. This study measures all three after extraction with one bench, so that you can choose a style from measured figures. Every figure below comes from ``make styles`` at commit 398d968 on 2026-12-23 (the run named in the tables), unless the text names another run. The sections Causes of the slow resets and Redesign of the TH23 and TH23w2 networks also give figures of the layouts before that redesign, from the runs they name.
 
-At typ_1p20V_25C with 10 fF on Z, every drawn cell switches its worst edge 5 % to 26 % sooner than its kit composition, draws 18 % to 43 % less energy per NULL-DATA-NULL cycle, leaks 48 % to 56 % of its current and takes 7 % to 21 % less area. At slow_1p08V_125C the worst edge is 4 % to 25 % sooner. The redesign of the TH23 and TH23w2 networks (section below) gave second fingers to the reset stacks of those gates and to the set paths of TH22, and redrew the TH23 separate set network. Its price is area and input capacitance: the largest input of both TH23 cells now carries more than the composition's (1.17 and 1.10 times).
+At typ_1p20V_25C with 10 fF on Z, every drawn cell switches its worst data edge 5 % to 26 % sooner than its kit composition, draws 18 % to 43 % less energy per NULL-DATA-NULL cycle, leaks 48 % to 56 % of its current and takes 7 % to 21 % less area. At slow_1p08V_125C the worst data edge is 4 % to 25 % sooner. TH22n's RST edges are left out of these figures. They are its slowest edges (259.7 ps and 265.8 ps from RST rising to Z falling at typ, README section Phase walk), and slower than the 194.4 ps of its composition's worst data edge. The composition's RST edges are not timed either. The redesign of the TH23 and TH23w2 networks (section below) gave second fingers to the reset stacks of those gates and to the set paths of TH22, and redrew the TH23 separate set network. Its price is area and input capacitance: the largest input of both TH23 cells now carries more than the composition's (1.17 and 1.10 times).
 
 Choosing a style
 ----------------
@@ -18,7 +18,7 @@ Both styles have the same function, pins and footprint class, so the choice is a
 Bench
 -----
 
-``python3 -m erhyst.study.styles`` (``make styles``) drives each subject through one NULL-DATA-NULL cycle for every order in which the data inputs arrive and every order in which they leave: 4 cycles for TH22 and TH22n, and 36 for TH23 and TH23w2. Inputs move one at a time, 1 ns apart, with 50 ps linear edges (30 ps from 20 % to 80 %). A gate with RST holds it low through the cycles, and after them raises every data input, pulses RST once and returns to NULL, so that both RST edges move Z.
+``python3 -m erhyst.study.styles`` (``make styles``) drives each subject through one NULL-DATA-NULL cycle for every order in which the data inputs arrive and every order in which they leave: 4 cycles for TH22 and TH22n, and 36 for TH23 and TH23w2. Inputs move one at a time, 1 ns apart, with 50 ps linear edges (30 ps from 20 % to 80 %). A gate with RST holds it low through the cycles, and after them raises every data input, pulses RST once and returns to NULL, so that both RST edges move Z. The pulse serves the RST input charge only: its delays are not in the set, reset or worst-edge figures of the tables.
 
 Each deck holds two copies of the subject on the same stimulus. One drives 10 fF, and the other drives the inputs of four sg13g2_inv_1, which are powered from a supply of their own. Each copy has its own supply and its own input sources, so their charges are read apart. The deck runs at typ_1p20V_25C and at slow_1p08V_125C with the characteriser's integration options and a 5 ps step cap, as the phase walk does.
 
@@ -28,7 +28,7 @@ Each deck holds two copies of the subject on the same stimulus. One drives 10 fF
    * - Figure
      - How it is measured
    * - Set and reset delay
-     - from the input whose edge moves Z, at VDD/2, to Z at VDD/2, for each order; the worst is the largest over the orders
+     - from the data input whose edge moves Z, at VDD/2, to Z at VDD/2, for each order; the worst is the largest over the orders
    * - Worst edge
      - the larger of the worst set and the worst reset
    * - Energy

@@ -290,7 +290,7 @@ Two figures were checked by other means:
 
 ### Choosing a style
 
-Both styles of a gate have the same function and pins. doc/style_study.rst compares them with the kit composition of the same gate after extraction, at both corners and for every order of arrival and leaving, and tells you which style to pick for each gate. At typ_1p20V_25C with 10 fF on Z (`make styles` at commit 398d968), every drawn cell switches its worst edge 5 % to 26 % sooner than its kit composition, draws 18 % to 43 % less energy per cycle, leaks 48 % to 56 % of its current and takes 7 % to 21 % less area. The largest input of every other cell carries less capacitance than the composition's largest, TH23w2 composite's by a hair (0.99 times). The two TH23 cells carry more, 1.17 times (separate) and 1.10 times (composite), because their second reset fingers add a 1.06 um gate to an input. Pick the composite TH22 and TH23w2 and the separate TH23. The two TH22n cells are within 2 % of each other on delay.
+Both styles of a gate have the same function and pins. doc/style_study.rst compares them with the kit composition of the same gate after extraction, at both corners and for every order of arrival and leaving, and tells you which style to pick for each gate. At typ_1p20V_25C with 10 fF on Z (`make styles` at commit 398d968), every drawn cell switches its worst data edge 5 % to 26 % sooner than its kit composition, draws 18 % to 43 % less energy per cycle, leaks 48 % to 56 % of its current and takes 7 % to 21 % less area. The largest input of every other cell carries less capacitance than the composition's largest, TH23w2 composite's by a hair (0.99 times). The two TH23 cells carry more, 1.17 times (separate) and 1.10 times (composite), because their second reset fingers add a 1.06 um gate to an input. The study compares data edges only. TH22n's RST edges are left out of these figures. They are its slowest edges (259.7 ps and 265.8 ps from RST rising to Z falling, section Phase walk), and slower than the 194.4 ps of its composition's worst data edge. The composition's RST edges are not timed either. Pick the composite TH22 and TH23w2 and the separate TH23. The two TH22n cells are within 2 % of each other on data-edge delay.
 
 ### Hold bench and Monte Carlo
 
