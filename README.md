@@ -125,7 +125,7 @@ The cells at the nominal point (0.0966 ns input slew, 0.0234 pF load), rise and 
 | erhyst_th23w2_separate_1 | slow_1p08V_125C | 255.9 / 339.0 ps | 319.6 / 359.6 ps | 335.0 / 346.6 ps | 4.55, 5.14, 3.99 fF | 697 pW |
 | erhyst_th23w2_composite_1 | slow_1p08V_125C | 242.4 / 290.0 ps | 308.3 / 314.8 ps | 313.9 / 323.9 ps | 2.77, 4.19, 5.55 fF | 761 pW |
 
-Leakage is the Liberty's cell_leakage_power, the mean over the reachable states. The composite cells of TH22 and TH23w2 are the fastest of their gates at this point, and the separate cell of TH23 the fastest of its. TH23 composite falls 14 ps to 20 ps later than the separate cell at tt, and its A and B inputs carry the second chain B'A' of its reset stack, 7.09 fF and 7.27 fF. TH22n rises 60 ps to 80 ps later than TH22 in both styles, because its set path runs through the reset cut as a third NMOS in series and has no second fingers, and it falls within 10 ps of it. Its RST arc, with the slowest hold state for the Z fall (A B = 10 in the separate cell and 01 in the composite one, at both corners). Z rises from A B = 11 alone, timed in the run of each hold state, and the runs differ by a few ps because each hold state leaves its own charge on inner nodes before the release. The slowest is kept: 291.5 ps in the separate cell at typ, where the run of the hold state 10 gives 288.7 ps (the value of the views of commit 4010035):
+Leakage is the Liberty's cell_leakage_power, the mean over the reachable states. The composite cells of TH22 and TH23w2 are the fastest of their gates at this point, and the separate cell of TH23 the fastest of its. TH23 composite falls 14 ps to 20 ps later than the separate cell at tt, and its A and B inputs carry the second chain B'A' of its reset stack, 7.09 fF and 7.27 fF. TH22n rises 60 ps to 80 ps later than TH22 in both styles, because its set path runs through the reset cut as a third NMOS in series and has no second fingers, and it falls within 10 ps of it. The table below gives its RST arc. The Z fall holds the slowest hold state (A B = 10 in the separate cell and 01 in the composite one, at both corners). Z rises from A B = 11 alone, timed in the run of each hold state. Those runs differ by a few ps, most likely because each hold state leaves its own charge on inner nodes before the release; this was not probed. The slowest is kept: 291.5 ps in the separate cell at typ, where the run of the hold state 10 gives 288.7 ps (the value of the views of commit 4010035):
 
 | Cell | Corner | RST falling to Z rising | RST rising to Z falling | RST capacitance |
 |---|---|---|---|---|
