@@ -120,12 +120,17 @@ The table keeps each failing case of the design review of the architecture and o
    * - C1
      - Tables held the side state slowest at the nominal point; at 2.5 ns slew TH23w2's A rose 21.4 % later than its table.
      - Serious
-     - Every side state runs over the grid; each entry keeps the slowest.
+     - Every side state runs over the grid; each entry keeps the slowest state that its arc allows.
      - signoff rows side_CELL_entries_off.
    * - C2
      - The style study said each cell's worst edge beat its composition's, but timed data edges only; TH22n's RST edges are slower.
      - Minor
      - The study and README say data edges and give the RST figures.
      - The README's phase walk table.
+   * - C3
+     - Transition entries of the slowest state jumped where two states' delays crossed, so STA read up to 7.1 % short between grid points.
+     - Serious
+     - Each side state has an arc with its when.
+     - signoff rows between_CELL_transitions_off.
 
 The arithmetic of S1 was redone from the plan's figures (66 tables, 25 points, 4 variants, 0.3 s a run, 0.15 s a point) and holds. Nothing was simulated for it, because the characteriser does not exist yet.

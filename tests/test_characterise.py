@@ -150,6 +150,16 @@ def test_point_just_past_grid_is_refused(drive, which):
                         arcs.arcs(CELL.gate)["A"][0], [slew], [load], "unused", NETLIST)
 
 
+def test_middle_points_lie_between_the_grid_points():
+    """The between-points bench runs at the middle of each interval, which measure_arc refuses."""
+    grid = catalog.GRIDS[1]
+    assert run.middles(grid.slews_ns) == [0.0576, 0.213, 0.7962, 1.8852]
+    assert run.middles(grid.loads_pf) == [0.0122, 0.0441, 0.1224, 0.24]
+    assert run.middles([1.0]) == []
+    with pytest.raises(arcs.CharacteriseError, match="not on the grid"):
+        run.measure_arc(CELL, TYPICAL, arcs.arcs(CELL.gate)["A"][0], [0.0576], [0.0122], "unused", NETLIST)
+
+
 def test_ramp_is_slew_over_sixty_percent():
     assert arcs.ramp_ps(0.0966) == 161
     assert arcs.ramp_ps(2.5074) == 4179

@@ -7,7 +7,9 @@ import re
 import pytest
 
 from erhyst import catalog
+from erhyst.characterise import arcs as arcs_module
 from erhyst.characterise import pulse
+from erhyst.characterise.run import slowest_states
 from erhyst.pcells import build
 from erhyst.views import liberty, verilog
 
@@ -17,24 +19,31 @@ CORNER = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
 CELL = catalog.cell("erhyst_th22_composite_1")
 
 
-def record(cell=CELL, skip=None, states=6):
+def record(cell=CELL, skip=None, states=6, step=0.0):
     """A characterisation record whose delay is 1 ns + slew + load (ns, pF), so every entry is known.
 
-    The input charge is 0.1 fF more where Z falls than where it rises.
+    Each side state of a pin's arc, in the characteriser's order, is step ns slower than the one
+    before it, in delay and transition alike. The input charge is 0.1 fF more where Z falls than
+    where it rises.
     """
     arcs = []
     for index, pin in enumerate(cell.gate.pins):
-        points = []
-        for slew in cell.grid.slews_ns:
-            for load in cell.grid.loads_pf:
-                for direction in ("rise", "fall"):
-                    if skip == (pin, direction, slew, load):
-                        continue
-                    offset = 0.5 if direction == "fall" else 0.0
-                    points.append({"direction": direction, "slew": slew, "load": load,
-                                   "delay_ns": 1 + slew + load + offset + index, "transition_ns": 0.1 + load,
-                                   "energy_pj": 0.01, "capacitance_pf": 0.003 + 0.001 * index + offset / 5000})
-        arcs.append({"pin": pin, "side": {}, "search": [], "points": points})
+        found = []
+        for number, arc in enumerate(arcs_module.arcs(cell.gate)[pin]):
+            points = []
+            for slew in cell.grid.slews_ns:
+                for load in cell.grid.loads_pf:
+                    for direction in ("rise", "fall"):
+                        if skip == (pin, direction, slew, load):
+                            continue
+                        offset = 0.5 if direction == "fall" else 0.0
+                        points.append({"direction": direction, "slew": slew, "load": load,
+                                       "delay_ns": 1 + slew + load + offset + index + step * number,
+                                       "transition_ns": 0.1 + load + step * number, "energy_pj": 0.01,
+                                       "capacitance_pf": 0.003 + 0.001 * index + offset / 5000})
+            found.append({"pin": pin, "sense": arc.sense, "label": arc.label, "side": dict(arc.sides["rise"]),
+                          "fall_side": dict(arc.sides["fall"]), "points": points})
+        arcs.append(slowest_states(found))
     leakage = [{"when": f"state{number}", "power_pw": 100.0 + number} for number in range(states)]
     return {"cell": cell.name, "corner": CORNER, "arcs": arcs, "leakage": leakage, "pulses": pulses(cell)}
 
@@ -104,12 +113,18 @@ def test_reset_cell_has_rst_in_statetable_timing_power_and_pins(reset, forced, s
         f"L L L : - : L , L H L : - : N , H L L : - : N , H H L : - : H , - - H : - : {forced}")
 
     (output,) = found.find("pin", "Z")
-    timings = {timing.attributes["related_pin"]: timing for timing in output.find("timing")}
-    assert list(timings) == ["A", "B", "RST"]
-    assert timings["RST"].attributes["timing_sense"] == sense
-    assert timings["A"].attributes["timing_sense"] == "positive_unate"
-    assert [group.kind for group in timings["RST"].groups] == ["cell_rise", "rise_transition", "cell_fall",
-                                                              "fall_transition"]
+    timings = [(timing.attributes["related_pin"], timing.attributes.get("when"), timing)
+               for timing in output.find("timing")]
+    assert [(pin, when) for pin, when, _ in timings[:2]] == [("A", None), ("B", None)]
+    assert timings[0][2].attributes["timing_sense"] == "positive_unate"
+    # Releasing RST moves Z from one data state, and RST moves it back from three, so each state has
+    # an arc of its own; the state of the release holds both directions
+    rst = {when: [group.kind for group in timing.groups] for pin, when, timing in timings if pin == "RST"}
+    both = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    back = both[2:] if reset == "n" else both[:2]
+    released = "A&B" if reset == "n" else "!A&!B"
+    assert rst == {released: both, "!A&B": back, "A&!B": back}
+    assert {timing.attributes["timing_sense"] for pin, _, timing in timings if pin == "RST"} == {sense}
     assert [power.attributes["related_pin"] for power in output.find("internal_power")] == ["A", "B", "RST"]
     assert [pin.args[0] for pin in found.find("pin")] == ["IQ", "Z", "A", "B", "RST"]
     slew, load = cell.grid.nominal
@@ -138,6 +153,100 @@ def test_reset_cell_verilog_has_rst_delay():
     text = verilog.module_text(cell, {"A": (0.2, 0.21), "B": (0.22, 0.23), "RST": (0.25, 0.18)})
     assert "(RST => Z) = (0.2500, 0.1800);" in text
     assert text.index("(B => Z)") < text.index("(RST => Z)")
+
+
+# conditional arcs: one side state each, so that no table mixes states
+
+TH23 = catalog.cell("erhyst_th23_separate_1")
+
+
+def arcs_from(library, cell, pin):
+    (output,) = library.find("cell", cell.name)[0].find("pin", "Z")
+    return {timing.attributes.get("when"): timing for timing in output.find("timing")
+            if timing.attributes["related_pin"] == pin}
+
+
+def test_each_side_state_has_an_arc_with_its_own_tables():
+    """A rises from C high or from B high, and falls with both low; the second state is 10 ps slower."""
+    library = liberty.parse(liberty.library_text(CORNER, [record(TH23, step=0.01)], {TH23.name: 29.03}))
+    found = arcs_from(library, TH23, "A")
+    assert sorted(found) == ["!B&!C", "!B&C", "B&!C"]
+    assert [group.kind for group in found["!B&!C"].groups] == ["cell_fall", "fall_transition"]
+    slew, load = TH23.grid.nominal
+    rise = {when: liberty.table_value(found[when].find("cell_rise")[0], slew, load, when) for when in ("!B&C", "B&!C")}
+    assert rise["!B&C"] == pytest.approx(1 + slew + load)
+    assert rise["B&!C"] == pytest.approx(1.01 + slew + load)
+    transition = liberty.table_value(found["!B&C"].find("rise_transition")[0], slew, load, "!B&C")
+    assert transition == pytest.approx(0.1 + load)
+    assert {timing.attributes["timing_sense"] for timing in found.values()} == {"positive_unate"}
+    # STA takes the slowest arc, so the Verilog delay is B high's
+    # and the fall arc holds the slower of the two runs that end with B and C low
+    assert liberty.nominal_delays(library, TH23, "test")["A"] == pytest.approx((1.01 + slew + load, 1.51 + slew + load))
+
+
+@pytest.mark.parametrize("step", [0.01, -0.01])
+def test_worst_value_is_the_largest_over_arcs_in_either_order(step):
+    """The arc of C high comes first in the file; it is the faster of the two, then the slower."""
+    library = liberty.parse(liberty.library_text(CORNER, [record(TH23, step=step)], {TH23.name: 29.03}))
+    (output,) = library.find("cell", TH23.name)[0].find("pin", "Z")
+    assert [when for when, _ in liberty.arc_tables(output, "A", "cell_rise", "test")] == ["!B&C", "B&!C"]
+    slew, load = TH23.grid.nominal
+    assert liberty.worst_value(output, "A", "cell_rise", slew, load, "test") == pytest.approx(
+        1 + max(step, 0) + slew + load)
+
+
+def test_data_arc_of_a_reset_cell_holds_rst_low():
+    cell = RESET_CELLS["n"]
+    assert liberty.when_text(cell.gate, "A", {"B": 1}, "test") == "B&!RST"
+    assert liberty.when_text(cell.gate, "RST", {"A": 1, "B": 0}, "test") == "A&!B"
+    with pytest.raises(liberty.LibertyError, match="gives no value of B"):
+        liberty.when_text(cell.gate, "A", {}, "test")
+    with pytest.raises(liberty.LibertyError, match="gives B the value 2"):
+        liberty.when_text(cell.gate, "A", {"B": 2}, "test")
+
+
+def test_arc_without_side_states_fails():
+    data = record(TH23)
+    del data["arcs"][0]["states"]
+    with pytest.raises(liberty.LibertyError, match="the arc from A has no side states"):
+        liberty.library_text(CORNER, [data], {TH23.name: 29.03})
+    data = record(TH23)
+    del data["arcs"][1]["states"][0]["fall_side"]
+    with pytest.raises(liberty.LibertyError, match="a side state of B has no fall_side"):
+        liberty.library_text(CORNER, [data], {TH23.name: 29.03})
+
+
+def test_no_arc_table_fails():
+    library = liberty.parse(liberty.library_text(CORNER, [record()], {CELL.name: 18.144}))
+    (output,) = library.find("cell", CELL.name)[0].find("pin", "Z")
+    with pytest.raises(liberty.LibertyError, match="no cell_rise table in the arcs from RST"):
+        liberty.arc_tables(output, "RST", "cell_rise", "test")
+
+
+# STA's bilinear reading between entries
+
+SQUARE = {(0.1, 0.01): 1.0, (0.1, 0.03): 2.0, (0.5, 0.01): 3.0, (0.5, 0.03): 8.0}
+
+
+@pytest.mark.parametrize("slew,load,value", [(0.1, 0.01, 1.0), (0.5, 0.03, 8.0), (0.3, 0.02, 3.5),
+                                             (0.2, 0.01, 1.5), (0.5, 0.025, 6.75)])
+def test_interpolation_by_hand(slew, load, value):
+    """At the middle (0.3, 0.02): 1.5 at slew 0.1 and 5.5 at slew 0.5, so 3.5."""
+    assert liberty.interpolate(SQUARE, slew, load, "test") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("slew,load,message", [(0.09, 0.02, "slew 0.09 lies outside"),
+                                               (0.3, 0.031, "load 0.031 lies outside")])
+def test_interpolation_outside_the_table_fails(slew, load, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.interpolate(SQUARE, slew, load, "test")
+
+
+def test_interpolation_of_a_torn_table_fails():
+    torn = dict(SQUARE)
+    del torn[(0.5, 0.03)]
+    with pytest.raises(liberty.LibertyError, match="not a full table"):
+        liberty.interpolate(torn, 0.3, 0.02, "test")
 
 
 def test_missing_grid_point_fails():

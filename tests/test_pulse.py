@@ -183,9 +183,10 @@ def test_low_pulse_of_th23w2_outlasts_delay_and_most_of_the_slew():
     text = SLOW.read_text()
     group = liberty.cell_group(text, "erhyst_th23w2_separate_1", SLOW)
     [z] = group.find("pin", "Z")
-    [timing] = [entry for entry in z.find("timing") if entry.attributes["related_pin"] == "A"]
-    delay = liberty.table_value(timing.find("cell_fall")[0], 0.0966, 0.3, "cell_fall")
-    transition = liberty.table_value(timing.find("fall_transition")[0], 0.0966, 0.3, "fall_transition")
+    # Z falls from A only with B and C low, so one arc from A holds the fall tables
+    delay = liberty.worst_value(z, "A", "cell_fall", 0.0966, 0.3, "cell_fall")
+    transition = liberty.worst_value(z, "A", "fall_transition", 0.0966, 0.3, "fall_transition")
+    assert len(liberty.arc_tables(z, "A", "cell_fall", "A")) == 1
     [a] = group.find("pin", "A")
     [width_group] = [entry for entry in a.find("timing") if entry.attributes["timing_type"] == "min_pulse_width"]
     constraint = width_group.find("fall_constraint")[0].attributes

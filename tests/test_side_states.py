@@ -1,4 +1,5 @@
-# Side-state check: limits, the slowest state at each point, the Liberty it reads, failures, and one real run
+# Side-state check: limits, the slowest allowed state at each point, the Liberty it reads, the reading
+# between grid points, failures, and one real run
 
 import pathlib
 
@@ -11,6 +12,7 @@ from erhyst import catalog
 from erhyst.bench import side_states
 from erhyst.bench.deck import BenchError, Context
 from erhyst.characterise import ngspice
+from erhyst.characterise.run import middles
 from erhyst.views import liberty
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -75,27 +77,25 @@ def test_worst_of_nothing_fails():
 
 # the cell's Liberty against simulated states
 
-def library(cell=CELL):
+def library(cell=CELL, step=0.0):
     """A Liberty whose delays are 1 ns + slew + load + the pin's index (0.5 ns more at a fall)."""
-    return liberty.parse(liberty.library_text(TYPICAL, [record(cell)], {cell.name: 18.144}))
+    return liberty.parse(liberty.library_text(TYPICAL, [record(cell, step=step)], {cell.name: 18.144}))
 
 
-def measured_from_record(cell=CELL, slower=None):
-    """The record's own points as one state per pin, and where given a second state of A slower at one point."""
-    states = {}
-    for arc in record(cell)["arcs"]:
-        states[arc["pin"]] = [("kept", arc["points"])]
+def measured_from_record(cell=CELL, slower=None, step=0.0):
+    """The record's own side states, and where given a second state of A like its first, slower at one point."""
+    states = {arc["pin"]: arc["states"] for arc in record(cell, step=step)["arcs"]}
     if slower:
         share, (slew, load) = slower
+        first = states["A"][0]
         moved = [{**point, "delay_ns": point["delay_ns"] * share}
-                 for point in states["A"][0][1] if (point["slew"], point["load"]) == (slew, load)]
-        states["A"].append(("from NULL", moved))
+                 for point in first["points"] if (point["slew"], point["load"]) == (slew, load)]
+        states["A"] = [first, {**first, "label": "from NULL", "points": moved}]
     return states
 
 
 def test_tables_at_the_slowest_state_pass():
-    tables = side_states.tables_of(library(), CELL, "test")
-    entries = side_states.compare(CELL, tables, measured_from_record())
+    entries = side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), measured_from_record())
     assert len(entries) == len(CELL.gate.pins) * 4 * 25
     assert not [found for found in entries if found.off]
 
@@ -115,10 +115,135 @@ def test_slower_state_at_one_point_is_found(share, off):
 def test_transition_of_the_slowest_state_is_judged():
     """The slower state's own output transition is what the transition entry must hold."""
     measured = measured_from_record(slower=(1.01, SLOW_POINT))
-    for point in measured["A"][1][1]:
+    for point in measured["A"][1]["points"]:
         point["transition_ns"] *= 1.2
     entries = side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), measured)
     assert sorted(found.table for found in entries if found.off) == ["fall_transition", "rise_transition"]
+
+
+# arcs with a when: each is judged against the states that its when allows
+
+TH23 = catalog.cell("erhyst_th23_separate_1")
+
+
+@pytest.mark.parametrize("step", [0.2, -0.2])
+def test_each_arc_holds_the_state_that_its_when_allows(step):
+    """A rises from C high and from B high, 200 ps apart, one way and then the other; each arc holds its own."""
+    entries = side_states.compare(TH23, side_states.tables_of(library(TH23, step), TH23, "test"),
+                                  measured_from_record(TH23, step=step))
+    assert len(entries) == 3 * (2 + 2 + 2) * 25
+    assert not [found for found in entries if found.off]
+    whens = {(found.pin, found.when, found.state) for found in entries if found.table == "cell_rise"}
+    assert ("A", "!B&C", "A (side inputs high: C)") in whens and ("A", "B&!C", "A (side inputs high: B)") in whens
+
+
+def test_arc_without_a_when_takes_the_slowest_of_every_state():
+    """The tables of C high alone, written without a when, miss where B high is 200 ps slower."""
+    text = liberty.library_text(TYPICAL, [record(TH23, step=0.2)], {TH23.name: 18.144})
+    text = text.replace('        when : "!B&C";\n', "", 1)
+    start = text.index('        when : "B&!C";')
+    start = text.rindex("      timing () {", 0, start)
+    text = text[:start] + text[text.index("      timing () {", start + 10):]
+    entries = side_states.compare(TH23, side_states.tables_of(liberty.parse(text), TH23, "test"),
+                                  measured_from_record(TH23, step=0.2))
+    missed = {(found.pin, found.when, found.table, found.state) for found in entries if found.off}
+    assert missed == {("A", "", "cell_rise", "A (side inputs high: B)"),
+                      ("A", "", "rise_transition", "A (side inputs high: B)")}
+
+
+def test_state_that_no_arc_allows_fails():
+    measured = measured_from_record(TH23)
+    first = measured["A"][0]
+    measured["A"].append({**first, "label": "A (side inputs high: BC)", "side": {"B": 1, "C": 1}})
+    with pytest.raises(BenchError, match=r"no arc from A allows side state A \(side inputs high: BC\) at the Z rise"):
+        side_states.compare(TH23, side_states.tables_of(library(TH23), TH23, "test"), measured)
+
+
+@pytest.mark.parametrize("when", ["B|C", "B&!A", "B&D", "B&B", "(B&!C)"])
+def test_when_that_cannot_be_read_fails(when):
+    text = liberty.library_text(TYPICAL, [record(TH23)], {TH23.name: 18.144}).replace(
+        'when : "B&!C"', f'when : "{when}"', 1)
+    timings = side_states.tables_of(liberty.parse(text), TH23, "test")
+    with pytest.raises(BenchError, match="cannot read when"):
+        side_states.compare(TH23, timings, measured_from_record(TH23))
+
+
+def test_arc_with_only_a_delay_table_fails():
+    text = liberty.library_text(TYPICAL, [record(TH23)], {TH23.name: 18.144})
+    start = text.index("rise_transition (", text.index('when : "B&!C"'))
+    end = text.index("        }\n", start) + len("        }\n")
+    with pytest.raises(BenchError, match="arc A when B&!C has only one of cell_rise and rise_transition"):
+        side_states.tables_of(liberty.parse(text[:start] + text[end:]), TH23, "test")
+
+
+# between grid points: STA's bilinear reading against the slowest allowed state at each middle point
+
+def at_middles(cell=CELL, step=0.0, moved=None):
+    """The record's side states at the middle points, by the record's own formula, which is linear in slew and
+    load, so that STA's reading there is exact; moved scales one entry (pin, direction, key, slew, load)."""
+    states = measured_from_record(cell, step=step)
+    index = {pin: number for number, pin in enumerate(cell.gate.pins)}
+    for pin, found in states.items():
+        for number, state in enumerate(found):
+            points = []
+            for slew in middles(cell.grid.slews_ns):
+                for load in middles(cell.grid.loads_pf):
+                    for direction in ("rise", "fall"):
+                        offset = 0.5 if direction == "fall" else 0.0
+                        point = {"direction": direction, "slew": slew, "load": load,
+                                 "delay_ns": 1 + slew + load + offset + index[pin] + step * number,
+                                 "transition_ns": 0.1 + load + step * number}
+                        if moved and moved[:2] == (pin, direction) and moved[3:5] == (slew, load):
+                            point[moved[2]] *= moved[5]
+                        points.append(point)
+            state["points"] = points
+    return states
+
+
+def test_between_points_at_the_tables_own_reading_pass():
+    entries = side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), at_middles(), between=True)
+    assert len(entries) == len(CELL.gate.pins) * 4 * 16
+    assert {(found.slew, found.load) for found in entries} == {(slew, load) for slew in (0.0576, 0.213, 0.7962, 1.8852)
+                                                               for load in (0.0122, 0.0441, 0.1224, 0.24)}
+    assert not [found for found in entries if found.off]
+    assert side_states.figures(entries, True) == {"delays_off": 0, "transitions_off": 0}
+
+
+@pytest.mark.parametrize("share,off", [(1 / 1.049, 0), (1 / 1.051, 1), (1 / 0.951, 0), (1 / 0.949, 1)])
+def test_between_points_transition_just_past_five_percent(share, off):
+    """A transition of 0.7962 ns and 0.24 pF, 340 ps, moved so that the table reads 4.9 % or 5.1 % off."""
+    moved = ("B", "rise", "transition_ns", 0.7962, 0.24, share)
+    entries = side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), at_middles(moved=moved),
+                                  between=True)
+    assert side_states.figures(entries, True) == {"delays_off": 0, "transitions_off": off}
+
+
+def test_between_points_counts_delays_and_transitions_apart():
+    moved = ("A", "fall", "delay_ns", 0.213, 0.0122, 1.2)
+    entries = side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), at_middles(moved=moved),
+                                  between=True)
+    assert side_states.figures(entries, True) == {"delays_off": 1, "transitions_off": 0}
+    assert side_states.figures(entries, False) == {"entries_off": 1}
+
+
+@pytest.mark.parametrize("step", [0.2, -0.2])
+def test_between_points_each_arc_against_its_own_state(step):
+    entries = side_states.compare(TH23, side_states.tables_of(library(TH23, step), TH23, "test"),
+                                  at_middles(TH23, step=step), between=True)
+    assert len(entries) == 3 * 6 * 16 and not [found for found in entries if found.off]
+
+
+def test_between_points_without_a_middle_point_fails():
+    states = at_middles()
+    states["A"][0]["points"] = [point for point in states["A"][0]["points"] if point["slew"] != 1.8852]
+    with pytest.raises(BenchError, match="no rise edge simulated at slew 1.8852"):
+        side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), states, between=True)
+
+
+def test_grid_points_are_not_middle_points():
+    with pytest.raises(BenchError, match="no rise edge simulated at slew 0.0576"):
+        side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), measured_from_record(),
+                            between=True)
 
 
 def test_pin_without_simulated_state_fails():
@@ -130,7 +255,7 @@ def test_pin_without_simulated_state_fails():
 
 def test_point_without_simulated_edge_fails():
     measured = measured_from_record()
-    measured["A"] = [("kept", [point for point in measured["A"][0][1] if point["slew"] != 2.5074])]
+    measured["A"][0]["points"] = [point for point in measured["A"][0]["points"] if point["slew"] != 2.5074]
     with pytest.raises(BenchError, match="no rise edge simulated at slew 2.5074"):
         side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), measured)
 
@@ -152,8 +277,18 @@ def test_cell_missing_from_liberty_fails():
 
 
 def test_missing_table_fails():
-    text = liberty.library_text(TYPICAL, [record()], {CELL.name: 18.144}).replace("cell_fall (", "cell_full (", 1)
-    with pytest.raises(BenchError, match="arc A has 0 cell_fall tables"):
+    text = liberty.library_text(TYPICAL, [record()], {CELL.name: 18.144})
+    text = text.replace("cell_fall (", "cell_full (", 1).replace("fall_transition (", "fall_transitions (", 1)
+    with pytest.raises(BenchError, match="no cell_fall table in the arcs from A"):
+        side_states.tables_of(liberty.parse(text), CELL, "test")
+
+
+def test_table_written_twice_fails():
+    text = liberty.library_text(TYPICAL, [record()], {CELL.name: 18.144})
+    start = text.index("        cell_fall (")
+    end = text.index("        }\n", start) + len("        }\n")
+    text = text[:end] + text[start:end] + text[end:]
+    with pytest.raises(BenchError, match="arc A has 2 cell_fall tables"):
         side_states.tables_of(liberty.parse(text), CELL, "test")
 
 
@@ -181,6 +316,9 @@ def test_arc_written_twice_fails():
     text = text.replace('related_pin : "B";\n        timing_sense', 'related_pin : "A";\n        timing_sense', 1)
     with pytest.raises(BenchError, match="two combinational arcs from A"):
         side_states.tables_of(liberty.parse(text), CELL, "test")
+    text = liberty.library_text(TYPICAL, [record(TH23)], {TH23.name: 18.144}).replace('"!B&C"', '"B&!C"', 1)
+    with pytest.raises(BenchError, match="two combinational arcs from A when B&!C"):
+        side_states.tables_of(liberty.parse(text), TH23, "test")
 
 
 # the command
@@ -212,16 +350,17 @@ def test_missing_netlist_fails(tmp_path):
         side_states.run(CELL.name, str(tmp_path / "erhyst_{corner}.lib"), context)
 
 
-def test_failed_ngspice_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("between", [[], ["--between"]])
+def test_failed_ngspice_fails(tmp_path, monkeypatch, between):
     fake_ngspice(tmp_path, monkeypatch, "echo broken\nexit 1\n")
     path = tmp_path / "erhyst_typ_1p20V_25C.lib"
     cell = catalog.cell("erhyst_th22_separate_1")
     path.write_text(liberty.library_text(TYPICAL, [record(cell)], {cell.name: 18.144}))
     done = run_bench("erhyst.bench.side_states", cell.name, "--corner", "typ_1p20V_25C", "--netlist", NETLIST,
-                     "--out", tmp_path / "run", "--liberty", tmp_path / "erhyst_{corner}.lib")
+                     "--out", tmp_path / "run", "--liberty", tmp_path / "erhyst_{corner}.lib", *between)
     assert done.returncode == 2
     assert "ngspice failed with exit code 1" in done.stderr
-    assert "entries_off" not in done.stdout
+    assert "_off" not in done.stdout
 
 
 # one real run: TH22 separate on the test netlist, against a Liberty written from its own points
@@ -230,10 +369,11 @@ def test_real_run_passes_its_own_tables_and_finds_a_moved_entry(tmp_path):
     cell = catalog.cell("erhyst_th22_separate_1")
     measured = side_states.simulate(cell, TYPICAL, NETLIST, tmp_path, ngspice.corner_lines(TYPICAL))
     assert sorted(measured) == ["A", "B"]
-    assert [label for label, _ in measured["A"]] == ["A (side inputs high: B)"]
+    assert [state["label"] for state in measured["A"]] == ["A (side inputs high: B)"]
     own = {"cell": cell.name, "corner": TYPICAL, "leakage": record(cell)["leakage"], "pulses": record(cell)["pulses"],
            "arcs": [{"pin": pin, "points": [{**point, "energy_pj": 0.01, "capacitance_pf": 0.002}
-                                            for point in measured[pin][0][1]]} for pin in ("A", "B")]}
+                                            for point in measured[pin][0]["points"]],
+                     "states": measured[pin]} for pin in ("A", "B")]}
     text = liberty.library_text(TYPICAL, [own], {cell.name: 18.144})
     entries = side_states.compare(cell, side_states.tables_of(liberty.parse(text), cell, "test"), measured)
     assert len(entries) == 200 and not [found for found in entries if found.off]

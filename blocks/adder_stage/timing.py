@@ -206,12 +206,10 @@ def nominal_sum(path):
         where = f"{source}: {leaving.cell} arc {entering.port} to {leaving.port} {kind}"
         try:
             pins = liberty.cell_group(texts[source], leaving.cell, source).find("pin", leaving.port)
-            arcs = [timing for pin in pins for timing in pin.find("timing")
-                    if timing.attributes.get("related_pin") == entering.port]
-            tables = [table for arc in arcs for table in arc.find(kind)]
-            if len(tables) != 1:
-                raise TimingError(f"{where}: {len(tables)} tables")
-            value = liberty.table_value(tables[0], slew, load, where)
+            if len(pins) != 1:
+                raise TimingError(f"{where}: {len(pins)} pins named {leaving.port}")
+            # arcs that differ only in their when: STA takes the slowest
+            value = liberty.worst_value(pins[0], entering.port, kind, slew, load, where)
         except liberty.LibertyError as error:
             raise TimingError(str(error)) from None
         rows.append({"instance": leaving.instance, "cell": leaving.cell, "related": entering.port,

@@ -1,10 +1,13 @@
-# Side-state check: each delay and transition entry of a cell's Liberty against the slowest side state there
+# Side-state check: each delay and transition table of a cell's Liberty against the slowest side state
+# that its arc allows
 #
-# A timing arc without a `when` condition holds for every side state that lets its pin move Z, so each
-# entry must be that of the slowest such state at its own point of the grid. This bench simulates every
-# side state of every data and RST arc at every grid point, with the characteriser's stimulus, on the
-# extracted netlist, and judges each entry of cell_rise, cell_fall, rise_transition and fall_transition
-# against the state with the longest delay at that point: its delay, and its output transition.
+# A timing arc holds for every side state that its `when` allows, or for every state that lets its pin
+# move Z where it has no `when`, so each entry must be that of the slowest such state at its own point.
+# This bench simulates every side state of every data and RST arc, with the characteriser's stimulus, on
+# the extracted netlist, and judges each cell_rise, cell_fall, rise_transition and fall_transition table
+# against the state with the longest delay among those that its arc allows: its delay, and its own output
+# transition. It judges every entry at the grid points, and with --between STA's bilinear reading at the
+# middle of every slew and load interval of the grid, where a table must hold the same limit.
 
 import dataclasses
 import pathlib
@@ -14,18 +17,19 @@ from erhyst import catalog
 from erhyst.bench.deck import BenchError, bench_context, bench_parser
 from erhyst.characterise import arcs as arcs_module
 from erhyst.characterise.arcs import CharacteriseError
-from erhyst.characterise.run import measure_state
+from erhyst.characterise.run import measure_state, middles
 from erhyst.views import liberty
 
 SHARE = 0.05
 FLOOR_NS = 0.002
-REPORT = "side_states.txt"
+REPORTS = {False: "side_states.txt", True: "between_points.txt"}
 DEFAULT_LIBERTY = "views/lib/erhyst_{corner}.lib"
+DIRECTIONS = {"rise": "side", "fall": "fall_side"}
 
 
 @dataclasses.dataclass(frozen=True)
 class Entry:
-    """One table entry against the slowest side state at its point; times in ns."""
+    """One table entry, or STA's reading between entries, against the slowest allowed side state; times in ns."""
 
     pin: str
     table: str
@@ -34,6 +38,7 @@ class Entry:
     value: float
     simulated: float
     state: str
+    when: str = ""
 
     @property
     def allowed(self):
@@ -49,9 +54,19 @@ class Entry:
 
     def text(self):
         mark = "OFF" if self.off else "ok"
+        arc = f"{self.pin}@{self.when}" if self.when else self.pin
         share = f"{100 * self.error / abs(self.simulated):+.1f} %" if self.simulated else "no share of 0 ps"
-        return (f"{mark:3} {self.pin:3} {self.table:15} slew {self.slew:g} ns load {self.load:g} pF: "
+        return (f"{mark:3} {arc:12} {self.table:15} slew {self.slew:g} ns load {self.load:g} pF: "
                 f"table {self.value * 1000:.1f} ps, ngspice {self.simulated * 1000:.1f} ps ({self.state}), {share}")
+
+
+@dataclasses.dataclass
+class Timing:
+    """One combinational arc of the Liberty: its pin, its when ("" for none) and its tables by kind."""
+
+    pin: str
+    when: str
+    tables: dict
 
 
 def slowest_points(measured):
@@ -68,55 +83,134 @@ def slowest_points(measured):
     return found
 
 
+def condition(when, gate, pin, where):
+    """The values that a when of an arc from pin sets, as {input: 0 or 1}; only a product of inputs is read."""
+    if not when:
+        return {}
+    values = {}
+    for term in when.split("&"):
+        term = term.strip()
+        name = term[1:].strip() if term.startswith("!") else term
+        if name not in gate.pins or name == pin or name in values:
+            raise BenchError(f"{where}: cannot read when {when!r} of an arc from {pin} (term {term!r})")
+        values[name] = 0 if term.startswith("!") else 1
+    return values
+
+
+def state_values(gate, pin, state, direction, where):
+    """Every other input's value in a side state at the Z direction; a data arc has RST low."""
+    side = state.get(DIRECTIONS[direction])
+    if not isinstance(side, dict):
+        raise BenchError(f"{where}: side state {state.get('label')} of {pin} has no {DIRECTIONS[direction]}")
+    values = dict(side)
+    if gate.reset and pin != catalog.RESET_PIN:
+        values[catalog.RESET_PIN] = 0
+    missing = [name for name in gate.pins if name != pin and name not in values]
+    if missing:
+        raise BenchError(f"{where}: side state {state.get('label')} of {pin} gives no value of {' '.join(missing)}")
+    return values
+
+
+def allows(wanted, values):
+    return all(values[name] == value for name, value in wanted.items())
+
+
 def tables_of(library, cell, path):
-    """{(pin, table kind): {(slew, load): value}} of every combinational arc of cell in a parsed Liberty."""
+    """Every combinational arc of cell in a parsed Liberty, as Timing with its tables indexed by (slew, load)."""
     where = f"{path}: {cell.name}"
     try:
         output = liberty.output_pin(library, cell, path)
     except liberty.LibertyError as error:
         raise BenchError(str(error)) from None
-    tables = {}
+    timings = []
     for timing in output.find("timing"):
         if timing.attributes.get("timing_type") != "combinational":
             continue
         pin = timing.attributes.get("related_pin")
-        if (pin, liberty.TABLES[0][0]) in tables:
-            raise BenchError(f"{where}: two combinational arcs from {pin}")
+        when = timing.attributes.get("when", "")
+        name = f"arc {pin}" + (f" when {when}" if when else "")
+        if any((found.pin, found.when) == (pin, when) for found in timings):
+            raise BenchError(f"{where}: two combinational arcs from {pin}" + (f" when {when}" if when else ""))
+        tables = {}
         for kind, _, _ in liberty.TABLES:
             groups = timing.find(kind)
-            if len(groups) != 1:
-                raise BenchError(f"{where}: arc {pin} has {len(groups)} {kind} tables")
-            try:
-                tables[(pin, kind)] = liberty.table_points(groups[0], f"{where}: arc {pin} {kind}")
-            except liberty.LibertyError as error:
-                raise BenchError(str(error)) from None
-    pins = sorted({pin for pin, _ in tables})
+            if len(groups) > 1:
+                raise BenchError(f"{where}: {name} has {len(groups)} {kind} tables")
+            if groups:
+                try:
+                    tables[kind] = liberty.table_points(groups[0], f"{where}: {name} {kind}")
+                except liberty.LibertyError as error:
+                    raise BenchError(str(error)) from None
+        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+            if (delay in tables) != (transition in tables):
+                raise BenchError(f"{where}: {name} has only one of {delay} and {transition}")
+        if not tables:
+            raise BenchError(f"{where}: {name} has no delay table")
+        timings.append(Timing(pin, when, tables))
+    pins = sorted({found.pin for found in timings})
     if pins != sorted(cell.gate.pins):
         raise BenchError(f"{where}: combinational arcs from {pins}, pins are {list(cell.gate.pins)}")
-    return tables
+    for pin in pins:
+        for kind, _, _ in liberty.TABLES:
+            if not any(kind in found.tables for found in timings if found.pin == pin):
+                raise BenchError(f"{where}: no {kind} table in the arcs from {pin}")
+    return timings
 
 
-def compare(cell, tables, measured_by_pin):
-    """Every entry of the tables against the slowest side state at its point.
+def compare(cell, timings, measured_by_pin, between=False):
+    """Every table against the slowest side state that its arc allows: at the grid points, or with between
+    STA's bilinear reading at the middle of each slew and load interval.
 
-    measured_by_pin maps each pin to the (label, points) of its side states.
+    measured_by_pin maps each pin to its side states as the characteriser's measure_state gives them
+    (label, side, fall_side and points).
     """
     grid = cell.grid
+    on_grid = sorted((slew, load) for slew in grid.slews_ns for load in grid.loads_pf)
+    if between:
+        wanted = [(slew, load) for slew in middles(grid.slews_ns) for load in middles(grid.loads_pf)]
+    else:
+        wanted = on_grid
     entries = []
     for pin in cell.gate.pins:
         if pin not in measured_by_pin:
             raise BenchError(f"{cell.name}: no side state of {pin} was simulated")
-        slowest = slowest_points(measured_by_pin[pin])
-        for kind, direction, key in liberty.TABLES:
-            table = tables[(pin, kind)]
-            if sorted(table) != sorted((slew, load) for slew in grid.slews_ns for load in grid.loads_pf):
-                raise BenchError(f"{cell.name}: arc {pin} {kind} is not indexed by the grid of X{cell.drive}")
-            for (slew, load), value in sorted(table.items()):
-                if (direction, slew, load) not in slowest:
-                    raise BenchError(f"{cell.name}: arc {pin}: no {direction} edge simulated at slew {slew} ns "
-                                     f"and load {load} pF")
-                point, label = slowest[(direction, slew, load)]
-                entries.append(Entry(pin, kind, slew, load, value, point[key], label))
+        states = measured_by_pin[pin]
+        ours = [timing for timing in timings if timing.pin == pin]
+        conditions = {timing.when: condition(timing.when, cell.gate, pin, f"{cell.name}") for timing in ours}
+        values = {(index, direction): state_values(cell.gate, pin, state, direction, cell.name)
+                  for index, state in enumerate(states) for direction in DIRECTIONS}
+        for index, state in enumerate(states):
+            for direction in DIRECTIONS:
+                if not any(f"cell_{direction}" in timing.tables
+                           and allows(conditions[timing.when], values[(index, direction)]) for timing in ours):
+                    raise BenchError(f"{cell.name}: no arc from {pin} allows side state {state['label']} "
+                                     f"at the Z {direction}")
+        for timing in ours:
+            for kind, direction, key in liberty.TABLES:
+                if kind not in timing.tables:
+                    continue
+                name = f"arc {pin}" + (f" when {timing.when}" if timing.when else "")
+                table = timing.tables[kind]
+                if sorted(table) != on_grid:
+                    raise BenchError(f"{cell.name}: {name} {kind} is not indexed by the grid of X{cell.drive}")
+                allowed = [(state["label"], state["points"]) for index, state in enumerate(states)
+                           if allows(conditions[timing.when], values[(index, direction)])]
+                if not allowed:
+                    raise BenchError(f"{cell.name}: {name} allows no simulated side state at the Z {direction}")
+                slowest = slowest_points(allowed)
+                for slew, load in wanted:
+                    if (direction, slew, load) not in slowest:
+                        raise BenchError(f"{cell.name}: {name}: no {direction} edge simulated at slew {slew} ns "
+                                         f"and load {load} pF")
+                    point, label = slowest[(direction, slew, load)]
+                    if between:
+                        try:
+                            value = liberty.interpolate(table, slew, load, f"{cell.name}: {name} {kind}")
+                        except liberty.LibertyError as error:
+                            raise BenchError(str(error)) from None
+                    else:
+                        value = table[(slew, load)]
+                    entries.append(Entry(pin, kind, slew, load, value, point[key], label, timing.when))
     return entries
 
 
@@ -128,18 +222,17 @@ def worst(entries):
                                            entry.slew, entry.load))
 
 
-def simulate(cell, corner, netlist, folder, header):
-    """(label, points) of every side state of every arc of cell, at every grid point."""
+def simulate(cell, corner, netlist, folder, header, between=False):
+    """Every side state of every arc of cell, at every grid point or with between at the middle points."""
     measured = {}
     for pin, candidates in arcs_module.arcs(cell.gate).items():
-        states = [measure_state(cell, corner, arc, pathlib.Path(folder) / f"{pin}_{index}", netlist, header)
-                  for index, arc in enumerate(candidates)]
-        measured[pin] = [(state["label"], state["points"]) for state in states]
+        measured[pin] = [measure_state(cell, corner, arc, pathlib.Path(folder) / f"{pin}_{index}", netlist, header,
+                                       between) for index, arc in enumerate(candidates)]
     return measured
 
 
-def run(cell_name, liberty_path, context):
-    """Compare every entry of the cell's Liberty at the corner; writes every entry to the report file."""
+def run(cell_name, liberty_path, context, between=False):
+    """Compare the cell's Liberty with its side states at the corner; writes every entry to the report file."""
     cell = catalog.cell(cell_name)
     if not context.corner:
         raise BenchError("no corner: SIGNOFF_CORNER is not set and no --corner was given")
@@ -151,34 +244,48 @@ def run(cell_name, liberty_path, context):
         library = liberty.read(path)
     except liberty.LibertyError as error:
         raise BenchError(str(error)) from None
-    tables = tables_of(library, cell, path)
+    timings = tables_of(library, cell, path)
     corner = {"name": context.corner, "vdd": context.vdd}
     netlist = pathlib.Path(context.netlist)
     if not netlist.is_file():
         raise BenchError(f"{netlist}: netlist not found")
-    measured = simulate(cell, corner, netlist.resolve(), context.out, context.header)
-    entries = compare(cell, tables, measured)
-    report = pathlib.Path(context.out) / REPORT
+    measured = simulate(cell, corner, netlist.resolve(), context.out, context.header, between)
+    entries = compare(cell, timings, measured, between)
+    report = pathlib.Path(context.out) / REPORTS[between]
     report.write_text("\n".join(entry.text() for entry in entries) + "\n")
     return entries
 
 
+def figures(entries, between):
+    """The bench's figures: entries off at the grid points, or delays and transitions off between them."""
+    off = [entry for entry in entries if entry.off]
+    if not between:
+        return {"entries_off": len(off)}
+    return {"delays_off": sum(entry.table.startswith("cell_") for entry in off),
+            "transitions_off": sum(entry.table.endswith("_transition") for entry in off)}
+
+
 def main(argv=None):
     parser = bench_parser("python3 -m erhyst.bench.side_states",
-                          "Simulate every side state of every arc of one cell at every grid point and judge each "
-                          "delay and transition entry of its Liberty against the slowest state there "
-                          f"(within {SHARE:.0%} or {FLOOR_NS * 1000:g} ps).")
+                          "Simulate every side state of every arc of one cell and judge each delay and transition "
+                          "table of its Liberty against the slowest state that its arc allows "
+                          f"(within {SHARE:.0%} or {FLOOR_NS * 1000:g} ps), at every grid point.")
     parser.add_argument("--liberty", default=DEFAULT_LIBERTY, help="Liberty file; {corner} is the corner's name")
+    parser.add_argument("--between", action="store_true",
+                        help="judge STA's bilinear reading at the middle of every slew and load interval instead")
     arguments = parser.parse_args(argv)
     try:
-        entries = run(arguments.cell, arguments.liberty, bench_context(arguments))
+        entries = run(arguments.cell, arguments.liberty, bench_context(arguments), arguments.between)
+        found = worst(entries)
     except (BenchError, CharacteriseError, catalog.CatalogError) as error:
         print(f"side states: error: {error}", file=sys.stderr, flush=True)
         return 2
     off = [entry for entry in entries if entry.off]
-    print(f"side states: {len(entries)} entries, {len(off)} past {SHARE:.0%} or {FLOOR_NS * 1000:g} ps; "
-          f"worst: {worst(entries).text()}", flush=True)
-    print(f"entries_off = {len(off)}", flush=True)
+    where = "between grid points" if arguments.between else "at grid points"
+    print(f"side states {where}: {len(entries)} entries, {len(off)} past {SHARE:.0%} or {FLOOR_NS * 1000:g} ps; "
+          f"worst: {found.text()}", flush=True)
+    for name, value in figures(entries, arguments.between).items():
+        print(f"{name} = {value}", flush=True)
     return 0
 
 

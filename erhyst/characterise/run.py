@@ -50,10 +50,20 @@ def measure_arc(cell, corner, arc, slews, loads, folder, netlist, header=None):
 
     header, where given, replaces the corner's model lines in the deck.
     """
-    grid = cell.grid
     for slew in slews:
         for load in loads:
-            check_point(grid, slew, load)
+            check_point(cell.grid, slew, load)
+    return measure_points(cell, corner, arc, slews, loads, folder, netlist, header)
+
+
+def middles(values):
+    """The middle of each interval between neighbouring values."""
+    return [round((low + high) / 2, 6) for low, high in zip(values, values[1:])]
+
+
+def measure_points(cell, corner, arc, slews, loads, folder, netlist, header=None):
+    """measure_arc at any input slews and loads, on the grid or off it, as the between-points bench needs."""
+    grid = cell.grid
     vdd = corner["vdd"]
     waves, edges, stop = timeline(arc, slews, settle_ps(grid))
     measures = {index: [line for edge in edges for line in ngspice.edge_measures(edge, vdd)]
@@ -93,10 +103,15 @@ def measure_arc(cell, corner, arc, slews, loads, folder, netlist, header=None):
     return results
 
 
-def measure_state(cell, corner, arc, folder, netlist, header=None):
-    """One side state of an arc at every grid point; header, where given, replaces the corner's model lines."""
+def measure_state(cell, corner, arc, folder, netlist, header=None, between=False):
+    """One side state of an arc at every grid point, or with between at the middle of every slew and load
+    interval of the grid; header, where given, replaces the corner's model lines."""
     grid = cell.grid
-    points = measure_arc(cell, corner, arc, list(grid.slews_ns), list(grid.loads_pf), folder, netlist, header)
+    if between:
+        points = measure_points(cell, corner, arc, middles(grid.slews_ns), middles(grid.loads_pf), folder,
+                                netlist, header)
+    else:
+        points = measure_arc(cell, corner, arc, list(grid.slews_ns), list(grid.loads_pf), folder, netlist, header)
     return {"pin": arc.pin, "sense": arc.sense, "label": arc.label, "side": dict(arc.sides["rise"]),
             "fall_side": dict(arc.sides["fall"]), "points": points}
 

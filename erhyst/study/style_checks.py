@@ -114,17 +114,13 @@ def liberty_delays(path, cell, pin, slew_ns, load_pf):
     slew = grid.slews_ns[nearest(grid.slews_ns, slew_ns)]
     load = grid.loads_pf[nearest(grid.loads_pf, load_pf)]
     outputs = group.find("pin", OUTPUT_PIN)
-    arcs = [timing for output in outputs for timing in output.find("timing")
-            if timing.attributes.get("related_pin") == pin]
-    if len(arcs) != 1:
-        raise CheckError(f"{path}: {cell} has {len(arcs)} arcs from {pin}")
+    if len(outputs) != 1:
+        raise CheckError(f"{path}: {cell} has {len(outputs)} pins {OUTPUT_PIN}")
     delays = []
     for kind in ("cell_rise", "cell_fall"):
-        tables = arcs[0].find(kind)
-        if len(tables) != 1:
-            raise CheckError(f"{path}: {cell} arc {pin} has {len(tables)} {kind} tables")
+        # arcs that differ only in their when: STA takes the slowest
         try:
-            delays.append(liberty.table_value(tables[0], slew, load, f"{path}: {cell} {kind}") * 1000)
+            delays.append(liberty.worst_value(outputs[0], pin, kind, slew, load, f"{path}: {cell}") * 1000)
         except liberty.LibertyError as error:
             raise CheckError(str(error)) from None
     return (*delays, slew, load)

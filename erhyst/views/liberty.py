@@ -9,8 +9,8 @@ import re
 import sys
 
 from erhyst import catalog
-from erhyst.catalog import OUTPUT_PIN
-from erhyst.characterise.run import corners, drawn_cells
+from erhyst.catalog import OUTPUT_PIN, RESET_PIN
+from erhyst.characterise.run import corners, drawn_cells, slowest_states
 from erhyst.characterise import pulse
 from erhyst.characterise.arcs import CharacteriseError, forced_value, timing_sense
 from erhyst.model import set_value
@@ -149,6 +149,26 @@ def table_value(table, slew, load, where):
     return points[(slew, load)]
 
 
+def interpolate(points, slew, load, where):
+    """STA's bilinear reading of a table, as {(slew, load): value}, at a point inside its index range."""
+    slews = sorted({key[0] for key in points})
+    loads = sorted({key[1] for key in points})
+    if len(points) != len(slews) * len(loads) or len(slews) < 2 or len(loads) < 2:
+        raise LibertyError(f"{where}: not a full table of two slews and two loads or more")
+
+    def interval(values, value, name):
+        if not values[0] <= value <= values[-1]:
+            raise LibertyError(f"{where}: {name} {value} lies outside the index {values[0]} to {values[-1]}")
+        low = max(index for index in range(len(values) - 1) if values[index] <= value)
+        return values[low], values[low + 1], (value - values[low]) / (values[low + 1] - values[low])
+
+    slew_low, slew_high, across = interval(slews, slew, "slew")
+    load_low, load_high, up = interval(loads, load, "load")
+    low = points[(slew_low, load_low)] * (1 - up) + points[(slew_low, load_high)] * up
+    high = points[(slew_high, load_low)] * (1 - up) + points[(slew_high, load_high)] * up
+    return low * (1 - across) + high * across
+
+
 def output_pin(library, cell, path):
     """The group of pin Z of one cell in a parsed Liberty."""
     where = f"{path}: {cell.name}"
@@ -161,24 +181,41 @@ def output_pin(library, cell, path):
     return outputs[0]
 
 
+def arc_tables(output, pin, kind, where):
+    """Tables of one kind in every combinational arc from pin to the output, as (when, table group).
+
+    when is None for an arc without a condition. An arc without timing_type is combinational, as in
+    the kit's Liberty.
+    """
+    found = []
+    for timing in output.find("timing"):
+        if timing.attributes.get("related_pin") != pin:
+            continue
+        if timing.attributes.get("timing_type", "combinational") != "combinational":
+            continue
+        found += [(timing.attributes.get("when"), table) for table in timing.find(kind)]
+    if not found:
+        raise LibertyError(f"{where}: no {kind} table in the arcs from {pin}")
+    return found
+
+
+def worst_value(output, pin, kind, slew, load, where):
+    """Largest entry of one table kind over the arcs from pin at a grid point, as STA takes of arcs that
+    differ only in their when."""
+    return max(table_value(table, slew, load, f"{where}: arc {pin} {kind}" + (f" when {when}" if when else ""))
+               for when, table in arc_tables(output, pin, kind, where))
+
+
 def nominal_delays(library, cell, path):
-    """Rise and fall delay of each input's arc at the grid's nominal point, in ns."""
+    """Rise and fall delay from each input at the grid's nominal point, the largest over its arcs, in ns."""
     where = f"{path}: {cell.name}"
     output = output_pin(library, cell, path)
     slew, load = cell.grid.nominal
-    delays = {}
-    for timing in output.find("timing"):
-        pin = timing.attributes.get("related_pin")
-        pair = []
-        for kind in ("cell_rise", "cell_fall"):
-            tables = timing.find(kind)
-            if len(tables) != 1:
-                raise LibertyError(f"{where}: arc {pin} has {len(tables)} {kind} tables")
-            pair.append(table_value(tables[0], slew, load, f"{where}: arc {pin} {kind}"))
-        delays[pin] = tuple(pair)
-    if sorted(delays) != sorted(cell.gate.pins):
-        raise LibertyError(f"{where}: arcs from {sorted(delays)}, pins are {list(cell.gate.pins)}")
-    return delays
+    pins = sorted({timing.attributes.get("related_pin") for timing in output.find("timing")})
+    if pins != sorted(cell.gate.pins):
+        raise LibertyError(f"{where}: arcs from {pins}, pins are {list(cell.gate.pins)}")
+    return {pin: tuple(worst_value(output, pin, kind, slew, load, where) for kind in ("cell_rise", "cell_fall"))
+            for pin in cell.gate.pins}
 
 
 def cell_group(text, name, path="liberty"):
@@ -285,6 +322,59 @@ def pulse_lines(cell, records, pin, where):
     return lines
 
 
+def when_text(gate, pin, side, where):
+    """Condition of an arc from pin: every other input at its value in the side state, RST low under a data arc."""
+    terms = []
+    for name in gate.pins:
+        if name == pin:
+            continue
+        if name == RESET_PIN:
+            value = 0
+        elif name in side:
+            value = side[name]
+        else:
+            raise LibertyError(f"{where}: a side state of {pin} gives no value of {name}")
+        if value not in (0, 1):
+            raise LibertyError(f"{where}: a side state of {pin} gives {name} the value {value!r}")
+        terms.append(name if value else f"!{name}")
+    return "&".join(terms)
+
+
+def timing_arcs(gate, arc, where):
+    """Timing groups of the arcs from one pin, as (when, Z directions, points).
+
+    Where each Z direction of the pin comes from one side state, one group without a when holds both.
+    Otherwise each side state has a group of its own with the state as its when, holding the tables of
+    each Z direction that the state moves, so that no table mixes side states. Runs of one state (the
+    RST release, once before each hold state) give each point its longest delay.
+    """
+    pin = arc.get("pin")
+    states = arc.get("states")
+    if not states:
+        raise LibertyError(f"{where}: the arc from {pin} has no side states")
+    by_direction = {}
+    for direction, key in (("rise", "side"), ("fall", "fall_side")):
+        found = {}
+        for state in states:
+            if not isinstance(state.get(key), dict):
+                raise LibertyError(f"{where}: a side state of {pin} has no {key}")
+            found.setdefault(tuple(sorted(state[key].items())), []).append(state)
+        by_direction[direction] = found
+    if all(len(found) == 1 for found in by_direction.values()):
+        return [(None, ("rise", "fall"), arc["points"])]
+    groups = {}
+    for direction, found in by_direction.items():
+        for side, members in sorted(found.items()):
+            try:
+                merged = slowest_states([{**member, "pin": pin, "sense": arc.get("sense")} for member in members])
+            except CharacteriseError as error:
+                raise LibertyError(f"{where}: {error}") from None
+            directions, points = groups.setdefault(when_text(gate, pin, dict(side), where), ([], []))
+            directions.append(direction)
+            points += [point for point in merged["points"] if point["direction"] == direction]
+    return [(when, tuple(directions), points) for when, (directions, points) in groups.items()]
+
+
 def statetable_lines(gate):
     """Statetable over the data inputs, with RST low in each row and one row of RST high."""
     rows = []
@@ -331,12 +421,15 @@ def cell_lines(record, area):
               f"      max_capacitance : {number(grid.loads_pf[-1])};"]
     template = f"erhyst_delay_x{cell.drive}"
     for pin in gate.pins:
-        points = arcs[pin]["points"]
-        lines += ["      timing () {", f'        related_pin : "{pin}";',
-                  f"        timing_sense : {timing_sense(gate, pin)};", "        timing_type : combinational;"]
-        for kind, direction, key in TABLES:
-            lines += table_lines(kind, template, grid, table(points, direction, key, grid, where), 8)
-        lines.append("      }")
+        for when, directions, points in timing_arcs(gate, arcs[pin], where):
+            lines += ["      timing () {", f'        related_pin : "{pin}";']
+            if when:
+                lines.append(f'        when : "{when}";')
+            lines += [f"        timing_sense : {timing_sense(gate, pin)};", "        timing_type : combinational;"]
+            for kind, direction, key in TABLES:
+                if direction in directions:
+                    lines += table_lines(kind, template, grid, table(points, direction, key, grid, where), 8)
+            lines.append("      }")
     for pin in gate.pins:
         points = arcs[pin]["points"]
         lines += ["      internal_power () {", f'        related_pin : "{pin}";']
