@@ -94,11 +94,15 @@ The UDP test (tests/udp/, run by tests/test_udp.py) drives all 40 cell modules i
 
 `python3 -m erhyst.characterise` simulates each drawn cell in ngspice on the netlist that `signoff extract` writes, at every corner of the specification. Every run has its own folder under build/characterise/CORNER/CELL/ with its own .spiceinit, which loads the OSDI models from `$PDK_ROOT/ihp-sg13g2` and sets one ngspice thread. The runs share as many workers as the process may use cores (`os.sched_getaffinity`).
 
-Each data input has a positive-unate arc. A run starts at NULL, raises the side inputs, raises the input (Z rises), lowers the side inputs, and lowers the input (Z falls), once for each of the five input slews in one transient. RST stays low in these runs. The RST arc of TH22n is negative-unate and that of TH22d positive-unate. Its run starts with RST asserted, raises the data inputs of a state where releasing RST moves Z, releases RST, moves the data inputs to a state where Z holds, asserts RST and lowers the data inputs. Both sets of states come from the reference model: for TH22n Z rises only from A B = 11 and falls from 11, 10 or 01, and for TH22d Z falls only from 00 and rises from 00, 10 or 01. The five loads run as five transients in the same ngspice process, so the models load once. Where several side states let an input switch Z, each one runs over the whole grid. Each entry keeps the state with the longest delay at its own point and Z direction, with that state's output transition, internal energy and input charge. A data input falls with every other input low in each of these runs, and there too the slowest run is kept. Delays are taken from 50 % of the input to 50 % of Z, and slews from 20 % to 80 %, as in the kit's Liberty. The input edge is a straight ramp whose 20 % to 80 % time is the table's slew. Runs use Gear integration with reltol=1e-4, which stays within 0.8 % of a run at a 2 ps step on the TH22 tables.
+Each data input has positive-unate arcs. A run starts at NULL, raises the side inputs, raises the input (Z rises), lowers the side inputs, and lowers the input (Z falls), once for each of the five input slews in one transient. RST stays low in these runs. The RST arc of TH22n is negative-unate and that of TH22d positive-unate. Its run starts with RST asserted, raises the data inputs of a state where releasing RST moves Z, releases RST, moves the data inputs to a state where Z holds, asserts RST and lowers the data inputs. Both sets of states come from the reference model: for TH22n Z rises only from A B = 11 and falls from 11, 10 or 01, and for TH22d Z falls only from 00 and rises from 00, 10 or 01. The five loads run as five transients in the same ngspice process, so the models load once. Where several side states let an input switch Z, each one runs over the whole grid. Delays are taken from 50 % of the input to 50 % of Z, and slews from 20 % to 80 %, as in the kit's Liberty. The input edge is a straight ramp whose 20 % to 80 % time is the table's slew. Runs use Gear integration with reltol=1e-4, which stays within 0.8 % of a run at a 2 ps step on the TH22 tables.
+
+An input whose Z rise and Z fall each come from one side state has one arc without a `when`, as in TH22. Otherwise each side state has an arc of its own with the state as its `when`, and that arc holds the delay and transition tables of each Z direction that the state moves, all from that state's own runs. A of TH23 has three: `B&!C` and `!B&C` with cell_rise and rise_transition, and `!B&!C` with cell_fall and fall_transition. RST of TH22n has `A&B` with all four tables, since Z rises from 11 and falls from 11, and `A&!B` and `!A&B` with the fall tables. A data arc of a gate with a reset adds `!RST` to its `when`. So no table mixes side states, and STA reads between the points of one state. OpenSTA takes the largest delay over the arcs from one input and, apart from it, the largest transition, so that the transition it passes on is the longest of the states, not that of the state with the longest delay. A run of OpenSTA (`report_checks` and `report_dcalc`) on one instance of erhyst_th23_separate_1 with the typical Liberty of commit 02aba9c, at 1.263 ns and 1 fF, shows this: A rises in 325.3 ps and 70.5 ps with C high, and in 324.6 ps and 77.1 ps with B high, and the path reports 325.3 ps and 77.1 ps. At the grid points the longest transition exceeds that of the slowest state by up to 28 % (A of erhyst_th23_composite_1 at 2.5074 ns and 1 fF, typ, 117.5 ps against 91.6 ps, in build/characterise of `.ci/run` at commit 02aba9c). Where one state has several runs, each point keeps the run with the longest delay, with its own transition: a data input falls with every other input low in each of its runs, and the release of RST is timed before each hold state. The internal energy and the input charge of each point and Z direction are those of the state with the longest delay there.
 
 The slowest state changes across the grid. With a slow input ramp, Z switches at the input level where the pull-down of ZB overcomes its pull-up. A of TH23w2 alone from NULL fights the whole pull-up, and A of TH23 composite with C high a stronger one than with B high. In erhyst_th23w2_separate_1 at typ_1p20V_25C, A rises 174.6 ps after its input with B high and 165.5 ps from NULL at the nominal point, but 327.0 ps with B high and 397.1 ps from NULL at 2.5074 ns and 1 fF. A of erhyst_th23_composite_1 rises there in 562.6 ps with C high and 487.4 ps with B high, while B high is its slowest state at the nominal point (243.8 ps against 231.4 ps). These are each state's own delays in the record of the characteriser at commit 5424c23; build/characterise/CORNER/CELL.json keeps the points of every state.
 
-signoff runs the side-state bench, `python3 -m erhyst.bench.side_states CELL`, for each drawn cell at both corners, and its row side_CELL_entries_off in signoff/erhyst.toml must be 0. The bench simulates every side state of every data and RST arc at all 25 points, on signoff's extracted netlist with signoff's model lines. It counts the entries of cell_rise, cell_fall, rise_transition and fall_transition that lie more than 5 % or 2 ps from the slowest state at their point: its delay, and its own output transition. Its stimulus and measurement are the characteriser's, so it checks which state each entry holds and that the tables are written from it. signoff's arcs check simulates the measurement again, at one point of each table. On the views written by the characteriser at commit 5424c23 none of the 2,200 entries a corner is off, and each lies within 0.1 ps of the bench's value, both under signoff in `.ci/run` at commit 2bba82c and in runs outside it on build/extracted with `--corner`.
+signoff runs the side-state bench, `python3 -m erhyst.bench.side_states CELL`, for each drawn cell at both corners, and its row side_CELL_entries_off in signoff/erhyst.toml must be 0. The bench simulates every side state of every data and RST arc at all 25 points, on signoff's extracted netlist with signoff's model lines. It judges each table of cell_rise, cell_fall, rise_transition and fall_transition against the slowest state that its arc allows, by its `when` or, where it has none, every state: the state's delay, and its own output transition. It counts the entries more than 5 % or 2 ps from these. Its stimulus and measurement are the characteriser's, so it checks which state each entry holds and that the tables are written from it. It fails where a state is allowed by no arc. signoff's arcs check simulates the measurement again, at one point of each table, and reads each `when` (arcs such as `A-Z@B&!C`). In the signoff run of `.ci/run` at commit 02aba9c none of the 2,900 entries a corner is off, and each lies within 0.1 ps of the bench's value.
+
+A table must hold the same 5 % or 2 ps between its points, where STA reads it by bilinear interpolation. With `--between` the same bench simulates every side state at the middle of each slew and load interval of the grid (0.0576, 0.213, 0.7962 and 1.8852 ns by 12.2, 44.1, 122.4 and 240 fF), reads each table there as STA does, and counts the delays and the transitions more than 5 % or 2 ps from the slowest state that the arc allows. signoff runs it for each drawn cell at both corners; its rows between_CELL_transitions_off and between_CELL_delays_off in signoff/erhyst.toml must be 0. In the same run no transition of the 928 a corner is off. The largest is 5.0 % above ngspice (A of erhyst_th22_composite_1 rising at 0.7962 ns and 12.2 fF, slow_1p08V_125C, 129.4 ps against 123.3 ps), within one state's table. The delays miss: 65 of 928 at typ_1p20V_25C and 43 at slow_1p08V_125C, 4 to 14 a cell at a corner, lie up to 9.3 % below ngspice (B of erhyst_th22_separate_1 rising at 0.7962 ns and 12.2 fF, typ_1p20V_25C, 187.2 ps against 206.3 ps). All 108 lie at 12.2 fF, between the two smallest loads, and at 0.7962 ns or 1.8852 ns, between the three largest slews, where the delay bends more than the grid follows. signoff/pending holds these rows until the grid has more points.
 
 Internal energy is the supply energy of each edge, less leakage and, on a rising Z, the load's C V^2. Pin capacitance is the charge drawn by the input during the edge over VDD, at the nominal point. Leakage is read after each reachable state has been held for 10 us, from all sources, in every state of the inputs and Z, and for a gate with a reset also in every data vector with RST high, reached from a start with RST asserted.
 
@@ -125,7 +129,7 @@ The cells at the nominal point (0.0966 ns input slew, 0.0234 pF load), rise and 
 | erhyst_th23w2_separate_1 | slow_1p08V_125C | 255.9 / 339.0 ps | 319.6 / 359.6 ps | 335.0 / 346.6 ps | 4.55, 5.14, 3.99 fF | 697 pW |
 | erhyst_th23w2_composite_1 | slow_1p08V_125C | 242.4 / 290.0 ps | 308.3 / 314.8 ps | 313.9 / 323.9 ps | 2.77, 4.19, 5.55 fF | 761 pW |
 
-Leakage is the Liberty's cell_leakage_power, the mean over the reachable states. The composite cells of TH22 and TH23w2 are the fastest of their gates at this point, and the separate cell of TH23 the fastest of its. TH23 composite falls 14 ps to 20 ps later than the separate cell at tt, and its A and B inputs carry the second chain B'A' of its reset stack, 7.09 fF and 7.27 fF. TH22n rises 60 ps to 80 ps later than TH22 in both styles, because its set path runs through the reset cut as a third NMOS in series and has no second fingers, and it falls within 10 ps of it. The table below gives its RST arc. The Z fall holds the slowest hold state (A B = 10 in the separate cell and 01 in the composite one, at both corners). Z rises from A B = 11 alone, timed in the run of each hold state. Those runs differ by a few ps, most likely because each hold state leaves its own charge on inner nodes before the release; this was not probed. The slowest is kept: 291.5 ps in the separate cell at typ, where the run of the hold state 10 gives 288.7 ps (the value of the views of commit 4010035):
+Leakage is the Liberty's cell_leakage_power, the mean over the reachable states. The composite cells of TH22 and TH23w2 are the fastest of their gates at this point, and the separate cell of TH23 the fastest of its. TH23 composite falls 14 ps to 20 ps later than the separate cell at tt, and its A and B inputs carry the second chain B'A' of its reset stack, 7.09 fF and 7.27 fF. TH22n rises 60 ps to 80 ps later than TH22 in both styles, because its set path runs through the reset cut as a third NMOS in series and has no second fingers, and it falls within 10 ps of it. The table below gives its RST arcs. RST rising has an arc for each hold state, and the table gives the slowest, which STA takes (A B = 10 in the separate cell and 01 in the composite one, at both corners). Z rises from A B = 11 alone, timed in the run of each hold state. Those runs differ by a few ps, most likely because each hold state leaves its own charge on inner nodes before the release; this was not probed. The slowest is kept: 291.5 ps in the separate cell at typ, where the run of the hold state 10 gives 288.7 ps (the value of the views of commit 4010035):
 
 | Cell | Corner | RST falling to Z rising | RST rising to Z falling | RST capacitance |
 |---|---|---|---|---|
@@ -134,7 +138,7 @@ Leakage is the Liberty's cell_leakage_power, the mean over the reachable states.
 | erhyst_th22n_separate_1 | slow_1p08V_125C | 452.7 ps | 522.5 ps | 1.55 fF |
 | erhyst_th22n_composite_1 | slow_1p08V_125C | 458.0 ps | 524.1 ps | 1.48 fF |
 
-The reset is slow on purpose: the reset pull-up and the RST inverter are 0.30 um wide, since they move only with RST, and a wider pull-up would load ZB on every data edge. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes all eight cells at both corners (466 items in the run within `make test` at commit 1db5a9c, before the pulse widths; 545 of 546 with them in `.ci/run` at commit c8ab644, the one open item being the pulse width below).
+The reset is slow on purpose: the reset pull-up and the RST inverter are 0.30 um wide, since they move only with RST, and a wider pull-up would load ZB on every data edge. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes all eight cells at both corners (466 items in the run within `make test` at commit 1db5a9c, before the pulse widths; 545 of 546 with them in `.ci/run` at commit c8ab644, the one open item being the pulse width below; 673 of 674 with an arc for each side state in `.ci/run` at commit 02aba9c).
 
 ### Shortest phase
 
@@ -330,15 +334,15 @@ blocks/adder_stage/ holds a 4-bit dual-rail NCL ripple-carry adder between an in
 
 The specification budgets 3 minutes on 2 cores for place and route, so the flow stage uses about a third of it. The wall time exceeds the tools' time by the flow's make overhead between its 19 steps. The flow adds no port buffers, since the cell on every port is dont_touch (RSZ-0084 and RSZ-0085 are warnings only).
 
-doc/adder_stage_timing.md gives the OpenSTA paths with the flow's parasitics, written by `make timing TIMING_REPORT=doc/adder_stage_timing.md` on 2026-12-23 at commit 364147c, on the block routed at commit 1db5a9c.
+doc/adder_stage_timing.md gives the OpenSTA paths with the flow's parasitics, written by `make timing TIMING_REPORT=doc/adder_stage_timing.md` on 2026-12-24 at commit 02aba9c, on the block routed in `.ci/run` at that commit.
 
 | Path | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| Input register to output register (r1_b0_f to r2_s3_f, through the carry chain of bits 0 to 2 and the sum of bit 3) | 0.923 ns | 1.489 ns |
-| Output register completion to the acknowledge of the input register (r2_s3_t to r1_cin_t) | 0.706 ns | 1.134 ns |
-| Input register completion to ko (r1_a1_t to ko) | 0.707 ns | 1.141 ns |
+| Input register to output register (r1_b0_f to r2_s3_t, through the carry chain of bits 0 to 2 and the sum of bit 3) | 0.928 ns | 1.498 ns |
+| Output register completion to the acknowledge of the input register (r2_s3_t to r1_cin_t) | 0.708 ns | 1.137 ns |
+| Input register completion to ko (r1_a1_t to ko) | 0.706 ns | 1.140 ns |
 
-The handshake closes loops, which OpenSTA breaks at arcs of its own choosing, so blocks/adder_stage/timing.tcl times each path in a copy of the netlist cut at pins that the path does not pass. The data path at typ is 0.860 times the sum of the typical Liberty's nominal delays along it (1.073 ns), because its nets are lighter than the nominal 23.4 fF. `make test` runs the same command into build/block/timing.md and fails if the two part by more than 20 %.
+The handshake closes loops, which OpenSTA breaks at arcs of its own choosing, so blocks/adder_stage/timing.tcl times each path in a copy of the netlist cut at pins that the path does not pass. The data path at typ is 0.861 times the sum of the typical Liberty's nominal delays along it (1.077 ns), because its nets are lighter than the nominal 23.4 fF. `make test` runs the same command into build/block/timing.md and fails if the two part by more than 20 %.
 
 `make blocksim` runs tests/block/run.py, a cocotb test on Icarus, on build/block/6_final.v with views/verilog/erhyst.v and the kit's sg13g2_stdcell.v. After reset it drives all 512 words of a, b and the carry in, in counting order, each followed by NULL, through four-phase handshakes on both sides, and checks every sum and carry against a + b + cin. It prints the words done as it runs. The same test runs on the source netlist, so a routed netlist that drops or swaps an instance shows as a difference, and tests/test_block.py also finds every instance of the source netlist in the routed one with its cell unchanged. Both pass all 512 words. Its planted case, tests/cases/block/carry_swap.patch, swaps the rails of the carry out of bit 1 in a copy of the source netlist, and the test fails with 512 of 512 words wrong. A netlist with instance fa2_s1 dropped fails too, since an output stays unknown.
 
