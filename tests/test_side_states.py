@@ -159,6 +159,19 @@ def test_state_that_no_arc_allows_fails():
         side_states.compare(TH23, side_states.tables_of(library(TH23), TH23, "test"), measured)
 
 
+@pytest.mark.parametrize("key,drop,message", [("fall_side", None, "has no fall_side"),
+                                               ("side", "C", "gives no value of C")])
+def test_garbled_side_state_fails(key, drop, message):
+    measured = measured_from_record(TH23)
+    state = measured["A"][0]
+    if drop:
+        state[key] = {name: value for name, value in state[key].items() if name != drop}
+    else:
+        del state[key]
+    with pytest.raises(BenchError, match=message):
+        side_states.compare(TH23, side_states.tables_of(library(TH23), TH23, "test"), measured)
+
+
 @pytest.mark.parametrize("when", ["B|C", "B&!A", "B&D", "B&B", "(B&!C)"])
 def test_when_that_cannot_be_read_fails(when):
     text = liberty.library_text(TYPICAL, [record(TH23)], {TH23.name: 18.144}).replace(

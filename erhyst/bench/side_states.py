@@ -1,13 +1,4 @@
-# Side-state check: each delay and transition table of a cell's Liberty against the slowest side state
-# that its arc allows
-#
-# A timing arc holds for every side state that its `when` allows, or for every state that lets its pin
-# move Z where it has no `when`, so each entry must be that of the slowest such state at its own point.
-# This bench simulates every side state of every data and RST arc, with the characteriser's stimulus, on
-# the extracted netlist, and judges each cell_rise, cell_fall, rise_transition and fall_transition table
-# against the state with the longest delay among those that its arc allows: its delay, and its own output
-# transition. It judges every entry at the grid points, and with --between STA's bilinear reading at the
-# middle of every slew and load interval of the grid, where a table must hold the same limit.
+# Side-state check of a cell's Liberty tables, on and between grid points
 
 import dataclasses
 import pathlib
