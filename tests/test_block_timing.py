@@ -103,6 +103,14 @@ def test_nominal_sum_of_an_unknown_cell_fails(log):
         timing.nominal_sum(path)
 
 
+def test_nominal_sum_of_a_pin_without_arc_fails(log):
+    path = timing.parse_log(log)["register_to_register"]
+    entering, _ = path.arcs[1]
+    entering.pin = entering.pin.rsplit("/", 1)[0] + "/Q"
+    with pytest.raises(timing.TimingError, match="no cell_fall table in the arcs from Q"):
+        timing.nominal_sum(path)
+
+
 @pytest.mark.parametrize("scale, agrees", [(1 / 0.81, True), (1 / 0.79, False), (1 / 1.19, True), (1 / 1.21, False)])
 def test_agreement_just_inside_and_past_the_limit(log, scale, agrees):
     paths = timing.parse_log(log)

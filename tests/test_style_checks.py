@@ -68,6 +68,11 @@ def test_liberty_delays_at_the_first_point():
     assert 50 < rise < fall < 200
 
 
+def test_liberty_delays_of_a_pin_without_arc_fail():
+    with pytest.raises(CheckError, match="no cell_rise table in the arcs from C"):
+        style_checks.liberty_delays(LIBERTY, CELL, "C", 0.030, 0.010)
+
+
 def test_liberty_of_another_cell_fails():
     with pytest.raises(CheckError, match="0 cells named erhyst_th33_separate_1"):
         style_checks.liberty_capacitance(LIBERTY, "erhyst_th33_separate_1", "B")
