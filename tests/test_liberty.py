@@ -197,12 +197,12 @@ def test_worst_value_is_the_largest_over_arcs_in_either_order(step):
 
 def test_data_arc_of_a_reset_cell_holds_rst_low():
     cell = RESET_CELLS["n"]
-    assert liberty.when_text(cell.gate, "A", {"B": 1}, "test") == "B&!RST"
-    assert liberty.when_text(cell.gate, "RST", {"A": 1, "B": 0}, "test") == "A&!B"
+    assert liberty.arc_when(cell.gate, "A", {"B": 1}, "test") == "B&!RST"
+    assert liberty.arc_when(cell.gate, "RST", {"A": 1, "B": 0}, "test") == "A&!B"
     with pytest.raises(liberty.LibertyError, match="gives no value of B"):
-        liberty.when_text(cell.gate, "A", {}, "test")
+        liberty.arc_when(cell.gate, "A", {}, "test")
     with pytest.raises(liberty.LibertyError, match="gives B the value 2"):
-        liberty.when_text(cell.gate, "A", {"B": 2}, "test")
+        liberty.arc_when(cell.gate, "A", {"B": 2}, "test")
 
 
 def test_arc_without_side_states_fails():

@@ -59,6 +59,10 @@ class Timing:
     when: str
     tables: dict
 
+    @property
+    def name(self):
+        return f"arc {self.pin}" + (f" when {self.when}" if self.when else "")
+
 
 def slowest_points(measured):
     """For each (direction, slew, load), the point and label of the side state with the longest delay.
@@ -117,27 +121,25 @@ def tables_of(library, cell, path):
     for timing in output.find("timing"):
         if timing.attributes.get("timing_type") != "combinational":
             continue
-        pin = timing.attributes.get("related_pin")
-        when = timing.attributes.get("when", "")
-        name = f"arc {pin}" + (f" when {when}" if when else "")
-        if any((found.pin, found.when) == (pin, when) for found in timings):
-            raise BenchError(f"{where}: two combinational arcs from {pin}" + (f" when {when}" if when else ""))
-        tables = {}
+        found = Timing(timing.attributes.get("related_pin"), timing.attributes.get("when", ""), {})
+        if any((other.pin, other.when) == (found.pin, found.when) for other in timings):
+            raise BenchError(f"{where}: two combinational arcs from {found.pin}"
+                             + (f" when {found.when}" if found.when else ""))
         for kind, _, _ in liberty.TABLES:
             groups = timing.find(kind)
             if len(groups) > 1:
-                raise BenchError(f"{where}: {name} has {len(groups)} {kind} tables")
+                raise BenchError(f"{where}: {found.name} has {len(groups)} {kind} tables")
             if groups:
                 try:
-                    tables[kind] = liberty.table_points(groups[0], f"{where}: {name} {kind}")
+                    found.tables[kind] = liberty.table_points(groups[0], f"{where}: {found.name} {kind}")
                 except liberty.LibertyError as error:
                     raise BenchError(str(error)) from None
         for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-            if (delay in tables) != (transition in tables):
-                raise BenchError(f"{where}: {name} has only one of {delay} and {transition}")
-        if not tables:
-            raise BenchError(f"{where}: {name} has no delay table")
-        timings.append(Timing(pin, when, tables))
+            if (delay in found.tables) != (transition in found.tables):
+                raise BenchError(f"{where}: {found.name} has only one of {delay} and {transition}")
+        if not found.tables:
+            raise BenchError(f"{where}: {found.name} has no delay table")
+        timings.append(found)
     pins = sorted({found.pin for found in timings})
     if pins != sorted(cell.gate.pins):
         raise BenchError(f"{where}: combinational arcs from {pins}, pins are {list(cell.gate.pins)}")
@@ -167,7 +169,7 @@ def compare(cell, timings, measured_by_pin, between=False):
             raise BenchError(f"{cell.name}: no side state of {pin} was simulated")
         states = measured_by_pin[pin]
         ours = [timing for timing in timings if timing.pin == pin]
-        conditions = {timing.when: condition(timing.when, cell.gate, pin, f"{cell.name}") for timing in ours}
+        conditions = {timing.when: condition(timing.when, cell.gate, pin, cell.name) for timing in ours}
         values = {(index, direction): state_values(cell.gate, pin, state, direction, cell.name)
                   for index, state in enumerate(states) for direction in DIRECTIONS}
         for index, state in enumerate(states):
@@ -177,31 +179,35 @@ def compare(cell, timings, measured_by_pin, between=False):
                     raise BenchError(f"{cell.name}: no arc from {pin} allows side state {state['label']} "
                                      f"at the Z {direction}")
         for timing in ours:
-            for kind, direction, key in liberty.TABLES:
-                if kind not in timing.tables:
+            for direction in DIRECTIONS:
+                kinds = [(kind, key) for kind, table_direction, key in liberty.TABLES
+                         if table_direction == direction and kind in timing.tables]
+                if not kinds:
                     continue
-                name = f"arc {pin}" + (f" when {timing.when}" if timing.when else "")
-                table = timing.tables[kind]
-                if sorted(table) != on_grid:
-                    raise BenchError(f"{cell.name}: {name} {kind} is not indexed by the grid of X{cell.drive}")
                 allowed = [(state["label"], state["points"]) for index, state in enumerate(states)
                            if allows(conditions[timing.when], values[(index, direction)])]
                 if not allowed:
-                    raise BenchError(f"{cell.name}: {name} allows no simulated side state at the Z {direction}")
+                    raise BenchError(f"{cell.name}: {timing.name} allows no simulated side state at the Z "
+                                     f"{direction}")
                 slowest = slowest_points(allowed)
-                for slew, load in wanted:
-                    if (direction, slew, load) not in slowest:
-                        raise BenchError(f"{cell.name}: {name}: no {direction} edge simulated at slew {slew} ns "
-                                         f"and load {load} pF")
-                    point, label = slowest[(direction, slew, load)]
-                    if between:
-                        try:
-                            value = liberty.interpolate(table, slew, load, f"{cell.name}: {name} {kind}")
-                        except liberty.LibertyError as error:
-                            raise BenchError(str(error)) from None
-                    else:
-                        value = table[(slew, load)]
-                    entries.append(Entry(pin, kind, slew, load, value, point[key], label, timing.when))
+                for kind, key in kinds:
+                    table = timing.tables[kind]
+                    if sorted(table) != on_grid:
+                        raise BenchError(f"{cell.name}: {timing.name} {kind} is not indexed by the grid of "
+                                         f"X{cell.drive}")
+                    for slew, load in wanted:
+                        if (direction, slew, load) not in slowest:
+                            raise BenchError(f"{cell.name}: {timing.name}: no {direction} edge simulated at slew "
+                                             f"{slew} ns and load {load} pF")
+                        point, label = slowest[(direction, slew, load)]
+                        if between:
+                            try:
+                                value = liberty.interpolate(table, slew, load, f"{cell.name}: {timing.name} {kind}")
+                            except liberty.LibertyError as error:
+                                raise BenchError(str(error)) from None
+                        else:
+                            value = table[(slew, load)]
+                        entries.append(Entry(pin, kind, slew, load, value, point[key], label, timing.when))
     return entries
 
 

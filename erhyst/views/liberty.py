@@ -322,7 +322,7 @@ def pulse_lines(cell, records, pin, where):
     return lines
 
 
-def when_text(gate, pin, side, where):
+def arc_when(gate, pin, side, where):
     """Condition of an arc from pin: every other input at its value in the side state, RST low under a data arc."""
     terms = []
     for name in gate.pins:
@@ -369,7 +369,7 @@ def timing_arcs(gate, arc, where):
                 merged = slowest_states([{**member, "pin": pin, "sense": arc.get("sense")} for member in members])
             except CharacteriseError as error:
                 raise LibertyError(f"{where}: {error}") from None
-            directions, points = groups.setdefault(when_text(gate, pin, dict(side), where), ([], []))
+            directions, points = groups.setdefault(arc_when(gate, pin, dict(side), where), ([], []))
             directions.append(direction)
             points += [point for point in merged["points"] if point["direction"] == direction]
     return [(when, tuple(directions), points) for when, (directions, points) in groups.items()]
