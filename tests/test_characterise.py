@@ -67,7 +67,7 @@ def state(label, delays, pin="A", transition=0.05, skip=()):
 @pytest.mark.parametrize("order", [1, -1])
 def test_slowest_state_is_kept_at_each_point_in_either_order(order):
     """The state from NULL is faster at the nominal slew and slower at the largest, as in TH23w2."""
-    nominal, largest = CELL.grid.slews_ns[1], CELL.grid.slews_ns[-1]
+    nominal, largest = CELL.grid.nominal[0], CELL.grid.slews_ns[-1]
     b_high = state("B high", {("rise", nominal): 0.175, ("rise", largest): 0.327, ("fall", nominal): 0.150},
                    transition=0.104)
     null = state("none high", {("rise", nominal): 0.166, ("rise", largest): 0.397, ("fall", nominal): 0.151},
@@ -103,7 +103,7 @@ def test_invalid_side_state_delay_fails(delay):
 
 
 def test_state_with_other_points_fails():
-    nominal, largest = CELL.grid.slews_ns[1], CELL.grid.slews_ns[-1]
+    nominal, largest = CELL.grid.nominal[0], CELL.grid.slews_ns[-1]
     delays = {("rise", nominal): 0.2, ("rise", largest): 0.4}
     with pytest.raises(arcs.CharacteriseError, match="points differ"):
         run.slowest_states([state("B high", delays), state("C high", delays, skip=[("rise", largest)])])
@@ -150,12 +150,8 @@ def test_point_just_past_grid_is_refused(drive, which):
                         arcs.arcs(CELL.gate)["A"][0], [slew], [load], "unused", NETLIST)
 
 
-def test_middle_points_lie_between_the_grid_points():
-    """The between-points bench runs at the middle of each interval, which measure_arc refuses."""
-    grid = catalog.GRIDS[1]
-    assert run.middles(grid.slews_ns) == [0.0576, 0.213, 0.7962, 1.8852]
-    assert run.middles(grid.loads_pf) == [0.0122, 0.0441, 0.1224, 0.24]
-    assert run.middles([1.0]) == []
+def test_measure_arc_refuses_points_between_the_grid_points():
+    """The between-points bench runs off the grid through measure_points, which measure_arc refuses."""
     with pytest.raises(arcs.CharacteriseError, match="not on the grid"):
         run.measure_arc(CELL, TYPICAL, arcs.arcs(CELL.gate)["A"][0], [0.0576], [0.0122], "unused", NETLIST)
 
@@ -247,7 +243,7 @@ def test_characterise_keeps_each_points_slowest_state_with_its_own_energy(tmp_pa
     Each state's energy is taken less the leakage of its own state after the edge, before the merge.
     """
     cell = catalog.cell("erhyst_th22n_separate_1")
-    nominal, largest = cell.grid.slews_ns[1], cell.grid.slews_ns[-1]
+    nominal, largest = cell.grid.nominal[0], cell.grid.slews_ns[-1]
     slower = {(("A", 1), ("B", 0)): nominal, (("A", 1), ("B", 1)): largest}
     candidates = arcs.arcs(cell.gate)["RST"][::order]
     monkeypatch.setattr(arcs, "arcs", lambda gate: {"A": [], "B": [], "RST": candidates})

@@ -12,7 +12,6 @@ from erhyst import catalog
 from erhyst.bench import side_states
 from erhyst.bench.deck import BenchError, Context
 from erhyst.characterise import ngspice
-from erhyst.characterise.run import middles
 from erhyst.views import liberty
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -189,18 +188,42 @@ def test_arc_with_only_a_delay_table_fails():
         side_states.tables_of(liberty.parse(text[:start] + text[end:]), TH23, "test")
 
 
-# between grid points: STA's bilinear reading against the slowest allowed state at each middle point
+# between grid points: STA's bilinear reading against the slowest allowed state at each between point
+
+MIDDLE_SLEWS = [0.0576, 0.213, 0.7962, 1.8852]
+MIDDLE_LOADS = [0.0122, 0.0441, 0.1224, 0.24]
+
+
+def test_between_points_are_the_middles_and_the_points_off_them():
+    assert side_states.middles(catalog.GRIDS[1].slews_ns) == MIDDLE_SLEWS
+    assert side_states.middles(catalog.GRIDS[1].loads_pf) == MIDDLE_LOADS
+    assert side_states.middles([1.0]) == []
+    slews, loads = side_states.between_points(CELL)
+    assert slews == sorted(MIDDLE_SLEWS + [0.2, 0.75, 1.9])
+    assert loads == sorted(MIDDLE_LOADS + [0.010])
+    assert side_states.between_points(catalog.cell("erhyst_th22_composite_2"))[1] == sorted(
+        side_states.middles(catalog.GRIDS[2].loads_pf) + [0.020])
+
+
+@pytest.mark.parametrize("name,values", [("OFF_MIDDLE_SLEWS_NS", (0.2, 0.0966)), ("OFF_MIDDLE_SLEWS_NS", (3.0,)),
+                                         ("OFF_MIDDLE_LOADS_PF", (0.0234,)), ("OFF_MIDDLE_LOADS_PF", (0.0005,))])
+def test_off_middle_point_on_or_outside_the_grid_fails(monkeypatch, name, values):
+    monkeypatch.setattr(side_states, name, values)
+    with pytest.raises(BenchError, match="is not between grid points"):
+        side_states.between_points(CELL)
+
 
 def at_middles(cell=CELL, step=0.0, moved=None):
-    """The record's side states at the middle points, by the record's own formula, which is linear in slew and
+    """The record's side states at the between points, by the record's own formula, which is linear in slew and
     load, so that STA's reading there is exact; moved scales one entry (pin, direction, key, slew, load)."""
     states = measured_from_record(cell, step=step)
     index = {pin: number for number, pin in enumerate(cell.gate.pins)}
+    slews, loads = side_states.between_points(cell)
     for pin, found in states.items():
         for number, state in enumerate(found):
             points = []
-            for slew in middles(cell.grid.slews_ns):
-                for load in middles(cell.grid.loads_pf):
+            for slew in slews:
+                for load in loads:
                     for direction in ("rise", "fall"):
                         offset = 0.5 if direction == "fall" else 0.0
                         point = {"direction": direction, "slew": slew, "load": load,
@@ -215,17 +238,19 @@ def at_middles(cell=CELL, step=0.0, moved=None):
 
 def test_between_points_at_the_tables_own_reading_pass():
     entries = side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), at_middles(), between=True)
-    assert len(entries) == len(CELL.gate.pins) * 4 * 16
-    assert {(found.slew, found.load) for found in entries} == {(slew, load) for slew in (0.0576, 0.213, 0.7962, 1.8852)
-                                                               for load in (0.0122, 0.0441, 0.1224, 0.24)}
+    slews, loads = side_states.between_points(CELL)
+    assert len(entries) == len(CELL.gate.pins) * 4 * len(slews) * len(loads)
+    assert {(found.slew, found.load) for found in entries} == {(slew, load) for slew in slews for load in loads}
     assert not [found for found in entries if found.off]
     assert side_states.figures(entries, True) == {"delays_off": 0, "transitions_off": 0}
 
 
 @pytest.mark.parametrize("share,off", [(1 / 1.049, 0), (1 / 1.051, 1), (1 / 0.951, 0), (1 / 0.949, 1)])
-def test_between_points_transition_just_past_five_percent(share, off):
-    """A transition of 0.7962 ns and 0.24 pF, 340 ps, moved so that the table reads 4.9 % or 5.1 % off."""
-    moved = ("B", "rise", "transition_ns", 0.7962, 0.24, share)
+@pytest.mark.parametrize("slew,load", [(0.7962, 0.24), (0.75, 0.010)])
+def test_between_points_transition_just_past_five_percent(share, off, slew, load):
+    """A transition at a middle point and at a point off the middles, moved so that the table reads 4.9 % or
+    5.1 % off."""
+    moved = ("B", "rise", "transition_ns", slew, load, share)
     entries = side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), at_middles(moved=moved),
                                   between=True)
     assert side_states.figures(entries, True) == {"delays_off": 0, "transitions_off": off}
@@ -243,13 +268,15 @@ def test_between_points_counts_delays_and_transitions_apart():
 def test_between_points_each_arc_against_its_own_state(step):
     entries = side_states.compare(TH23, side_states.tables_of(library(TH23, step), TH23, "test"),
                                   at_middles(TH23, step=step), between=True)
-    assert len(entries) == 3 * 6 * 16 and not [found for found in entries if found.off]
+    slews, loads = side_states.between_points(TH23)
+    assert len(entries) == 3 * 6 * len(slews) * len(loads) and not [found for found in entries if found.off]
 
 
-def test_between_points_without_a_middle_point_fails():
+@pytest.mark.parametrize("slew", [1.8852, 0.75])
+def test_between_points_without_a_middle_or_off_middle_point_fails(slew):
     states = at_middles()
-    states["A"][0]["points"] = [point for point in states["A"][0]["points"] if point["slew"] != 1.8852]
-    with pytest.raises(BenchError, match="no rise edge simulated at slew 1.8852"):
+    states["A"][0]["points"] = [point for point in states["A"][0]["points"] if point["slew"] != slew]
+    with pytest.raises(BenchError, match=f"no rise edge simulated at slew {slew} "):
         side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), states, between=True)
 
 

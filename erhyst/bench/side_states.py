@@ -8,7 +8,7 @@ from erhyst import catalog
 from erhyst.bench.deck import BenchError, bench_context, bench_parser
 from erhyst.characterise import arcs as arcs_module
 from erhyst.characterise.arcs import CharacteriseError
-from erhyst.characterise.run import measure_state, middles
+from erhyst.characterise.run import measure_state
 from erhyst.views import liberty
 
 SHARE = 0.05
@@ -16,6 +16,10 @@ FLOOR_NS = 0.002
 REPORTS = {False: "side_states.txt", True: "between_points.txt"}
 DEFAULT_LIBERTY = "views/lib/erhyst_{corner}.lib"
 DIRECTIONS = {"rise": "side", "fall": "fall_side"}
+# Points off the middles, for X1; loads scale with the drive. Where a table bends, STA's reading is
+# furthest off between its points, but not always at their middle.
+OFF_MIDDLE_SLEWS_NS = (0.2, 0.75, 1.9)
+OFF_MIDDLE_LOADS_PF = (0.010,)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -62,6 +66,25 @@ class Timing:
     @property
     def name(self):
         return f"arc {self.pin}" + (f" when {self.when}" if self.when else "")
+
+
+def middles(values):
+    """The middle of each interval between neighbouring values."""
+    return [round((low + high) / 2, 6) for low, high in zip(values, values[1:])]
+
+
+def between_points(cell):
+    """Slews and loads that the between bench simulates: the middle of each interval of the grid and the
+    points off the middles. Their cross product lies between grid points in slew, in load or in both."""
+    grid = cell.grid
+    off_loads = [round(load * cell.drive, 6) for load in OFF_MIDDLE_LOADS_PF]
+    for name, values, axis in (("slew", OFF_MIDDLE_SLEWS_NS, grid.slews_ns), ("load", off_loads, grid.loads_pf)):
+        on = [value for value in values if value in axis or not axis[0] < value < axis[-1]]
+        if on:
+            raise BenchError(f"{cell.name}: off-middle {name} {on} is not between grid points {list(axis)}")
+    slews = sorted(set(middles(grid.slews_ns)) | set(OFF_MIDDLE_SLEWS_NS))
+    loads = sorted(set(middles(grid.loads_pf)) | set(off_loads))
+    return slews, loads
 
 
 def slowest_points(measured):
@@ -152,7 +175,7 @@ def tables_of(library, cell, path):
 
 def compare(cell, timings, measured_by_pin, between=False):
     """Every table against the slowest side state that its arc allows: at the grid points, or with between
-    STA's bilinear reading at the middle of each slew and load interval.
+    STA's bilinear reading at the between points (between_points).
 
     measured_by_pin maps each pin to its side states as the characteriser's measure_state gives them
     (label, side, fall_side and points).
@@ -160,7 +183,8 @@ def compare(cell, timings, measured_by_pin, between=False):
     grid = cell.grid
     on_grid = sorted((slew, load) for slew in grid.slews_ns for load in grid.loads_pf)
     if between:
-        wanted = [(slew, load) for slew in middles(grid.slews_ns) for load in middles(grid.loads_pf)]
+        slews, loads = between_points(cell)
+        wanted = [(slew, load) for slew in slews for load in loads]
     else:
         wanted = on_grid
     entries = []
@@ -220,11 +244,12 @@ def worst(entries):
 
 
 def simulate(cell, corner, netlist, folder, header, between=False):
-    """Every side state of every arc of cell, at every grid point or with between at the middle points."""
+    """Every side state of every arc of cell, at every grid point or with between at the between points."""
+    points = between_points(cell) if between else None
     measured = {}
     for pin, candidates in arcs_module.arcs(cell.gate).items():
         measured[pin] = [measure_state(cell, corner, arc, pathlib.Path(folder) / f"{pin}_{index}", netlist, header,
-                                       between) for index, arc in enumerate(candidates)]
+                                       points) for index, arc in enumerate(candidates)]
     return measured
 
 
@@ -269,7 +294,8 @@ def main(argv=None):
                           f"(within {SHARE:.0%} or {FLOOR_NS * 1000:g} ps), at every grid point.")
     parser.add_argument("--liberty", default=DEFAULT_LIBERTY, help="Liberty file; {corner} is the corner's name")
     parser.add_argument("--between", action="store_true",
-                        help="judge STA's bilinear reading at the middle of every slew and load interval instead")
+                        help="judge STA's bilinear reading between grid points instead: at the middle of every "
+                             "slew and load interval and at fixed points off the middles")
     arguments = parser.parse_args(argv)
     try:
         entries = run(arguments.cell, arguments.liberty, bench_context(arguments), arguments.between)

@@ -56,11 +56,6 @@ def measure_arc(cell, corner, arc, slews, loads, folder, netlist, header=None):
     return measure_points(cell, corner, arc, slews, loads, folder, netlist, header)
 
 
-def middles(values):
-    """The middle of each interval between neighbouring values."""
-    return [round((low + high) / 2, 6) for low, high in zip(values, values[1:])]
-
-
 def measure_points(cell, corner, arc, slews, loads, folder, netlist, header=None):
     """measure_arc at any input slews and loads, on the grid or off it, as the between-points bench needs."""
     grid = cell.grid
@@ -103,17 +98,17 @@ def measure_points(cell, corner, arc, slews, loads, folder, netlist, header=None
     return results
 
 
-def measure_state(cell, corner, arc, folder, netlist, header=None, between=False):
-    """One side state of an arc at every grid point, or with between at the middle of every slew and load
-    interval of the grid; header, where given, replaces the corner's model lines."""
+def measure_state(cell, corner, arc, folder, netlist, header=None, points=None):
+    """One side state of an arc at every grid point, or at points, a pair (slews, loads) off the grid as the
+    between-points bench gives them; header, where given, replaces the corner's model lines."""
     grid = cell.grid
-    if between:
-        points = measure_points(cell, corner, arc, middles(grid.slews_ns), middles(grid.loads_pf), folder,
-                                netlist, header)
+    if points is None:
+        found = measure_arc(cell, corner, arc, list(grid.slews_ns), list(grid.loads_pf), folder, netlist, header)
     else:
-        points = measure_arc(cell, corner, arc, list(grid.slews_ns), list(grid.loads_pf), folder, netlist, header)
+        slews, loads = points
+        found = measure_points(cell, corner, arc, list(slews), list(loads), folder, netlist, header)
     return {"pin": arc.pin, "sense": arc.sense, "label": arc.label, "side": dict(arc.sides["rise"]),
-            "fall_side": dict(arc.sides["fall"]), "points": points}
+            "fall_side": dict(arc.sides["fall"]), "points": found}
 
 
 def slowest_states(states):
