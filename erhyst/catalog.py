@@ -42,13 +42,12 @@ class Gate:
 
 @dataclasses.dataclass(frozen=True)
 class Grid:
+    """Input slews and loads of every table; nominal is the point of the datasheet, the Verilog delays and the
+    input capacitance."""
+
     slews_ns: tuple
     loads_pf: tuple
-
-    @property
-    def nominal(self):
-        """Input slew and load of the datasheet, the Verilog delays and the input capacitance."""
-        return self.slews_ns[1], self.loads_pf[1]
+    nominal: tuple
 
 
 @dataclasses.dataclass(frozen=True)
@@ -87,11 +86,15 @@ GATES = {
     )
 }
 
-# Points are the kit's own index values (sg13g2_inv_1 and sg13g2_inv_2 in
-# sg13g2_stdcell_typ_1p20V_25C.lib), fixed here so that every machine writes the same tables.
+# The ends, the nominal point and most points are the kit's own index values (sg13g2_inv_1 and
+# sg13g2_inv_2 in sg13g2_stdcell_typ_1p20V_25C.lib); 1.6 ns and the loads below the nominal load are the
+# project's own, where delay and transition bend too sharply for STA's straight reading between the kit's
+# points. They are fixed here so that every machine writes the same tables.
 GRIDS = {
-    1: Grid((0.0186, 0.0966, 0.3294, 1.263, 2.5074), (0.001, 0.0234, 0.0648, 0.18, 0.3)),
-    2: Grid((0.0186, 0.0966, 0.3294, 1.263, 2.5074), (0.001, 0.0468, 0.1296, 0.36, 0.6)),
+    1: Grid((0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.6, 2.5074),
+            (0.001, 0.004, 0.0122, 0.0234, 0.0648, 0.18, 0.3), (0.0966, 0.0234)),
+    2: Grid((0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.6, 2.5074),
+            (0.001, 0.008, 0.0244, 0.0468, 0.1296, 0.36, 0.6), (0.0966, 0.0468)),
 }
 
 CELLS = {
@@ -128,8 +131,11 @@ def _check():
             raise CatalogError(f"{entry.name}: weights and threshold do not fit the inputs")
     for drive, grid in GRIDS.items():
         for axis in (grid.slews_ns, grid.loads_pf):
-            if len(axis) != 5 or list(axis) != sorted(set(axis)):
-                raise CatalogError(f"X{drive}: a grid axis must hold 5 rising values")
+            if len(axis) < 2 or list(axis) != sorted(set(axis)):
+                raise CatalogError(f"X{drive}: a grid axis must hold at least 2 rising values")
+        slew, load = grid.nominal
+        if slew not in grid.slews_ns or load not in grid.loads_pf:
+            raise CatalogError(f"X{drive}: the nominal point {grid.nominal} is not on the grid")
 
 
 _check()

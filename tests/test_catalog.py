@@ -63,13 +63,21 @@ def test_only_threshold_gates_have_weights():
             assert gate.weights[0] == max(gate.weights), f"{gate.name}: the weight-2 input must be A"
 
 
+# grid points of the project's own, between the kit's index values
+OWN_SLEWS = {1: {1.6}, 2: {1.6}}
+OWN_LOADS = {1: {0.004, 0.0122}, 2: {0.008, 0.0244}}
+
+
 @pytest.mark.parametrize("drive", [1, 2])
 def test_grid_comes_from_kit_indices(drive):
     axes = kit_indices(kit_liberty(), KIT_CELLS[drive])
     grid = catalog.GRIDS[drive]
-    assert set(grid.slews_ns) <= axes["index_1"]
-    assert set(grid.loads_pf) <= axes["index_2"]
+    assert set(grid.slews_ns) - OWN_SLEWS[drive] <= axes["index_1"]
+    assert set(grid.loads_pf) - OWN_LOADS[drive] <= axes["index_2"]
+    assert not (OWN_SLEWS[drive] & axes["index_1"]) and not (OWN_LOADS[drive] & axes["index_2"])
+    assert min(grid.slews_ns) == min(axes["index_1"]) and min(grid.loads_pf) == min(axes["index_2"])
     assert max(grid.slews_ns) == max(axes["index_1"]) and max(grid.loads_pf) == max(axes["index_2"])
+    assert grid.nominal[0] in axes["index_1"] and grid.nominal[1] in axes["index_2"]
     for cell in catalog.CELLS.values():
         if cell.drive == drive:
             assert cell.grid == grid
@@ -93,6 +101,19 @@ def test_bad_entries_fail(monkeypatch):
         catalog._check()
 
     monkeypatch.setitem(catalog.GATES, "th22", catalog.Gate("TH22", ("A", "B"), (("A", "B"),)))
-    monkeypatch.setitem(catalog.GRIDS, 1, catalog.Grid((0.0186, 0.0966, 0.3294, 1.263), (0.001,) * 5))
-    with pytest.raises(catalog.CatalogError, match="5 rising values"):
+    monkeypatch.setitem(catalog.GRIDS, 1, catalog.Grid((0.0186, 0.0966, 0.3294, 1.263), (0.001,) * 5,
+                                                       (0.0966, 0.001)))
+    with pytest.raises(catalog.CatalogError, match="at least 2 rising values"):
+        catalog._check()
+    monkeypatch.setitem(catalog.GRIDS, 1, catalog.Grid((0.0966, 0.0186), (0.001, 0.3), (0.0966, 0.001)))
+    with pytest.raises(catalog.CatalogError, match="at least 2 rising values"):
+        catalog._check()
+    monkeypatch.setitem(catalog.GRIDS, 1, catalog.Grid((0.0186,), (0.001, 0.3), (0.0186, 0.001)))
+    with pytest.raises(catalog.CatalogError, match="at least 2 rising values"):
+        catalog._check()
+    monkeypatch.setitem(catalog.GRIDS, 1, catalog.Grid((0.0186, 0.3294), (0.001, 0.3), (0.0966, 0.001)))
+    with pytest.raises(catalog.CatalogError, match="nominal point"):
+        catalog._check()
+    monkeypatch.setitem(catalog.GRIDS, 1, catalog.Grid((0.0186, 0.3294), (0.001, 0.3), (0.0186, 0.0234)))
+    with pytest.raises(catalog.CatalogError, match="nominal point"):
         catalog._check()

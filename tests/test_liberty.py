@@ -143,7 +143,7 @@ def test_missing_rst_arc_fails():
     broken["arcs"] = [arc for arc in broken["arcs"] if arc["pin"] != "RST"]
     with pytest.raises(liberty.LibertyError, match=re.escape("arcs of ['A', 'B'], pins are ['A', 'B', 'RST']")):
         liberty.library_text(CORNER, [broken], {cell.name: 20.0})
-    slew, load = cell.grid.slews_ns[4], cell.grid.loads_pf[0]
+    slew, load = cell.grid.slews_ns[-1], cell.grid.loads_pf[0]
     with pytest.raises(liberty.LibertyError, match="no rise delay_ns at slew 2.5074 ns and load 0.001 pF"):
         liberty.library_text(CORNER, [record(cell, skip=("RST", "rise", slew, load))], {cell.name: 20.0})
 
@@ -250,7 +250,7 @@ def test_interpolation_of_a_torn_table_fails():
 
 
 def test_missing_grid_point_fails():
-    slew, load = CELL.grid.slews_ns[2], CELL.grid.loads_pf[3]
+    slew, load = CELL.grid.slews_ns[3], CELL.grid.loads_pf[5]
     with pytest.raises(liberty.LibertyError, match="no fall delay_ns at slew 0.3294 ns and load 0.18 pF"):
         liberty.library_text(CORNER, [record(skip=("B", "fall", slew, load))], {CELL.name: 18.144})
 

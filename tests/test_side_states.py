@@ -19,6 +19,7 @@ NETLIST = ROOT / "tests" / "cases" / "characterise" / "erhyst_th22_separate_1.sp
 TYPICAL = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
 CELL = catalog.cell("erhyst_th22_composite_1")
 SLOW_POINT = (2.5074, 0.001)
+GRID_POINTS = 8 * 7
 
 
 def entry(value, simulated):
@@ -93,9 +94,13 @@ def measured_from_record(cell=CELL, slower=None, step=0.0):
     return states
 
 
+def test_grid_points():
+    assert len(CELL.grid.slews_ns) * len(CELL.grid.loads_pf) == GRID_POINTS
+
+
 def test_tables_at_the_slowest_state_pass():
     entries = side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), measured_from_record())
-    assert len(entries) == len(CELL.gate.pins) * 4 * 25
+    assert len(entries) == len(CELL.gate.pins) * 4 * GRID_POINTS
     assert not [found for found in entries if found.off]
 
 
@@ -130,7 +135,7 @@ def test_each_arc_holds_the_state_that_its_when_allows(step):
     """A rises from C high and from B high, 200 ps apart, one way and then the other; each arc holds its own."""
     entries = side_states.compare(TH23, side_states.tables_of(library(TH23, step), TH23, "test"),
                                   measured_from_record(TH23, step=step))
-    assert len(entries) == 3 * (2 + 2 + 2) * 25
+    assert len(entries) == 3 * (2 + 2 + 2) * GRID_POINTS
     assert not [found for found in entries if found.off]
     whens = {(found.pin, found.when, found.state) for found in entries if found.table == "cell_rise"}
     assert ("A", "!B&C", "A (side inputs high: C)") in whens and ("A", "B&!C", "A (side inputs high: B)") in whens
@@ -190,8 +195,8 @@ def test_arc_with_only_a_delay_table_fails():
 
 # between grid points: STA's bilinear reading against the slowest allowed state at each between point
 
-MIDDLE_SLEWS = [0.0576, 0.213, 0.7962, 1.8852]
-MIDDLE_LOADS = [0.0122, 0.0441, 0.1224, 0.24]
+MIDDLE_SLEWS = [0.0576, 0.1353, 0.2517, 0.4851, 0.9519, 1.4315, 2.0537]
+MIDDLE_LOADS = [0.0025, 0.0081, 0.0178, 0.0441, 0.1224, 0.24]
 
 
 def test_between_points_are_the_middles_and_the_points_off_them():
@@ -246,7 +251,7 @@ def test_between_points_at_the_tables_own_reading_pass():
 
 
 @pytest.mark.parametrize("share,off", [(1 / 1.049, 0), (1 / 1.051, 1), (1 / 0.951, 0), (1 / 0.949, 1)])
-@pytest.mark.parametrize("slew,load", [(0.7962, 0.24), (0.75, 0.010)])
+@pytest.mark.parametrize("slew,load", [(0.9519, 0.24), (0.75, 0.010)])
 def test_between_points_transition_just_past_five_percent(share, off, slew, load):
     """A transition at a middle point and at a point off the middles, moved so that the table reads 4.9 % or
     5.1 % off."""
@@ -257,7 +262,7 @@ def test_between_points_transition_just_past_five_percent(share, off, slew, load
 
 
 def test_between_points_counts_delays_and_transitions_apart():
-    moved = ("A", "fall", "delay_ns", 0.213, 0.0122, 1.2)
+    moved = ("A", "fall", "delay_ns", 0.2517, 0.0081, 1.2)
     entries = side_states.compare(CELL, side_states.tables_of(library(), CELL, "test"), at_middles(moved=moved),
                                   between=True)
     assert side_states.figures(entries, True) == {"delays_off": 1, "transitions_off": 0}
@@ -272,7 +277,7 @@ def test_between_points_each_arc_against_its_own_state(step):
     assert len(entries) == 3 * 6 * len(slews) * len(loads) and not [found for found in entries if found.off]
 
 
-@pytest.mark.parametrize("slew", [1.8852, 0.75])
+@pytest.mark.parametrize("slew", [2.0537, 0.75])
 def test_between_points_without_a_middle_or_off_middle_point_fails(slew):
     states = at_middles()
     states["A"][0]["points"] = [point for point in states["A"][0]["points"] if point["slew"] != slew]
@@ -334,7 +339,7 @@ def test_table_written_twice_fails():
 
 @pytest.mark.parametrize("old,new,message", [
     ('"1.0196, ', '"x1.0196, ', "cannot read the table"),
-    ('"1.0196, 1.042, 1.0834, 1.1986, 1.3186", \\\n', '', "4 rows for 5 slews"),
+    ('"1.0196, 1.0226, 1.0308, 1.042, 1.0834, 1.1986, 1.3186", \\\n', '', "7 rows for 8 slews"),
 ])
 def test_garbled_table_fails(old, new, message):
     text = liberty.library_text(TYPICAL, [record()], {CELL.name: 18.144})
@@ -416,7 +421,7 @@ def test_real_run_passes_its_own_tables_and_finds_a_moved_entry(tmp_path):
                      "states": measured[pin]} for pin in ("A", "B")]}
     text = liberty.library_text(TYPICAL, [own], {cell.name: 18.144})
     entries = side_states.compare(cell, side_states.tables_of(liberty.parse(text), cell, "test"), measured)
-    assert len(entries) == 200 and not [found for found in entries if found.off]
+    assert len(entries) == 2 * 4 * GRID_POINTS and not [found for found in entries if found.off]
 
     # the nominal cell_rise entry of A, 10 % longer
     nominal = next(found for found in entries if (found.pin, found.table, found.slew, found.load)

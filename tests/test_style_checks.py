@@ -63,8 +63,8 @@ def test_nearest_of_an_empty_axis_fails():
 
 def test_liberty_delays_at_the_first_point():
     rise, fall, slew, load = style_checks.liberty_delays(LIBERTY, CELL, "B", 0.030, 0.010)
-    assert (slew, load) == (0.0186, 0.001)
-    print(f"B at 18.6 ps and 1 fF: rise {rise:.2f} ps, fall {fall:.2f} ps")
+    assert (slew, load) == (0.0186, 0.0122)
+    print(f"B at 18.6 ps and 12.2 fF: rise {rise:.2f} ps, fall {fall:.2f} ps")
     assert 50 < rise < fall < 200
 
 

@@ -57,7 +57,9 @@ def main():
 
     seconds, arc_seconds, state_seconds, trial_seconds = extrapolate(jobs, len(corner_list))
     print(f"benchmark: {wall:.1f} s wall, {busy:.1f} s of ngspice jobs ({len(jobs)} jobs)", flush=True)
-    print(f"benchmark: {arc_seconds:.2f} s an arc job (one side state, 5 slews x 5 loads), "
+    grid = catalog.GRIDS[1]
+    print(f"benchmark: {arc_seconds:.2f} s an arc job (one side state, {len(grid.slews_ns)} slews x "
+          f"{len(grid.loads_pf)} loads), "
           f"{state_seconds:.2f} s a leakage state, "
           f"{trial_seconds:.2f} s a pulse trial ({pulse.STEPS} bisection steps)", flush=True)
     print(f"benchmark: {len(catalog.CELLS)} cells at {len(corner_list)} corners would take {seconds / 60:.1f} min "

@@ -63,11 +63,12 @@ erhyst/catalog.py describes the ten core gates apart from their transistors. Eac
 | THand0 | AB + BC + AD | none | |
 | THxor0 | AB + CD | none | |
 
-The characterisation grid is fixed to five of the kit's own index values on each axis, so every machine writes the same tables.
+The characterisation grid is fixed in the catalog, so every machine writes the same tables. Its ends and the nominal point (0.0966 ns, 23.4 fF at X1) are the kit's own index values, and so are most points between. The slew 1.6 ns and the two loads between 1 fF and the nominal load are the project's own. There delay and transition bend more sharply than STA's straight reading between the kit's points follows, and the kit's tables have no load between 1 fF and 23.4 fF. X2 has the same slews and twice the loads above 1 fF.
 
 | Drive | Input slews (ns) | Loads (pF) |
 |---|---|---|
-| X1 | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 | 0.001, 0.0234, 0.0648, 0.18, 0.3 |
+| X1 | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.6, 2.5074 | 0.001, 0.004, 0.0122, 0.0234, 0.0648, 0.18, 0.3 |
+| X2 | the same | 0.001, 0.008, 0.0244, 0.0468, 0.1296, 0.36, 0.6 |
 | X2 | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 | 0.001, 0.0468, 0.1296, 0.36, 0.6 |
 
 The reference model (erhyst/model.py) gives the next Z from the inputs, RST and the present Z, as Z = set + Z * hold1 with RST dominating. tests/test_model.py compares it with the catalog's weights for every vector and both states of every threshold gate, and with sums of products of its own for THand0 and THxor0.
@@ -94,7 +95,7 @@ The UDP test (tests/udp/, run by tests/test_udp.py) drives all 40 cell modules i
 
 `python3 -m erhyst.characterise` simulates each drawn cell in ngspice on the netlist that `signoff extract` writes, at every corner of the specification. Every run has its own folder under build/characterise/CORNER/CELL/ with its own .spiceinit, which loads the OSDI models from `$PDK_ROOT/ihp-sg13g2` and sets one ngspice thread. The runs share as many workers as the process may use cores (`os.sched_getaffinity`).
 
-Each data input has positive-unate arcs. A run starts at NULL, raises the side inputs, raises the input (Z rises), lowers the side inputs, and lowers the input (Z falls), once for each of the five input slews in one transient. RST stays low in these runs. The RST arc of TH22n is negative-unate and that of TH22d positive-unate. Its run starts with RST asserted, raises the data inputs of a state where releasing RST moves Z, releases RST, moves the data inputs to a state where Z holds, asserts RST and lowers the data inputs. Both sets of states come from the reference model: for TH22n Z rises only from A B = 11 and falls from 11, 10 or 01, and for TH22d Z falls only from 00 and rises from 00, 10 or 01. The five loads run as five transients in the same ngspice process, so the models load once. Where several side states let an input switch Z, each one runs over the whole grid. Delays are taken from 50 % of the input to 50 % of Z, and slews from 20 % to 80 %, as in the kit's Liberty. The input edge is a straight ramp whose 20 % to 80 % time is the table's slew. Runs use Gear integration with reltol=1e-4, which stays within 0.8 % of a run at a 2 ps step on the TH22 tables.
+Each data input has positive-unate arcs. A run starts at NULL, raises the side inputs, raises the input (Z rises), lowers the side inputs, and lowers the input (Z falls), once for each of the eight input slews in one transient. RST stays low in these runs. The RST arc of TH22n is negative-unate and that of TH22d positive-unate. Its run starts with RST asserted, raises the data inputs of a state where releasing RST moves Z, releases RST, moves the data inputs to a state where Z holds, asserts RST and lowers the data inputs. Both sets of states come from the reference model: for TH22n Z rises only from A B = 11 and falls from 11, 10 or 01, and for TH22d Z falls only from 00 and rises from 00, 10 or 01. The seven loads run as seven transients in the same ngspice process, so the models load once. Where several side states let an input switch Z, each one runs over the whole grid. Delays are taken from 50 % of the input to 50 % of Z, and slews from 20 % to 80 %, as in the kit's Liberty. The input edge is a straight ramp whose 20 % to 80 % time is the table's slew. Runs use Gear integration with reltol=1e-4, which stays within 0.8 % of a run at a 2 ps step on the TH22 tables.
 
 An input whose Z rise and Z fall each come from one side state has one arc without a `when`, as in TH22. Otherwise each side state has an arc of its own with the state as its `when`, and that arc holds the delay and transition tables of each Z direction that the state moves, all from that state's own runs. A of TH23 has three: `B&!C` and `!B&C` with cell_rise and rise_transition, and `!B&!C` with cell_fall and fall_transition. RST of TH22n has `A&B` with all four tables, since Z rises from 11 and falls from 11, and `A&!B` and `!A&B` with the fall tables. A data arc of a gate with a reset adds `!RST` to its `when`. So no table mixes side states, and STA reads between the points of one state. OpenSTA takes the largest delay over the arcs from one input and, apart from it, the largest transition, so that the transition it passes on is the longest of the states, not that of the state with the longest delay. A run of OpenSTA (`report_checks` and `report_dcalc`) on one instance of erhyst_th23_separate_1 with the typical Liberty of commit 02aba9c, at 1.263 ns and 1 fF, shows this: A rises in 325.3 ps and 70.5 ps with C high, and in 324.6 ps and 77.1 ps with B high, and the path reports 325.3 ps and 77.1 ps. At the grid points the longest transition exceeds that of the slowest state by up to 28 % (A of erhyst_th23_composite_1 at 2.5074 ns and 1 fF, typ, 117.5 ps against 91.6 ps, in build/characterise of `.ci/run` at commit 02aba9c). Where one state has several runs, each point keeps the run with the longest delay, with its own transition: a data input falls with every other input low in each of its runs, and the release of RST is timed before each hold state. The internal energy and the input charge of each point and Z direction are those of the state with the longest delay there.
 
