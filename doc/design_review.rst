@@ -41,7 +41,7 @@ The table keeps each failing case of the design review of the architecture and o
      - Characterisation at one transient per point does not fit its budget.
      - Serious
      - Several edges per transient, side states searched at one point, fixed grid.
-     - The characteriser runs the five slews of an arc in one transient and its five loads in one ngspice process, and searches side states at the nominal point only. ``make benchmark`` on 2026-12-22, on 2 cores with the eight drawn cells, extrapolates to 12.0 minutes for 40 cells at two corners, and about 18 minutes at three. The whole library is not built yet: scope:study:budget
+     - The characteriser runs all slews of an arc in one transient and all its loads in one ngspice process. ``make benchmark`` on 2026-12-22, on 2 cores with the eight drawn cells and side states searched at the nominal point only, extrapolated to 12.0 minutes for 40 cells at two corners. On 2026-12-24, with every side state over the grid of 8 slews by 7 loads, it extrapolates to 57.6 minutes. The whole library is not built yet: scope:study:budget
    * - R7
      - TH22 with a hold1 branch left out of schematic and layout holds Z on charge and passes every transient and LVS.
      - Serious
@@ -71,7 +71,7 @@ The table keeps each failing case of the design review of the architecture and o
      - A grid chosen at run time writes other indices on a slower machine and breaks the rebuilt check.
      - Minor
      - The grid of each cell is fixed in the catalog.
-     - erhyst/catalog.py fixes a 5 by 5 grid per drive, and tests/test_catalog.py finds every point among the kit's index values of sg13g2_inv_1 and sg13g2_inv_2 (pass). The Liberty views of both TH22 cells use it and pass signoff's rebuilt check.
+     - erhyst/catalog.py fixes the grid of each drive, and tests/test_catalog.py finds every point among the kit's index values of sg13g2_inv_1 and sg13g2_inv_2, apart from the project's own points that it lists (pass). The Liberty views of both TH22 cells use it and pass signoff's rebuilt check.
    * - R13
      - A phase-walk limit in volts lets Z droop at one corner and leaves no margin at another.
      - Minor
@@ -132,5 +132,10 @@ The table keeps each failing case of the design review of the architecture and o
      - Serious
      - Each side state has an arc with its when.
      - signoff rows between_CELL_transitions_off.
+   * - C4
+     - Between grid points STA read delays 10.0 % low and transitions 5.5 % high: the 5 by 5 grid skipped bends below 23.4 fF.
+     - Serious
+     - 8 slews by 7 loads, with points there.
+     - signoff rows between_CELL_delays_off.
 
 The arithmetic of S1 was redone from the plan's figures (66 tables, 25 points, 4 variants, 0.3 s a run, 0.15 s a point) and holds. Nothing was simulated for it, because the characteriser does not exist yet.

@@ -204,7 +204,7 @@ Every drawn cell now switches its worst edge sooner than its composition at both
 Checks of the study's figures
 -----------------------------
 
-``make style-checks`` (``python3 -m erhyst.study.style_checks``, run by ``make test``) runs the study's bench on erhyst_th22_separate_1 at typ for the order A then B arriving and A then B leaving, and compares its figures with three independent sources. The output of the run within ``make test`` at commit 1db5a9c:
+``make style-checks`` (``python3 -m erhyst.study.style_checks``, run by ``make test``) runs the study's bench on erhyst_th22_separate_1 at typ for the order A then B arriving and A then B leaving, and compares its figures with three independent sources. The output of the run within ``.ci/run`` at commit 6da3779:
 
 .. list-table::
    :header-rows: 1
@@ -224,15 +224,15 @@ Checks of the study's figures
      - 152.91 ps, phase walk, first reset step (B falling with A low)
      - 0.998
      - 0.95 to 1.05
-   * - Set delay at the Liberty's nearest grid point (18.6 ps, 1 fF)
-     - 64.77 ps
-     - 64.78 ps, cell_rise of B in the typical Liberty
-     - 1.000
+   * - Set delay at the Liberty's nearest grid point (18.6 ps, 12.2 fF)
+     - 98.84 ps
+     - 98.89 ps, cell_rise of B in the typical Liberty
+     - 0.999
      - 0.95 to 1.05
    * - Reset delay at the same point
-     - 117.02 ps
-     - 117.32 ps, cell_fall of B
-     - 0.997
+     - 154.90 ps
+     - 155.25 ps, cell_fall of B
+     - 0.998
      - 0.95 to 1.05
    * - Cycle energy
      - 34.43 fJ

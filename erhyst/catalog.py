@@ -87,9 +87,9 @@ GATES = {
 }
 
 # The ends, the nominal point and most points are the kit's own index values (sg13g2_inv_1 and
-# sg13g2_inv_2 in sg13g2_stdcell_typ_1p20V_25C.lib); 1.6 ns and the loads below the nominal load are the
-# project's own, where delay and transition bend too sharply for STA's straight reading between the kit's
-# points. They are fixed here so that every machine writes the same tables.
+# sg13g2_inv_2 in sg13g2_stdcell_typ_1p20V_25C.lib). 1.6 ns and the two loads between 1 fF and the
+# nominal load are the project's own, where delay and transition bend too sharply for STA's straight
+# reading between the kit's points. They are fixed here so that every machine writes the same tables.
 GRIDS = {
     1: Grid((0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.6, 2.5074),
             (0.001, 0.004, 0.0122, 0.0234, 0.0648, 0.18, 0.3), (0.0966, 0.0234)),

@@ -101,9 +101,9 @@ An input whose Z rise and Z fall each come from one side state has one arc witho
 
 The slowest state changes across the grid. With a slow input ramp, Z switches at the input level where the pull-down of ZB overcomes its pull-up. A of TH23w2 alone from NULL fights the whole pull-up, and A of TH23 composite with C high a stronger one than with B high. In erhyst_th23w2_separate_1 at typ_1p20V_25C, A rises 174.6 ps after its input with B high and 165.5 ps from NULL at the nominal point, but 327.0 ps with B high and 397.1 ps from NULL at 2.5074 ns and 1 fF. A of erhyst_th23_composite_1 rises there in 562.6 ps with C high and 487.4 ps with B high, while B high is its slowest state at the nominal point (243.8 ps against 231.4 ps). These are each state's own delays in the record of the characteriser at commit 5424c23; build/characterise/CORNER/CELL.json keeps the points of every state.
 
-signoff runs the side-state bench, `python3 -m erhyst.bench.side_states CELL`, for each drawn cell at both corners, and its row side_CELL_entries_off in signoff/erhyst.toml must be 0. The bench simulates every side state of every data and RST arc at all 25 points, on signoff's extracted netlist with signoff's model lines. It judges each table of cell_rise, cell_fall, rise_transition and fall_transition against the slowest state that its arc allows, by its `when` or, where it has none, every state: the state's delay, and its own output transition. It counts the entries more than 5 % or 2 ps from these. Its stimulus and measurement are the characteriser's, so it checks which state each entry holds and that the tables are written from it. It fails where a state is allowed by no arc. signoff's arcs check simulates the measurement again, at one point of each table, and reads each `when` (arcs such as `A-Z@B&!C`). In the signoff run of `.ci/run` at commit 02aba9c none of the 2,900 entries a corner is off, and each lies within 0.1 ps of the bench's value.
+signoff runs the side-state bench, `python3 -m erhyst.bench.side_states CELL`, for each drawn cell at both corners, and its row side_CELL_entries_off in signoff/erhyst.toml must be 0. The bench simulates every side state of every data and RST arc at all 56 points, on signoff's extracted netlist with signoff's model lines. It judges each table of cell_rise, cell_fall, rise_transition and fall_transition against the slowest state that its arc allows, by its `when` or, where it has none, every state: the state's delay, and its own output transition. It counts the entries more than 5 % or 2 ps from these. Its stimulus and measurement are the characteriser's, so it checks which state each entry holds and that the tables are written from it. It fails where a state is allowed by no arc. signoff's arcs check simulates the measurement again, at one point of each table, and reads each `when` (arcs such as `A-Z@B&!C`). In the signoff run of `.ci/run` at commit 6da3779 none of the 6,496 entries a corner is off, and each lies within 0.1 ps of the bench's value.
 
-A table must hold the same 5 % or 2 ps between its points, where STA reads it by bilinear interpolation. With `--between` the same bench simulates every side state at the middle of each slew and load interval of the grid (0.0576, 0.213, 0.7962 and 1.8852 ns by 12.2, 44.1, 122.4 and 240 fF), reads each table there as STA does, and counts the delays and the transitions more than 5 % or 2 ps from the slowest state that the arc allows. signoff runs it for each drawn cell at both corners; its rows between_CELL_transitions_off and between_CELL_delays_off in signoff/erhyst.toml must be 0. In the same run no transition of the 928 a corner is off. The largest is 5.0 % above ngspice (A of erhyst_th22_composite_1 rising at 0.7962 ns and 12.2 fF, slow_1p08V_125C, 129.4 ps against 123.3 ps), within one state's table. The delays miss: 65 of 928 at typ_1p20V_25C and 43 at slow_1p08V_125C, 4 to 14 a cell at a corner, lie up to 9.3 % below ngspice (B of erhyst_th22_separate_1 rising at 0.7962 ns and 12.2 fF, typ_1p20V_25C, 187.2 ps against 206.3 ps). All 108 lie at 12.2 fF, between the two smallest loads, and at 0.7962 ns or 1.8852 ns, between the three largest slews, where the delay bends more than the grid follows. signoff/pending holds these rows until the grid has more points.
+A table must hold the same 5 % or 2 ps between its points, where STA reads it by bilinear interpolation. With `--between` the same bench simulates every side state at the middle of each slew and load interval of the grid and at fixed points off the middles, crossed with them: 0.2, 0.75 and 1.9 ns, and 10 fF at X1 (20 fF at X2). At X1 that is 10 slews by 7 loads. It reads each table there as STA does, and counts the delays and the transitions more than 5 % or 2 ps from the slowest state that the arc allows. signoff runs it for each drawn cell at both corners; its rows between_CELL_transitions_off and between_CELL_delays_off in signoff/erhyst.toml must be 0. In the signoff run of `.ci/run` at commit 6da3779 none of the 4,060 delays and none of the 4,060 transitions a corner is off. The delays read at most 3.0 % below ngspice (B of erhyst_th22_separate_1 rising at 0.9519 ns and 2.5 fF, typ_1p20V_25C, 168.4 ps against 173.6 ps) and at most 1.0 % above. The transitions read at most 2.3 % above (A of erhyst_th23w2_separate_1 when `B&!C` rising at 1.9 ns and 44.1 fF, typ_1p20V_25C, 222.8 ps against 217.8 ps) and 1.8 % below. The bench does not simulate other points between the grid points, where a table could read further off.
 
 Internal energy is the supply energy of each edge, less leakage and, on a rising Z, the load's C V^2. Pin capacitance is the charge drawn by the input during the edge over VDD, at the nominal point. Leakage is read after each reachable state has been held for 10 us, from all sources, in every state of the inputs and Z, and for a gate with a reset also in every data vector with RST high, reached from a start with RST asserted.
 
@@ -183,7 +183,7 @@ signoff's arcs check simulates each pulse width at 23.4 fF, the first column, fr
 
 The listed case tests/cases/short_phase/th23w2_separate_lost_null.toml drives erhyst_th23w2_separate_1 at slow_1p08V_125C with 100 fF on Z and 50 ps edges through NULL, A, NULL, A, NULL. `make short-phase` runs it with `python3 -m erhyst.bench.short_phase`. A phase is kept when Z comes within 10 % of its rail before the next phase turns it back. At 0.5 ns phases the first DATA reaches 0.539 of VDD and the first NULL only falls to 0.174 of VDD, so both are lost, and the case must lose a NULL. The bench then bisects the two pulses of its steps at the case's own load and edge (A high needs 1025.0 ps, A low 984.4 ps) and runs the phases again at 1.1 times the longer, 1127.5 ps, where none may be lost, and none is (run within `.ci/run` at commit c8ab644). The case stands in for a probe with random legal sequences, whose own sequence was not kept: its one-step DATA made a runt of 0.594 V, and this case's first DATA a runt of 0.582 V.
 
-`make benchmark` at commit 56be4da on 2026-12-23, run on 2 cores (`taskset -c 0,1`, the machine otherwise idle), characterised the eight drawn cells at both corners in 219.4 s (438.3 s of ngspice jobs: 3.32 s an arc job, which is one side state over the 25 points, 0.15 s a leakage state, 0.77 s a pulse trial of ten bisection steps). Extrapolated from these rates to all 40 cells of the catalog at two corners, it would take 26.3 minutes on 2 cores, against the budget of 15, so 11.3 minutes over. The 264 arc jobs of the catalog take 14.6 of those minutes (a search of the side states at the nominal point alone would take 8.4 at the same rate, but leaves the other points to one state), the 792 pulse trials 10.2 and the 644 leakage states 1.6. The rates of this machine vary: two runs of the same characteriser earlier that day on the same two cores extrapolated 29.5 and 30.7 minutes.
+`make benchmark` at commit 6da3779 on 2026-12-24, run on 2 cores (`taskset -c 0,1`, the machine otherwise idle), characterised the eight drawn cells at both corners in 477.6 s (954.1 s of ngspice jobs: 9.60 s an arc job, which is one side state over the 56 points, 0.18 s a leakage state, 1.02 s a pulse trial of ten bisection steps). Extrapolated from these rates to all 40 cells of the catalog at two corners, it would take 57.6 minutes on 2 cores, against the budget of 15, so 42.6 minutes over. The 264 arc jobs of the catalog take 42.2 of those minutes, the 792 pulse trials 13.5 and the 644 leakage states 1.9. The rates of this machine vary: the pulse trials, which the grid does not change, took 0.77 s each at commit 56be4da, and at that rate the run would extrapolate to about 44 minutes. An arc job costs about the number of its edges, slews times loads, and the grid has 2.24 times the points of the 5 by 5 grid of commit fabaf54. Every edge of a run is followed by the same settling window, 10.5 ns at X1, sized for the largest load.
 
 ## Circuits
 
@@ -335,15 +335,15 @@ blocks/adder_stage/ holds a 4-bit dual-rail NCL ripple-carry adder between an in
 
 The specification budgets 3 minutes on 2 cores for place and route, so the flow stage uses about a third of it. The wall time exceeds the tools' time by the flow's make overhead between its 19 steps. The flow adds no port buffers, since the cell on every port is dont_touch (RSZ-0084 and RSZ-0085 are warnings only).
 
-doc/adder_stage_timing.md gives the OpenSTA paths with the flow's parasitics, written by `make timing TIMING_REPORT=doc/adder_stage_timing.md` on 2026-12-24 at commit 02aba9c, on the block routed in `.ci/run` at that commit.
+doc/adder_stage_timing.md gives the OpenSTA paths with the flow's parasitics, written by `make timing TIMING_REPORT=doc/adder_stage_timing.md` on 2026-12-24 at commit 6da3779, on the block routed in `.ci/run` at that commit.
 
 | Path | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| Input register to output register (r1_b0_f to r2_s3_t, through the carry chain of bits 0 to 2 and the sum of bit 3) | 0.928 ns | 1.498 ns |
-| Output register completion to the acknowledge of the input register (r2_s3_t to r1_cin_t) | 0.708 ns | 1.137 ns |
-| Input register completion to ko (r1_a1_t to ko) | 0.706 ns | 1.140 ns |
+| Input register to output register (r1_b0_f to r2_s3_t, through the carry chain of bits 0 to 2 and the sum of bit 3) | 0.929 ns | 1.501 ns |
+| Output register completion to the acknowledge of the input register (r2_s3_t to r1_b1_t) | 0.713 ns | 1.143 ns |
+| Input register completion to ko (r1_a1_t to ko) | 0.726 ns | 1.172 ns |
 
-The handshake closes loops, which OpenSTA breaks at arcs of its own choosing, so blocks/adder_stage/timing.tcl times each path in a copy of the netlist cut at pins that the path does not pass. The data path at typ is 0.861 times the sum of the typical Liberty's nominal delays along it (1.077 ns), because its nets are lighter than the nominal 23.4 fF. `make test` runs the same command into build/block/timing.md and fails if the two part by more than 20 %.
+The handshake closes loops, which OpenSTA breaks at arcs of its own choosing, so blocks/adder_stage/timing.tcl times each path in a copy of the netlist cut at pins that the path does not pass. The data path at typ is 0.862 times the sum of the typical Liberty's nominal delays along it (1.077 ns), because its nets are lighter than the nominal 23.4 fF. `make test` runs the same command into build/block/timing.md and fails if the two part by more than 20 %.
 
 `make blocksim` runs tests/block/run.py, a cocotb test on Icarus, on build/block/6_final.v with views/verilog/erhyst.v and the kit's sg13g2_stdcell.v. After reset it drives all 512 words of a, b and the carry in, in counting order, each followed by NULL, through four-phase handshakes on both sides, and checks every sum and carry against a + b + cin. It prints the words done as it runs. The same test runs on the source netlist, so a routed netlist that drops or swaps an instance shows as a difference, and tests/test_block.py also finds every instance of the source netlist in the routed one with its cell unchanged. Both pass all 512 words. Its planted case, tests/cases/block/carry_swap.patch, swaps the rails of the carry out of bit 1 in a copy of the source netlist, and the test fails with 512 of 512 words wrong. A netlist with instance fa2_s1 dropped fails too, since an output stays unknown.
 
