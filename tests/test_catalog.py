@@ -83,6 +83,12 @@ def test_grid_comes_from_kit_indices(drive):
             assert cell.grid == grid
 
 
+def test_nominal_point_is_the_datasheet_point():
+    """Inserting grid points must not move the point of the datasheet, the Verilog delays and the pins."""
+    assert catalog.GRIDS[1].nominal == (0.0966, 0.0234)
+    assert catalog.GRIDS[2].nominal == (0.0966, 0.0468)
+
+
 def test_unknown_names_fail():
     with pytest.raises(catalog.CatalogError, match="unknown gate nokit"):
         catalog.gate("nokit")

@@ -61,7 +61,7 @@ def test_nearest_of_an_empty_axis_fails():
 
 # Liberty
 
-def test_liberty_delays_at_the_first_point():
+def test_liberty_delays_at_the_nearest_grid_point():
     rise, fall, slew, load = style_checks.liberty_delays(LIBERTY, CELL, "B", 0.030, 0.010)
     assert (slew, load) == (0.0186, 0.0122)
     print(f"B at 18.6 ps and 12.2 fF: rise {rise:.2f} ps, fall {fall:.2f} ps")

@@ -139,7 +139,7 @@ Leakage is the Liberty's cell_leakage_power, the mean over the reachable states.
 | erhyst_th22n_separate_1 | slow_1p08V_125C | 452.7 ps | 522.5 ps | 1.55 fF |
 | erhyst_th22n_composite_1 | slow_1p08V_125C | 458.0 ps | 524.1 ps | 1.48 fF |
 
-The reset is slow on purpose: the reset pull-up and the RST inverter are 0.30 um wide, since they move only with RST, and a wider pull-up would load ZB on every data edge. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes all eight cells at both corners (466 items in the run within `make test` at commit 1db5a9c, before the pulse widths; 545 of 546 with them in `.ci/run` at commit c8ab644, the one open item being the pulse width below; 673 of 674 with an arc for each side state in `.ci/run` at commit 02aba9c).
+The reset is slow on purpose: the reset pull-up and the RST inverter are 0.30 um wide, since they move only with RST, and a wider pull-up would load ZB on every data edge. signoff's arcs check simulates the tables again at one point each, and the pin capacitance, leakage and energy, and passes all eight cells at both corners (466 items in the run within `make test` at commit 1db5a9c, before the pulse widths; 545 of 546 with them in `.ci/run` at commit c8ab644, the one open item being the pulse width below; 673 of 674 with an arc for each side state in `.ci/run` at commit 02aba9c; 433 of 434 on the grid of 8 slews by 7 loads in `.ci/run` at commit 6da3779, of which 116 delay and 116 slew items).
 
 ### Shortest phase
 
